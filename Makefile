@@ -1,0 +1,45 @@
+# Amris build and checks
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all setup sim test pytest signoff units clean
+
+all: test
+
+# set up the Python environment
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+# type out the unit arrays
+units: setup
+	$(PYTHON) circuits/make_units.py
+
+# dc bench at the typical corner
+sim: setup
+	signoff sim signoff/amris.toml dc --corner typical --samples 0
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, then the open items
+signoff: setup
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Amris bench measurements"""
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+# Bias branch current window of each corner, in uA
+BIAS_WINDOW_UA = {
+    "typical": (0.8, 1.25),
+    "slow_cold": (0.6, 0.95),
+    "fast_hot": (1.15, 1.75),
+}
+RESISTOR_TOLERANCE = 0.01
+REXT_TC1 = -10e-6
+TNOM = 27.0
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path.name} holds no data")
+    header, rows = lines[0], lines[1:]
+    try:
+        values = [[float(word) for word in row] for row in rows]
+    except ValueError as error:
+        raise MeasurementError(f"{path.name}: unparsed line ({error})") from None
+    if any(len(row) != len(header) for row in values):
+        raise MeasurementError(f"{path.name}: a row does not match the header")
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index]
+        # complex vectors take two columns under the same name
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = [complex(row[index], row[index + 1]) for row in values]
+            index += 2
+        else:
+            columns[name] = [row[index] for row in values]
+            index += 1
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"no column {name}")
+    return table[name]
+
+
+# Settling
+
+def final_value(time, signal, window):
+    """Mean of the signal over the last window seconds."""
+    if len(time) != len(signal) or len(time) < 2:
+        raise MeasurementError("waveform too short or ragged")
+    start = time[-1] - window
+    tail = [value for t, value in zip(time, signal) if t >= start]
+    return sum(tail) / len(tail)
+
+
+def settling_time(time, signal, start, tolerance=0.01, final=None, window=2e-6):
+    """Time after start until the signal stays within tolerance of its final value."""
+    if final is None:
+        final = final_value(time, signal, window)
+    if final == 0:
+        raise MeasurementError("final value is zero")
+    if time[-1] <= start:
+        raise MeasurementError("waveform ends before the start time")
+    band = abs(final) * tolerance
+    last_outside = None
+    for t, value in zip(time, signal):
+        if abs(value - final) > band:
+            last_outside = t
+    if last_outside is None or last_outside <= start:
+        return 0.0
+    return last_outside - start
+
+
+# Loop gain
+
+def loop_gain_tian(v_return, v_forward, i_probe, i_injected=1.0):
+    """Loop gain T from the voltage run and the current run of Tian's method.
+
+    v_return, v_forward: return-side and forward-side node voltages with the
+    series source at 1 V. i_probe: the series source's branch current in the
+    current run, taken positive into the forward side.
+    """
+    gains = []
+    for va, vb, ib in zip(v_return, v_forward, i_probe):
+        if vb == 0 or ib == 0:
+            raise MeasurementError("zero forward signal in the loop runs")
+        t_voltage = -va / vb
+        t_current = (i_injected - ib) / ib
+        denominator = t_voltage + t_current + 2
+        if denominator == 0:
+            raise MeasurementError("loop gain undefined")
+        gains.append((t_voltage * t_current - 1) / denominator)
+    return gains
+
+
+def unwrapped_phase_deg(gains):
+    phases = []
+    previous = None
+    offset = 0.0
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if previous is not None:
+            while phase + offset - previous > 180:
+                offset -= 360
+            while phase + offset - previous < -180:
+                offset += 360
+        previous = phase + offset
+        phases.append(previous)
+    return phases
+
+
+def _log_interpolate(f1, f2, y1, y2, target):
+    if y1 == y2:
+        return f1
+    share = (target - y1) / (y2 - y1)
+    return 10 ** (math.log10(f1) + share * (math.log10(f2) - math.log10(f1)))
+
+
+def margins(freq, gains):
+    """Phase margin (deg), gain margin (dB) and crossover (Hz) of a loop gain.
+
+    The phase lag is taken relative to 0 deg, the phase of negative feedback at
+    low frequency, and a lag below zero (a phase that rises) counts modulo 360,
+    so that such a loop reports a negative margin.
+    """
+    if len(freq) != len(gains) or len(freq) < 3:
+        raise MeasurementError("loop gain too short or ragged")
+    if any(f2 <= f1 for f1, f2 in zip(freq, freq[1:])):
+        raise MeasurementError("frequencies do not rise")
+    magnitude_db = [20 * math.log10(abs(gain)) if gain != 0 else -400.0 for gain in gains]
+    phase = unwrapped_phase_deg(gains)
+    if abs(phase[0]) > 90:
+        raise MeasurementError(f"loop is not negative at low frequency (phase {phase[0]:.1f} deg)")
+    if magnitude_db[0] <= 0:
+        raise MeasurementError("loop gain below unity at the lowest frequency")
+    lag = [-value for value in phase]
+
+    crossover = None
+    for k in range(len(freq) - 1):
+        if magnitude_db[k] > 0 >= magnitude_db[k + 1]:
+            crossover = _log_interpolate(freq[k], freq[k + 1], magnitude_db[k], magnitude_db[k + 1], 0.0)
+            share = (math.log10(crossover) - math.log10(freq[k])) / (math.log10(freq[k + 1]) - math.log10(freq[k]))
+            lag_at_crossover = lag[k] + share * (lag[k + 1] - lag[k])
+            break
+    if crossover is None:
+        raise MeasurementError("no unity-gain crossover in the frequency range")
+    phase_margin = 180.0 - (lag_at_crossover % 360.0)
+
+    gain_margin = None
+    for k in range(len(freq) - 1):
+        if abs(lag[k]) < 180 <= abs(lag[k + 1]):
+            level = _log_interpolate(freq[k], freq[k + 1], abs(lag[k]), abs(lag[k + 1]), 180.0)
+            share = (math.log10(level) - math.log10(freq[k])) / (math.log10(freq[k + 1]) - math.log10(freq[k]))
+            gain_margin = -(magnitude_db[k] + share * (magnitude_db[k + 1] - magnitude_db[k]))
+            break
+    if gain_margin is None:
+        # the phase never reaches 180 deg, so the gain at the top frequency bounds the margin
+        gain_margin = -magnitude_db[-1]
+    return phase_margin, gain_margin, crossover
+
+
+# Operating point check
+
+def board_resistance(rext, temp):
+    return rext * (1 + REXT_TC1 * (temp - TNOM))
+
+
+def check_bias_current(ibias_ua, corner):
+    """Reason why the bias branch current is off its corner window, empty when it is on."""
+    if corner not in BIAS_WINDOW_UA:
+        return [f"no bias window for corner {corner}"]
+    low, high = BIAS_WINDOW_UA[corner]
+    if not low <= ibias_ua <= high:
+        return [f"bias branch current {ibias_ua:.4g} uA is outside {low} to {high} uA"]
+    return []
+
+
+def check_operating_point(ires_ua, ibias_ua, vref, rext, temp, corner):
+    """Reasons why an operating point is not the regulated one, empty when it is."""
+    problems = []
+    expected_ua = vref / board_resistance(rext, temp) * 1e6
+    if abs(ires_ua - expected_ua) > RESISTOR_TOLERANCE * expected_ua:
+        problems.append(f"resistor current {ires_ua:.4g} uA is more than 1% from {expected_ua:.4g} uA")
+    return problems + check_bias_current(ibias_ua, corner)
+
+
+def read_operating_point(folder):
+    table = read_table(Path(folder) / "op.txt")
+    return {name: values[0] for name, values in table.items()}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def operating_point_problems(folder):
+    point = read_operating_point(folder)
+    for name in ("ires_ua", "ibias_ua"):
+        if name not in point:
+            raise MeasurementError(f"op.txt has no {name}")
+    return check_operating_point(
+        point["ires_ua"], point["ibias_ua"],
+        float(environment("SIGNOFF_VREF")), float(environment("SIGNOFF_REXT")),
+        float(environment("SIGNOFF_TEMP")), environment("SIGNOFF_CORNER"))
+
+
+def operating_point_or_fail(folder):
+    problems = operating_point_problems(folder)
+    if problems:
+        raise MeasurementError("operating point rejected: " + "; ".join(problems))
+
+
+# Bench post-processing
+
+def post_loop(folder):
+    problems = operating_point_problems(folder)
+    if problems:
+        # a loop that does not regulate has no margin to claim, so both read 0
+        print("operating point rejected: " + "; ".join(problems) + "; margins reported as 0")
+        print("pm_deg = 0")
+        print("gm_db = 0")
+        return
+    voltage_run = read_table(Path(folder) / "loop_voltage.txt")
+    current_run = read_table(Path(folder) / "loop_current.txt")
+    freq = [value.real for value in column(voltage_run, "frequency")]
+    gains = loop_gain_tian(column(voltage_run, "v(ret)"), column(voltage_run, "v(fwd)"),
+                           [-value for value in column(current_run, "i(vinj)")])
+    phase_margin, gain_margin, crossover = margins(freq, gains)
+    print(f"pm_deg = {phase_margin:.4f}")
+    print(f"gm_db = {gain_margin:.4f}")
+    print(f"crossover_khz = {crossover / 1e3:.4f}")
+
+
+def post_ota(folder):
+    point = read_operating_point(folder)
+    if "ibias_ua" not in point:
+        raise MeasurementError("op.txt has no ibias_ua")
+    problems = check_bias_current(point["ibias_ua"], environment("SIGNOFF_CORNER"))
+    if problems:
+        raise MeasurementError("operating point rejected: " + "; ".join(problems))
+    print("bias branch current inside its window")
+
+
+def post_noise(folder):
+    operating_point_or_fail(folder)
+    table = read_table(Path(folder) / "noise_total.txt")
+    total = column(table, "onoise_total")[0]
+    print(f"i10_noise_na = {abs(total) * 1e9:.5g}")
+
+
+def startup_figures(path, start):
+    """Settling time after start and final value of I10, in us and uA."""
+    table = read_table(path)
+    time = column(table, "time")
+    current = column(table, "i(vm10)")
+    final = final_value(time, current, 2e-6)
+    return settling_time(time, current, start, final=final) * 1e6, final * 1e6
+
+
+def post_startup(folder):
+    folder = Path(folder)
+    settle, final = startup_figures(folder / "startup_ramp.txt", 10e-6)
+    settle_late, _ = startup_figures(folder / "startup_late.txt", 30e-6)
+    print(f"settle_us = {settle:.4f}")
+    print(f"i10_final_ua = {final:.5f}")
+    print(f"settle_late_us = {settle_late:.4f}")
+
+
+def post_slowramp(folder):
+    settle, final = startup_figures(Path(folder) / "startup_slow.txt", 10e-3)
+    print(f"settle_slow_us = {settle:.4f}")
+    print(f"i10_slow_final_ua = {final:.5f}")
+
+
+POSTS = {"loop": post_loop, "noise": post_noise, "startup": post_startup, "slowramp": post_slowramp, "ota": post_ota}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: measure.py {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    print(f"measuring {argv[1]} in {folder}")
+    try:
+        POSTS[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"measurement failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,227 @@
+"""Bench measurement tests"""
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def log_sweep(start, stop, per_decade=200):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+# settling
+
+def exponential(tau, start, stop, initial, final, step=1e-8):
+    time = [k * step for k in range(int(stop / step) + 1)]
+    signal = [initial if t < start else final + (initial - final) * math.exp(-(t - start) / tau) for t in time]
+    return time, signal
+
+
+@pytest.mark.parametrize("initial, final", [(0.0, 10e-6), (20e-6, 10e-6)])
+def test_settling_of_exponential(initial, final):
+    tau = 1e-6
+    time, signal = exponential(tau, 10e-6, 60e-6, initial, final)
+    settle = measure.settling_time(time, signal, 10e-6, final=final)
+    assert settle == pytest.approx(tau * math.log(abs(initial - final) / (0.01 * final)), rel=0.01)
+
+
+def test_settling_uses_start_time():
+    time, signal = exponential(1e-6, 30e-6, 80e-6, 0.0, 10e-6)
+    assert measure.settling_time(time, signal, 30e-6, final=10e-6) == pytest.approx(4.605e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.02), (0.02, 0.5)])
+def test_settling_takes_last_excursion(first, second):
+    time = [k * 1e-6 for k in range(101)]
+    signal = [1.0] * 101
+    signal[20] += first
+    signal[40] += second
+    assert measure.settling_time(time, signal, 10e-6, final=1.0) == pytest.approx(30e-6)
+
+
+def test_settling_of_ringing_never_settles():
+    time = [k * 1e-8 for k in range(10001)]
+    signal = [10e-6 * (1 + 0.3 * math.sin(2 * math.pi * 1e6 * t)) for t in time]
+    assert measure.settling_time(time, signal, 10e-6) > 85e-6
+
+
+def test_final_value_is_tail_mean():
+    time = [k * 1e-6 for k in range(11)]
+    signal = [0.0] * 8 + [3.0, 5.0, 7.0]
+    assert measure.final_value(time, signal, 2e-6) == pytest.approx(5.0)
+
+
+def test_zero_final_fails():
+    time = [k * 1e-6 for k in range(50)]
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(time, [0.0] * 50, 10e-6)
+
+
+# loop gain from Tian's two runs
+
+def two_port_runs(h, r):
+    """Node voltages and probe current of both runs for a return side with
+    open-circuit gain h and output impedance r times the forward side's."""
+    z_forward = 1.0
+    z_return = r * z_forward
+    # voltage run: v_fwd = v_ret + 1, current through the source into the forward side
+    v_forward = 1 / (1 - h + z_return / z_forward)
+    v_return = v_forward - 1
+    # current run: 1 A into the joined node
+    v_node = 1 / (1 / z_forward + (1 - h) / z_return)
+    i_forward = v_node / z_forward
+    return v_return, v_forward, i_forward
+
+
+@pytest.mark.parametrize("h, r", [(-10.0, 0.1), (-1000.0, 3.0), (-2.0 + 5.0j, 0.5 - 0.2j)])
+def test_tian_recovers_loop_gain(h, r):
+    v_return, v_forward, i_forward = two_port_runs(h, r)
+    (gain,) = measure.loop_gain_tian([v_return], [v_forward], [i_forward])
+    assert gain == pytest.approx(-h / (1 + r), rel=1e-9)
+
+
+def test_tian_sign_of_probe_current_matters():
+    v_return, v_forward, i_forward = two_port_runs(-10.0, 0.1)
+    (gain,) = measure.loop_gain_tian([v_return], [v_forward], [-i_forward])
+    assert abs(gain - 10 / 1.1) > 1
+
+
+# margins
+
+def three_pole(gain, pole_hz, freq):
+    return [gain / (1 + 1j * f / pole_hz) ** 3 for f in freq]
+
+
+def test_margins_of_three_equal_poles():
+    freq = log_sweep(1, 1e9)
+    phase_margin, gain_margin, crossover = measure.margins(freq, three_pole(2.0, 1e5, freq))
+    x = math.sqrt(2 ** (2 / 3) - 1)
+    assert phase_margin == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.2)
+    assert gain_margin == pytest.approx(20 * math.log10(8 / 2.0), abs=0.05)
+    assert crossover == pytest.approx(1e5 * x, rel=0.01)
+
+
+def test_margins_track_gain():
+    freq = log_sweep(1, 1e9)
+    _, low, _ = measure.margins(freq, three_pole(2.0, 1e5, freq))
+    _, high, _ = measure.margins(freq, three_pole(4.0, 1e5, freq))
+    assert low - high == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_two_pole_loop_margin():
+    freq = log_sweep(1, 1e9)
+    p1, p2, t0 = 1e2, 1e6, 1e4
+    gains = [t0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2)) for f in freq]
+    phase_margin, _, crossover = measure.margins(freq, gains)
+    # |T| = 1 in closed form
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - t0 ** 2
+    fc = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+    assert crossover == pytest.approx(fc, rel=0.01)
+    assert phase_margin == pytest.approx(expected, abs=0.2)
+
+
+def test_rising_phase_gives_negative_margin():
+    freq = log_sweep(1, 1e8)
+    gains = [10.0 / (1 - 1j * f / 1e3) for f in freq]
+    phase_margin, _, _ = measure.margins(freq, gains)
+    x = math.sqrt(99)
+    assert phase_margin == pytest.approx(math.degrees(math.atan(x)) - 180, abs=0.3)
+    assert phase_margin < 0
+
+
+def test_positive_feedback_at_dc_fails():
+    freq = log_sweep(1, 1e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.margins(freq, three_pole(-2.0, 1e5, freq))
+
+
+def test_dead_loop_has_no_margin():
+    freq = log_sweep(1, 1e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.margins(freq, three_pole(0.01, 1e5, freq))
+
+
+def test_falling_frequencies_fail():
+    freq = log_sweep(1, 1e9)[::-1]
+    with pytest.raises(measure.MeasurementError):
+        measure.margins(freq, three_pole(2.0, 1e5, freq))
+
+
+# operating point
+
+def test_regulated_point_passes():
+    assert measure.check_operating_point(10.0, 1.0, 1.2, 120000.0, 27.0, "typical") == []
+
+
+def test_resistor_current_uses_board_temperature():
+    expected = 1.2 / (120120.0 * (1 + 10e-6 * 67)) * 1e6
+    assert measure.check_operating_point(expected, 0.78, 1.2, 120120.0, -40.0, "slow_cold") == []
+    assert measure.check_operating_point(expected * 1.012, 0.78, 1.2, 120120.0, -40.0, "slow_cold")
+
+
+@pytest.mark.parametrize("ires, ibias", [(9.8, 1.0), (10.0, 0.05), (0.0, 0.0), (10.0, 5.0)])
+def test_off_point_is_rejected(ires, ibias):
+    assert measure.check_operating_point(ires, ibias, 1.2, 120000.0, 27.0, "typical")
+
+
+def test_unknown_corner_is_rejected():
+    assert measure.check_operating_point(10.0, 1.0, 1.2, 120000.0, 27.0, "nokit_corner")
+
+
+# files
+
+def test_table_reads_real_and_complex(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" frequency v(a) v(a) x\n 1.0 2.0 -3.0 4.0\n 10.0 5.0 6.0 7.0\n")
+    table = measure.read_table(path)
+    assert table["v(a)"] == [complex(2, -3), complex(5, 6)]
+    assert table["x"] == [4.0, 7.0]
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" time i(vm10)\n 0.0 1e-6\n 1e-6 nan?\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_post_without_files_exits_nonzero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup"]) == 1
+    assert "measurement failed" in capsys.readouterr().out
+
+
+def test_loop_post_rejects_dead_operating_point(tmp_path, monkeypatch, capsys):
+    (tmp_path / "op.txt").write_text(" ires_ua ibias_ua\n 0.02 0.0\n")
+    for name, value in (("CORNER", "typical"), ("VREF", "1.2"), ("REXT", "120000"), ("TEMP", "27")):
+        monkeypatch.setenv("SIGNOFF_" + name, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) == 0
+    out = capsys.readouterr().out
+    assert "operating point rejected" in out
+    assert "gm_db = 0\n" in out and "pm_deg = 0\n" in out
+
+
+def test_loop_post_without_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) == 1
+
+
+@pytest.mark.parametrize("ibias, accepted", [(1.0, True), (0.5, False), (1.6, False)])
+def test_ota_post_checks_bias_window(tmp_path, monkeypatch, capsys, ibias, accepted):
+    (tmp_path / "op.txt").write_text(f" ibias_ua\n {ibias}\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert (measure.main(["measure.py", "ota"]) == 0) == accepted

@@ -1,0 +1,127 @@
+"""Netlist structure tests"""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CIRCUITS = ROOT / "circuits"
+BLOCKS = ["amris_bias", "amris_ota", "amris_output", "amris_mirror", "amris_core", "amris"]
+PORTS = {
+    "amris_bias": "vdda vssa vbn vbnc vbp vbpc vbpo",
+    "amris_ota": "vdda vssa inp inn out fold vbn vbnc vbp vbpc",
+    "amris_output": "vdda gate vbpo res",
+    "amris_mirror": "vdda gate vbpo i10 i1",
+    "amris_core": "vdda vssa vref fb res i10 i1 vbn vbnc vbp vbpc vbpo",
+    "amris": "vdda vssa vref rext i10 i1",
+}
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
+KIT_MAX_LENGTH_UM = 10.0
+KIT_MAX_FINGER_WIDTH_UM = 10.0
+
+
+def logical_lines(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(block):
+    lines = logical_lines(CIRCUITS / f"{block}.spice")
+    header = lines[0].split()
+    assert header[0].lower() == ".subckt" and header[1] == block
+    assert lines[-1].split()[0].lower() == ".ends"
+    return header[2:], lines[1:-1]
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def micrometres(value):
+    match = re.fullmatch(r"([0-9.]+)u", value)
+    assert match, f"size {value} is not in um"
+    return float(match.group(1))
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_ports_are_the_plan(block):
+    ports, _ = subcircuit(block)
+    assert " ".join(ports) == PORTS[block]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_blocks_are_kit_devices_and_own_blocks(block):
+    _, body = subcircuit(block)
+    for line in body:
+        words = line.split()
+        # every element is a subcircuit instance, never an ideal source, switch or amplifier
+        assert words[0][0] in "xX", f"{block}: {line}"
+        target = [word for word in words[1:] if "=" not in word][-1]
+        assert target in KIT_DEVICES or target in BLOCKS, f"{block}: {line}"
+        if target in BLOCKS:
+            assert "m" not in parameters(words), f"{block}: m= on own block: {line}"
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_mos_sizes_inside_kit_range(block):
+    _, body = subcircuit(block)
+    for line in body:
+        words = line.split()
+        if not any(word.startswith("sg13_hv_") for word in words):
+            continue
+        values = parameters(words)
+        fingers = int(values.get("ng", "1"))
+        assert micrometres(values["l"]) <= KIT_MAX_LENGTH_UM, line
+        assert micrometres(values["w"]) / fingers <= KIT_MAX_FINGER_WIDTH_UM, line
+        assert "m" not in values, f"matched devices are repeated, not multiplied: {line}"
+
+
+def unit_count(block, drain):
+    _, body = subcircuit(block)
+    return sum(1 for line in body if line.split()[0].startswith("XU") and line.split()[1] == drain)
+
+
+def test_unit_counts():
+    # each unit is two series devices, the upper one on the shared drain node
+    assert unit_count("amris_output", "tap") == 20
+    assert unit_count("amris_mirror", "tap10") == 20
+    assert unit_count("amris_mirror", "tap1") == 2
+
+
+def test_generated_arrays_match_generator(tmp_path):
+    copy = tmp_path / "circuits"
+    copy.mkdir()
+    shutil.copy(CIRCUITS / "make_units.py", copy)
+    subprocess.run([sys.executable, str(copy / "make_units.py")], check=True, capture_output=True)
+    for name in ("amris_output.spice", "amris_mirror.spice"):
+        assert (copy / name).read_text() == (CIRCUITS / name).read_text(), f"{name} differs from its generator"
+
+
+def test_macro_joins_fb_to_res():
+    _, body = subcircuit("amris")
+    core = next(line.split() for line in body if line.split()[-1] == "amris_core")
+    ports = dict(zip(PORTS["amris_core"].split(), core[1:-1]))
+    assert ports["fb"] == ports["res"] == "rext"
+
+
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
+def test_fault_patch_is_marked_and_applies(patch, tmp_path):
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    shutil.copytree(CIRCUITS, tmp_path / "circuits")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -1,0 +1,78 @@
+# Amris
+
+Amris is a bias-current generator hard macro on IHP SG13G2 for the column readout of an automotive image sensor. It forces a 1.2 V bandgap voltage across an off-chip 120 kOhm resistor and mirrors the resulting 10 uA into two column-bias outputs, I10 at 1:1 and I1 at 10:1 down, untrimmed, from -40 C to 125 C on a 2.7 V to 3.6 V supply. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor.
+
+A folded-cascode OTA compares the resistor node with the reference and drives the gate bank of a PMOS unit array, in which the reference device and both output mirrors are units of one block. The loop is compensated by a 5 pF MIM capacitor from the resistor node into the OTA's output-side folding node (indirect feedback compensation). A self-biased cascode beta multiplier with its own start-up feeds the OTA and every cascode.
+
+```
+                      vdda
+   +--------------+    |      gate bank                      +---------> i10 (20 units)
+   | amris_bias   |    |   +----------------------------+----+
+   | and start-up |----+   |                            |    +---------> i1  (2 units)
+   +--------------+        |                            |   amris_mirror
+     vbn vbnc vbp vbpc vbpo|                     +-------------+
+          |          +-----+-----+               | amris_output|
+ vref ----+--------->| inn       |               | 20 units    |
+                     | amris_ota out------------>| and cascode |
+ fb  -------+------->| inp  fold |               |         res +----+----> rext pin
+            |        +-------+---+               +-------------+    |
+            |                |        Cc 5 pF (cap_cmim)            |     120 kOhm
+            |                +-----------||-------------------------+     off chip
+            +-------------------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/amris.toml`, the run that `make test` makes, on the schematic with estimated wire loads. No layout exists yet, so no figure is extracted, and no figure comes from a model. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives, 120.20 kOhm board resistor at temperature) and fast_hot (ff, 3.6 V, 125 C, bcs passives, 119.76 kOhm).
+
+| Figure | Limit | typical | slow_cold | fast_hot | Source |
+| --- | --- | --- | --- | --- | --- |
+| I10 (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | schematic |
+| I1 (uA) | 0.97 to 1.02 | 1.0001 | 0.9983 | 1.0022 | schematic |
+| I10 mismatch sigma, 30 seeds (%) | at most 0.5 | | 0.24 | | schematic |
+| I1 mismatch sigma, 30 seeds (%) | at most 0.7 | | 0.44 | | schematic |
+| Phase margin (deg) | at least 55 | 77.3 | 80.6 | 72.4 | schematic |
+| Gain margin (dB) | at least 10 | 18.4 | 18.8 | 18.0 | schematic |
+| Loop crossover (kHz) | | 160 | 140 | 179 | schematic |
+| Settling after a 10 us supply ramp (us) | at most 20 | 2.7 | 2.0 | 2.1 | schematic |
+| Settling after a late reference (us) | at most 20 | 4.9 | 5.0 | 4.6 | schematic |
+| I10 at the end of a 10 ms supply ramp (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | schematic |
+| I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.014 | 0.015 | schematic |
+| Quiescent current, outputs excluded (uA) | at most 50 | 22.2 | | | schematic |
+| I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | schematic |
+| OTA DC gain (dB) | at least 63.5 | 105.3 | 105.7 | 84.2 | schematic |
+| OTA cascode gm over pair gm | at least 3 | 5.6 | 5.9 | 5.5 | schematic |
+
+The rows still open, and the parts not built yet (the drawn core, the model, the yield estimate, the datasheet, two of the planned faults, the crossing runs and the shorted-pin clamp), are listed in `signoff/pending`, which `make test` prints.
+
+## Use
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the kit's OSDI models, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make sim     # dc bench at the typical corner: I10, I1 and the quiescent current
+make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+```
+
+Both targets first set up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. To work on one bench at one corner, run `signoff sim signoff/amris.toml BENCH --corner typical --samples 0`.
+
+## Contents
+
+| Folder | Contents |
+| --- | --- |
+| circuits/ | The six subcircuits: amris_bias, amris_ota, amris_output, amris_mirror, amris_core and the macro amris. `make_units.py` types out the two unit arrays. |
+| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias), the bench-side circuits in `environment.spice`, and `measure.py` for margins, settling and the operating-point check |
+| signoff/ | The locked limits, the sign-off configuration and the pending list |
+| tests/ | pytest cases, and the planted faults in `tests/faults/` |
+| doc/ | Design note, design review and the failure notes |
+
+## Pins
+
+| Pin | Kind | Range | Function |
+| --- | --- | --- | --- |
+| vdda | supply | 2.7 V to 3.6 V | Analog supply |
+| vssa | ground | 0 V | Analog ground and substrate |
+| vref | input | 1.2 V | Bandgap voltage, gate load only |
+| rext | analog | 1.2 V | Off-chip 120 kOhm, 0.1%, 10 ppm/K resistor to vssa, with up to 5 pF of pad and board |
+| i10 | output | 0.5 V to vdda - 0.75 V | 10 uA into a column mirror |
+| i1 | output | 0.5 V to vdda - 0.75 V | 1 uA into a column mirror |
