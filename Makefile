@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup sim test pytest signoff units clean
+.PHONY: all setup sim bench test pytest signoff units clean
 
 all: test
 
@@ -24,6 +24,12 @@ units: setup
 # dc bench at the typical corner
 sim: setup
 	signoff sim signoff/amris.toml dc --corner typical --samples 0
+
+# one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
+BENCH ?= dc
+CORNER ?= typical
+bench: setup
+	signoff sim signoff/amris.toml $(BENCH) --corner $(CORNER) --samples 0
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

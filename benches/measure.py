@@ -271,6 +271,10 @@ def startup_figures(path, start):
     time = column(table, "time")
     current = column(table, "i(vm10)")
     final = final_value(time, current, 2e-6)
+    if final == 0:
+        # a dead output never reaches a working value, so it counts as unsettled to the end
+        print(f"{path.name}: I10 ends at zero")
+        return (time[-1] - start) * 1e6, 0.0
     return settling_time(time, current, start, final=final) * 1e6, final * 1e6
 
 
@@ -289,7 +293,13 @@ def post_slowramp(folder):
     print(f"i10_slow_final_ua = {final:.5f}")
 
 
-POSTS = {"loop": post_loop, "noise": post_noise, "startup": post_startup, "slowramp": post_slowramp, "ota": post_ota}
+POSTS = {
+    "loop": post_loop,
+    "noise": post_noise,
+    "startup": post_startup,
+    "slowramp": post_slowramp,
+    "ota": post_ota,
+}
 
 
 def main(argv):

@@ -225,3 +225,11 @@ def test_ota_post_checks_bias_window(tmp_path, monkeypatch, capsys, ibias, accep
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert (measure.main(["measure.py", "ota"]) == 0) == accepted
+
+
+def test_dead_output_counts_as_unsettled(tmp_path):
+    rows = "".join(f" {k * 1e-6:.6e} 0.0\n" for k in range(81))
+    (tmp_path / "startup_ramp.txt").write_text(" time i(vm10)\n" + rows)
+    settle, final = measure.startup_figures(tmp_path / "startup_ramp.txt", 10e-6)
+    assert final == 0.0
+    assert settle == pytest.approx(70.0)

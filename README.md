@@ -54,7 +54,7 @@ make sim     # dc bench at the typical corner: I10, I1 and the quiescent current
 make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-Both targets first set up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. To work on one bench at one corner, run `signoff sim signoff/amris.toml BENCH --corner typical --samples 0`.
+Both targets first set up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners.
 
 ## Contents
 
