@@ -2,7 +2,7 @@
 .subckt amris_bias vdda vssa vbn vbnc vbp vbpc vbpo
 
 * core PMOS mirror
-* same 4u/8u unit as the vbp reference, so every PMOS source in the block matches
+* 4u/8u, the same length as the vbp reference
 xmp1 pa pg vdda vdda sg13_hv_pmos w=4u l=8u
 xmp2 pb pg vdda vdda sg13_hv_pmos w=4u l=8u
 * widest short device, so the mirror keeps about 0.4 V of Vsd under vbpc
@@ -23,7 +23,7 @@ xmn2c nb ng src vssa sg13_hv_nmos w=4u l=4u
 xmn2d nb ng src vssa sg13_hv_nmos w=4u l=4u
 
 * source resistor
-* three 300-square segments, about 78 kOhm, set 1 uA at typical
+* three 100-square segments, about 78 kOhm, set 1 uA at typical
 xr1 src r1 vssa rppd w=1u l=100u
 xr2 r1 r2 vssa rppd w=1u l=100u
 xr3 r2 vssa vssa rppd w=1u l=100u
