@@ -22,8 +22,8 @@ units: setup
 	$(PYTHON) circuits/make_units.py
 
 # dc bench at the typical corner
-sim: setup
-	signoff sim signoff/amris.toml dc --corner typical --samples 0
+sim:
+	@$(MAKE) --no-print-directory bench BENCH=dc CORNER=typical
 
 # one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
 BENCH ?= dc

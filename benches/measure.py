@@ -210,19 +210,23 @@ def environment(name):
     return value
 
 
-def operating_point_problems(folder):
+def operating_point(folder, names):
     point = read_operating_point(folder)
-    for name in ("ires_ua", "ibias_ua"):
+    for name in names:
         if name not in point:
             raise MeasurementError(f"op.txt has no {name}")
+    return point
+
+
+def operating_point_problems(folder):
+    point = operating_point(folder, ("ires_ua", "ibias_ua"))
     return check_operating_point(
         point["ires_ua"], point["ibias_ua"],
         float(environment("SIGNOFF_VREF")), float(environment("SIGNOFF_REXT")),
         float(environment("SIGNOFF_TEMP")), environment("SIGNOFF_CORNER"))
 
 
-def operating_point_or_fail(folder):
-    problems = operating_point_problems(folder)
+def fail_on(problems):
     if problems:
         raise MeasurementError("operating point rejected: " + "; ".join(problems))
 
@@ -249,17 +253,13 @@ def post_loop(folder):
 
 
 def post_ota(folder):
-    point = read_operating_point(folder)
-    if "ibias_ua" not in point:
-        raise MeasurementError("op.txt has no ibias_ua")
-    problems = check_bias_current(point["ibias_ua"], environment("SIGNOFF_CORNER"))
-    if problems:
-        raise MeasurementError("operating point rejected: " + "; ".join(problems))
+    point = operating_point(folder, ("ibias_ua",))
+    fail_on(check_bias_current(point["ibias_ua"], environment("SIGNOFF_CORNER")))
     print("bias branch current inside its window")
 
 
 def post_noise(folder):
-    operating_point_or_fail(folder)
+    fail_on(operating_point_problems(folder))
     table = read_table(Path(folder) / "noise_total.txt")
     total = column(table, "onoise_total")[0]
     print(f"i10_noise_na = {abs(total) * 1e9:.5g}")
