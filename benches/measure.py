@@ -6,13 +6,15 @@ import os
 import sys
 from pathlib import Path
 
-# Bias branch current window of each corner, in uA
-BIAS_WINDOW_UA = {
-    "typical": (0.8, 1.25),
-    "slow_cold": (0.6, 0.95),
-    "fast_hot": (1.15, 1.75),
-}
+# Bias branch current, fitted to the bias bench at 3.3 V over tt, ss, ff, sf, fs and -40 C to 125 C
+# with typical rppd. The rppd corners move it by -13% and +17%, which the window takes in.
+BIAS_TYPICAL_UA = 1.012
+BIAS_PROCESS_FACTOR = {"tt": 1.0, "ss": 1.021, "ff": 0.979, "sf": 1.010, "fs": 0.989}
+BIAS_TEMP_LINEAR = 2.2e-3
+BIAS_TEMP_QUADRATIC = 2.94e-6
+BIAS_WINDOW = (0.80, 1.25)
 RESISTOR_TOLERANCE = 0.01
+DEAD_SHARE = 0.5
 REXT_TC1 = -10e-6
 TNOM = 27.0
 
@@ -135,7 +137,8 @@ def margins(freq, gains):
 
     The phase lag is taken relative to 0 deg, the phase of negative feedback at
     low frequency, and a lag below zero (a phase that rises) counts modulo 360,
-    so that such a loop reports a negative margin.
+    so that such a loop reports a negative margin. A lag beyond a full turn at
+    crossover is no margin at all and fails.
     """
     if len(freq) != len(gains) or len(freq) < 3:
         raise MeasurementError("loop gain too short or ragged")
@@ -158,6 +161,8 @@ def margins(freq, gains):
             break
     if crossover is None:
         raise MeasurementError("no unity-gain crossover in the frequency range")
+    if lag_at_crossover > 360.0:
+        raise MeasurementError(f"phase lag of {lag_at_crossover:.1f} deg at crossover, beyond a full turn")
     phase_margin = 180.0 - (lag_at_crossover % 360.0)
 
     gain_margin = None
@@ -179,23 +184,40 @@ def board_resistance(rext, temp):
     return rext * (1 + REXT_TC1 * (temp - TNOM))
 
 
-def check_bias_current(ibias_ua, corner):
-    """Reason why the bias branch current is off its corner window, empty when it is on."""
-    if corner not in BIAS_WINDOW_UA:
-        return [f"no bias window for corner {corner}"]
-    low, high = BIAS_WINDOW_UA[corner]
+def expected_current(vref, rext, temp):
+    """Regulated resistor current, vref over the board resistor at temperature, in A."""
+    return vref / board_resistance(rext, temp)
+
+
+def bias_window_ua(process, temp):
+    """Window of a healthy bias branch current at this process and temperature, in uA.
+
+    The bias current is PTAT, so the window follows temperature instead of a corner's name.
+    """
+    if process not in BIAS_PROCESS_FACTOR:
+        raise MeasurementError(f"no bias current fit for process {process}")
+    rise = temp - TNOM
+    nominal = BIAS_TYPICAL_UA * BIAS_PROCESS_FACTOR[process] * (
+        1 + BIAS_TEMP_LINEAR * rise + BIAS_TEMP_QUADRATIC * rise * rise)
+    return nominal * BIAS_WINDOW[0], nominal * BIAS_WINDOW[1]
+
+
+def check_bias_current(ibias_ua, process, temp):
+    """Reason why the bias branch current is off its window, empty when it is on."""
+    low, high = bias_window_ua(process, temp)
+    print(f"bias window at {process}, {temp:g} C: {low:.4g} uA to {high:.4g} uA")
     if not low <= ibias_ua <= high:
-        return [f"bias branch current {ibias_ua:.4g} uA is outside {low} to {high} uA"]
+        return [f"bias branch current {ibias_ua:.4g} uA is outside {low:.4g} to {high:.4g} uA"]
     return []
 
 
-def check_operating_point(ires_ua, ibias_ua, vref, rext, temp, corner):
+def check_operating_point(ires_ua, ibias_ua, vref, rext, temp, process):
     """Reasons why an operating point is not the regulated one, empty when it is."""
     problems = []
-    expected_ua = vref / board_resistance(rext, temp) * 1e6
+    expected_ua = expected_current(vref, rext, temp) * 1e6
     if abs(ires_ua - expected_ua) > RESISTOR_TOLERANCE * expected_ua:
         problems.append(f"resistor current {ires_ua:.4g} uA is more than 1% from {expected_ua:.4g} uA")
-    return problems + check_bias_current(ibias_ua, corner)
+    return problems + check_bias_current(ibias_ua, process, temp)
 
 
 def read_operating_point(folder):
@@ -223,7 +245,12 @@ def operating_point_problems(folder):
     return check_operating_point(
         point["ires_ua"], point["ibias_ua"],
         float(environment("SIGNOFF_VREF")), float(environment("SIGNOFF_REXT")),
-        float(environment("SIGNOFF_TEMP")), environment("SIGNOFF_CORNER"))
+        float(environment("SIGNOFF_TEMP")), environment("SIGNOFF_PROCESS"))
+
+
+def corner_expected_current():
+    return expected_current(float(environment("SIGNOFF_VREF")), float(environment("SIGNOFF_REXT")),
+                            float(environment("SIGNOFF_TEMP")))
 
 
 def fail_on(problems):
@@ -254,7 +281,8 @@ def post_loop(folder):
 
 def post_ota(folder):
     point = operating_point(folder, ("ibias_ua",))
-    fail_on(check_bias_current(point["ibias_ua"], environment("SIGNOFF_CORNER")))
+    fail_on(check_bias_current(point["ibias_ua"], environment("SIGNOFF_PROCESS"),
+                               float(environment("SIGNOFF_TEMP"))))
     print("bias branch current inside its window")
 
 
@@ -265,30 +293,38 @@ def post_noise(folder):
     print(f"i10_noise_na = {abs(total) * 1e9:.5g}")
 
 
-def startup_figures(path, start):
-    """Settling time after start and final value of I10, in us and uA."""
+def startup_figures(path, start, expected):
+    """Settling time after start, final value and peak of I10, in us and uA.
+
+    A final value below half of the expected current is a dead or half-started output, which
+    counts as unsettled to the end of the run, however flat it lies.
+    """
     table = read_table(path)
     time = column(table, "time")
     current = column(table, "i(vm10)")
     final = final_value(time, current, 2e-6)
-    if final == 0:
-        # a dead output never reaches a working value, so it counts as unsettled to the end
-        print(f"{path.name}: I10 ends at zero")
-        return (time[-1] - start) * 1e6, 0.0
-    return settling_time(time, current, start, final=final) * 1e6, final * 1e6
+    peak = max(current)
+    if final < DEAD_SHARE * expected:
+        print(f"{path.name}: I10 ends at {final * 1e6:.4g} uA, below half of {expected * 1e6:.4g} uA")
+        return (time[-1] - start) * 1e6, final * 1e6, peak * 1e6
+    return settling_time(time, current, start, final=final) * 1e6, final * 1e6, peak * 1e6
 
 
 def post_startup(folder):
     folder = Path(folder)
-    settle, final = startup_figures(folder / "startup_ramp.txt", 10e-6)
-    settle_late, _ = startup_figures(folder / "startup_late.txt", 30e-6)
+    expected = corner_expected_current()
+    settle, final, peak = startup_figures(folder / "startup_ramp.txt", 10e-6, expected)
+    settle_late, final_late, peak_late = startup_figures(folder / "startup_late.txt", 30e-6, expected)
     print(f"settle_us = {settle:.4f}")
     print(f"i10_final_ua = {final:.5f}")
+    print(f"i10_peak_ua = {peak:.5f}")
     print(f"settle_late_us = {settle_late:.4f}")
+    print(f"i10_late_final_ua = {final_late:.5f}")
+    print(f"i10_late_peak_ua = {peak_late:.5f}")
 
 
 def post_slowramp(folder):
-    settle, final = startup_figures(Path(folder) / "startup_slow.txt", 10e-3)
+    settle, final, _ = startup_figures(Path(folder) / "startup_slow.txt", 10e-3, corner_expected_current())
     print(f"settle_slow_us = {settle:.4f}")
     print(f"i10_slow_final_ua = {final:.5f}")
 

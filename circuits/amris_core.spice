@@ -11,10 +11,4 @@ XCC fold res cap_cmim w=57.7u l=57.7u
 * reference device and output mirrors on one gate bank
 XOUT vdda gate vbpo res amris_output
 XMIR vdda gate vbpo i10 i1 amris_mirror
-
-* estimated wire loads
-* gate bank spans the 42-unit array
-XWG gate vssa cparasitic c=150f
-XWR res vssa cparasitic c=60f
-XWF fb vssa cparasitic c=20f
 .ends amris_core

@@ -44,9 +44,4 @@ Xmmir1b mira1 diode vssa vssa sg13_hv_nmos w=8u l=8u
 Xmmir2a mirb diode mirb1 vssa sg13_hv_nmos w=8u l=8u
 Xmmir2b mirb1 diode vssa vssa sg13_hv_nmos w=8u l=8u
 
-* wire loads
-Xcpfolda folda vssa cparasitic c=30f
-Xcpfold fold vssa cparasitic c=30f
-Xcpout out vssa cparasitic c=50f
-
 .ends amris_ota

@@ -148,6 +148,23 @@ def test_dead_loop_has_no_margin():
         measure.margins(freq, three_pole(0.01, 1e5, freq))
 
 
+def test_lag_beyond_a_turn_fails():
+    # one pole at 10 Hz and a delay, 90 + 310 = 400 deg of lag at the 100 kHz crossover
+    freq = log_sweep(1, 1e9)
+    delay = math.radians(310) / (2 * math.pi * 1e5)
+    gains = [1e4 / (1 + 1j * f / 10) * cmath.exp(-2j * math.pi * f * delay) for f in freq]
+    with pytest.raises(measure.MeasurementError, match="full turn"):
+        measure.margins(freq, gains)
+
+
+def test_lag_short_of_a_turn_passes():
+    freq = log_sweep(1, 1e9)
+    delay = math.radians(30) / (2 * math.pi * 1e5)
+    gains = [1e4 / (1 + 1j * f / 10) * cmath.exp(-2j * math.pi * f * delay) for f in freq]
+    phase_margin, _, _ = measure.margins(freq, gains)
+    assert phase_margin == pytest.approx(60, abs=0.5)
+
+
 def test_falling_frequencies_fail():
     freq = log_sweep(1, 1e9)[::-1]
     with pytest.raises(measure.MeasurementError):
@@ -157,22 +174,57 @@ def test_falling_frequencies_fail():
 # operating point
 
 def test_regulated_point_passes():
-    assert measure.check_operating_point(10.0, 1.0, 1.2, 120000.0, 27.0, "typical") == []
+    assert measure.check_operating_point(10.0, 1.0, 1.2, 120000.0, 27.0, "tt") == []
 
 
 def test_resistor_current_uses_board_temperature():
     expected = 1.2 / (120120.0 * (1 + 10e-6 * 67)) * 1e6
-    assert measure.check_operating_point(expected, 0.78, 1.2, 120120.0, -40.0, "slow_cold") == []
-    assert measure.check_operating_point(expected * 1.012, 0.78, 1.2, 120120.0, -40.0, "slow_cold")
+    assert measure.check_operating_point(expected, 0.78, 1.2, 120120.0, -40.0, "ss") == []
+    assert measure.check_operating_point(expected * 1.012, 0.78, 1.2, 120120.0, -40.0, "ss")
 
 
 @pytest.mark.parametrize("ires, ibias", [(9.8, 1.0), (10.0, 0.05), (0.0, 0.0), (10.0, 5.0)])
 def test_off_point_is_rejected(ires, ibias):
-    assert measure.check_operating_point(ires, ibias, 1.2, 120000.0, 27.0, "typical")
+    assert measure.check_operating_point(ires, ibias, 1.2, 120000.0, 27.0, "tt")
 
 
-def test_unknown_corner_is_rejected():
-    assert measure.check_operating_point(10.0, 1.0, 1.2, 120000.0, 27.0, "nokit_corner")
+def test_unknown_process_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.check_operating_point(10.0, 1.0, 1.2, 120000.0, 27.0, "nokit")
+
+
+# bias currents read from the bias bench: process, temperature, healthy current (uA)
+HEALTHY_BIAS = [
+    ("ss", -40.0, 0.7756), ("tt", -40.0, 1.0278), ("ff", -40.0, 0.7434),
+    ("ss", 125.0, 1.11), ("tt", 125.0, 1.4735), ("ff", 125.0, 1.0715),
+    ("sf", -40.0, 0.8860), ("sf", 125.0, 1.2700), ("fs", -40.0, 0.8664), ("fs", 125.0, 1.2452),
+]
+
+
+@pytest.mark.parametrize("process, temp, ibias", HEALTHY_BIAS)
+def test_healthy_bias_passes_at_crossings(process, temp, ibias):
+    assert measure.check_bias_current(ibias, process, temp) == []
+
+
+@pytest.mark.parametrize("process, temp, ibias", HEALTHY_BIAS)
+def test_halved_or_doubled_bias_fails(process, temp, ibias):
+    assert measure.check_bias_current(ibias / 2, process, temp)
+    assert measure.check_bias_current(ibias * 2, process, temp)
+
+
+def test_bias_window_follows_temperature():
+    cold_low, cold_high = measure.bias_window_ua("tt", -40.0)
+    hot_low, hot_high = measure.bias_window_ua("tt", 125.0)
+    # the healthy hot current sits above the cold window, and the cold one below the hot window
+    assert cold_high < 1.2585 < hot_high
+    assert hot_low > 0.87628 > cold_low
+    assert measure.check_bias_current(1.2585, "tt", -40.0)
+    assert measure.check_bias_current(0.87628, "tt", 125.0)
+
+
+def test_bias_window_is_printed(capsys):
+    measure.check_bias_current(1.0, "fs", 125.0)
+    assert "bias window at fs, 125 C" in capsys.readouterr().out
 
 
 # files
@@ -203,11 +255,15 @@ def test_post_without_files_exits_nonzero(tmp_path, monkeypatch, capsys):
     assert "measurement failed" in capsys.readouterr().out
 
 
+def set_corner(monkeypatch, folder, process="tt", temp="27"):
+    for name, value in (("PROCESS", process), ("VREF", "1.2"), ("REXT", "120000"), ("TEMP", temp)):
+        monkeypatch.setenv("SIGNOFF_" + name, value)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
 def test_loop_post_rejects_dead_operating_point(tmp_path, monkeypatch, capsys):
     (tmp_path / "op.txt").write_text(" ires_ua ibias_ua\n 0.02 0.0\n")
-    for name, value in (("CORNER", "typical"), ("VREF", "1.2"), ("REXT", "120000"), ("TEMP", "27")):
-        monkeypatch.setenv("SIGNOFF_" + name, value)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    set_corner(monkeypatch, tmp_path)
     assert measure.main(["measure.py", "loop"]) == 0
     out = capsys.readouterr().out
     assert "operating point rejected" in out
@@ -219,17 +275,61 @@ def test_loop_post_without_operating_point_fails(tmp_path, monkeypatch):
     assert measure.main(["measure.py", "loop"]) == 1
 
 
-@pytest.mark.parametrize("ibias, accepted", [(1.0, True), (0.5, False), (1.6, False)])
-def test_ota_post_checks_bias_window(tmp_path, monkeypatch, capsys, ibias, accepted):
+@pytest.mark.parametrize("process, temp, ibias, accepted", [
+    ("tt", "27", 1.0, True), ("tt", "27", 0.5, False), ("tt", "27", 1.6, False),
+    ("ss", "125", 1.11, True), ("sf", "-40", 0.886, True), ("fs", "125", 1.2452, True),
+    ("fs", "125", 0.7, False)])
+def test_ota_post_checks_bias_window(tmp_path, monkeypatch, process, temp, ibias, accepted):
     (tmp_path / "op.txt").write_text(f" ibias_ua\n {ibias}\n")
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    set_corner(monkeypatch, tmp_path, process, temp)
     assert (measure.main(["measure.py", "ota"]) == 0) == accepted
 
 
+# start-up
+
+def write_trace(path, currents, step=1e-6):
+    rows = "".join(f" {k * step:.6e} {value:.6e}\n" for k, value in enumerate(currents))
+    path.write_text(" time i(vm10)\n" + rows)
+
+
 def test_dead_output_counts_as_unsettled(tmp_path):
-    rows = "".join(f" {k * 1e-6:.6e} 0.0\n" for k in range(81))
-    (tmp_path / "startup_ramp.txt").write_text(" time i(vm10)\n" + rows)
-    settle, final = measure.startup_figures(tmp_path / "startup_ramp.txt", 10e-6)
+    write_trace(tmp_path / "startup_ramp.txt", [0.0] * 81)
+    settle, final, _ = measure.startup_figures(tmp_path / "startup_ramp.txt", 10e-6, 10e-6)
     assert final == 0.0
     assert settle == pytest.approx(70.0)
+
+
+def test_flat_nanoamp_output_counts_as_unsettled(tmp_path):
+    # decays from 1.5 nA to a flat 2 pA, as a dead output does
+    trace = [1.5e-9 * math.exp(-k / 5.0) + 2e-12 for k in range(81)]
+    write_trace(tmp_path / "startup_late.txt", trace)
+    settle, final, _ = measure.startup_figures(tmp_path / "startup_late.txt", 30e-6, 10e-6)
+    assert settle == pytest.approx(50.0)
+    assert final == pytest.approx(2e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("share, dead", [(0.45, True), (0.55, False)])
+def test_half_current_is_the_dead_line(tmp_path, share, dead):
+    write_trace(tmp_path / "startup_ramp.txt", [share * 10e-6] * 81)
+    settle, _, _ = measure.startup_figures(tmp_path / "startup_ramp.txt", 10e-6, 10e-6)
+    assert (settle == pytest.approx(70.0)) == dead
+
+
+def test_startup_peak_is_the_overshoot(tmp_path):
+    trace = [0.0] * 10 + [12e-6, 11e-6] + [10e-6] * 69
+    write_trace(tmp_path / "startup_ramp.txt", trace)
+    settle, final, peak = measure.startup_figures(tmp_path / "startup_ramp.txt", 10e-6, 10e-6)
+    assert peak == pytest.approx(12.0)
+    assert final == pytest.approx(10.0)
+    assert settle == pytest.approx(1.0)
+
+
+def test_startup_post_prints_late_final(tmp_path, monkeypatch, capsys):
+    write_trace(tmp_path / "startup_ramp.txt", [0.0] * 10 + [10e-6] * 71)
+    write_trace(tmp_path / "startup_late.txt", [2e-12] * 101)
+    set_corner(monkeypatch, tmp_path)
+    assert measure.main(["measure.py", "startup"]) == 0
+    out = capsys.readouterr().out
+    assert "settle_us = 0.0000" in out
+    assert "i10_late_final_ua = 0.00000" in out
+    assert "settle_late_us = 70.0000" in out
