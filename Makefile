@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup sim bench test pytest signoff units clean
+.PHONY: all setup sim bench test pytest signoff units units-build layout rules crossings mismatch pins clean
 
 all: test
 
@@ -21,6 +21,18 @@ setup: $(VENV)/.done
 units: setup
 	$(PYTHON) circuits/make_units.py
 
+# the same arrays in build/, which signoff compares with the committed ones
+units-build: setup
+	$(PYTHON) circuits/make_units.py --out build/units
+
+# draw the core
+layout: setup
+	$(PYTHON) layout/amris_core.py
+
+# latch-up and wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/amris_core.gds --cell amris_core
+
 # dc bench at the typical corner
 sim:
 	@$(MAKE) --no-print-directory bench BENCH=dc CORNER=typical
@@ -35,7 +47,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, then the open items
-signoff: setup
+signoff: setup units-build layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -45,7 +57,17 @@ signoff: setup
 	cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: pytest rules signoff
+
+# runs outside CI, each writing its table under runs/
+crossings: setup
+	$(PYTHON) benches/runs.py crossings
+
+mismatch: setup
+	$(PYTHON) benches/runs.py mismatch
+
+pins: setup
+	$(PYTHON) benches/runs.py pins
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 Amris dc bench
 .include $ROOT/benches/environment.spice
+.include $ROOT/circuits/amris_bias.spice
 .include $ROOT/circuits/amris_core.spice
 .include $ROOT/circuits/amris.spice
 
@@ -32,11 +33,13 @@ meas tran vres avg v(rext) from=190u to=200u
 let i10_ua = i10 * 1e6
 let i1_ua = i1 * 1e6
 let iq_ua = (-idd - i10 - i1) * 1e6
+let idd_ua = -idd * 1e6
 let ires_ua = ires * 1e6
 let rext_kohm = vres / ires / 1e3
 echo "i10_ua = $&i10_ua"
 echo "i1_ua = $&i1_ua"
 echo "iq_ua = $&iq_ua"
+echo "idd_ua = $&idd_ua"
 echo "ires_ua = $&ires_ua"
 echo "rext_kohm = $&rext_kohm"
 .endc

@@ -329,7 +329,59 @@ def post_slowramp(folder):
     print(f"i10_slow_final_ua = {final:.5f}")
 
 
+# supply steps of the headroom bench: the corner's supply until the first window end, then 30 us levels
+HEADROOM_REFERENCE_END = 100e-6
+HEADROOM_STEP = 30e-6
+HEADROOM_WINDOW = 10e-6
+HEADROOM_TOLERANCE = 0.002
+
+
+def window_mean(time, signal, end, window):
+    """Mean of the samples in the window seconds before end."""
+    values = [value for t, value in zip(time, signal) if end - window <= t <= end]
+    if not values:
+        raise MeasurementError(f"no samples before {end * 1e6:.1f} us")
+    return sum(values) / len(values)
+
+
+def headroom_levels(time, supply, current):
+    """Supply level and mean current at the end of each step, the 3.6 V reference first."""
+    if len(time) != len(supply) or len(time) != len(current) or len(time) < 2:
+        raise MeasurementError("waveform too short or ragged")
+    levels = []
+    end = HEADROOM_REFERENCE_END
+    while end <= time[-1] + 1e-9:
+        levels.append((window_mean(time, supply, end, HEADROOM_WINDOW), window_mean(time, current, end, HEADROOM_WINDOW)))
+        end += HEADROOM_STEP
+    if len(levels) < 2:
+        raise MeasurementError("the run holds no supply step")
+    return levels
+
+
+def lowest_supply(levels, tolerance=HEADROOM_TOLERANCE):
+    """Lowest step down to which every step keeps the current within tolerance of the reference."""
+    reference = levels[0][1]
+    lowest = None
+    for supply, current in levels[1:]:
+        if abs(current / reference - 1) > tolerance:
+            break
+        lowest = supply
+    if lowest is None:
+        raise MeasurementError("the current leaves its window at the first step")
+    return lowest
+
+
+def post_headroom(folder):
+    table = read_table(Path(folder) / "headroom.txt")
+    levels = headroom_levels(column(table, "time"), column(table, "v(supply)"), column(table, "i(vm10)"))
+    for supply, current in levels:
+        print(f"  {supply:.3f} V: I10 {current * 1e6:.4f} uA")
+    print(f"i10_reference_ua = {levels[0][1] * 1e6:.5f}")
+    print(f"vdd_min_v = {lowest_supply(levels):.3f}")
+
+
 POSTS = {
+    "headroom": post_headroom,
     "loop": post_loop,
     "noise": post_noise,
     "startup": post_startup,

@@ -1,6 +1,8 @@
 OTA block bench
 
+* The OTA stays on its schematic here, because the drawn core holds it inside amris_core.
 .include $ROOT/circuits/amris_bias.spice
+.include $ROOT/circuits/amris_ota.spice
 
 * supplies
 * The bias block has its own supply, so Vdda carries the OTA current alone.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Unit array netlists"""
+import argparse
 from pathlib import Path
 
 UNIT = "sg13_hv_pmos w=3u l=7u"
@@ -62,8 +63,12 @@ def mirror_block():
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Type out the unit array netlists.")
+    parser.add_argument("--out", type=Path, default=HERE, help="folder to write into (default: circuits/)")
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
     for name, lines in (("amris_output", output_block()), ("amris_mirror", mirror_block())):
-        path = HERE / f"{name}.spice"
+        path = args.out / f"{name}.spice"
         path.write_text("\n".join(lines) + "\n")
         print(f"wrote {path.name}")
 

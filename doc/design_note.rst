@@ -16,3 +16,14 @@ Why a MIM compensation capacitor
 The compensation capacitor sits between the output-side folding node (about vdda - 0.4 V) and the resistor node (1.2 V). The voltage across it therefore changes with the supply from about 1.1 V to 2.0 V, and it is near zero during power-up. A MOS capacitor built from a gate changes its value by a large factor between accumulation, depletion and inversion, and its value follows that bias. The loop's crossover is about gm1 / (2 pi Cc), and the gain margin depends on the pole pair that Cc forms with the folding node, so a capacitor that moves with the supply would move both margins with it.
 
 The kit's cap_cmim is a metal-insulator-metal capacitor of 1.5 fF/um2 with no voltage dependence and a temperature coefficient of a few ppm/K. Its spread over the corners is plus or minus 10%, which the loop bench covers at slow_cold and fast_hot. The top plate is connected to the folding node and the bottom plate, whose parasitic capacitance to the substrate is larger, to the resistor node, where the 5 pF of the pin already dominates.
+
+Layout of the core
+------------------
+
+The drawn core is one cell, ``amris_core``, written by ``layout/amris_core.py`` from the kit's PCells. The unit array (``layout/unit_array.py``) lies along the bottom, the OTA with Cc (``layout/ota.py``) along the top, and a channel of Metal4 tracks between them carries every net from one block to the other and each port out to the left edge, where it is labelled. The core measures 151.6 um by 144.9 um (21967 um2, from ``make layout``), and its picture is ``doc/amris_core_layout.png`` (``layout/plot.py``).
+
+The 42 units and a dummy at each row end stand in two rows of 23 in one NWell, inside an ntap ring on vdda. Each unit is two 3 um / 7 um devices that share their middle diffusion. The pattern string at the top of ``layout/unit_array.py`` places I1's two units at the centre of the rows and alternates reference (R) and I10 (T) units so that every column holds one of each. The reference, I10 and I1 groups then share one centroid, and ``make layout`` prints each group's distance from the array's centre (0.000 um for all three). The three cascodes stand beside the units in the same orientation, with the same 2 um fingers.
+
+In the OTA, the pair is ten 10 um / 2 um fingers in the order D A B B A A B B A D, with the dummies on vssa, and the tail stands beside it. The NMOS mirror stack and the pair each sit in a ptap ring on vssa. Each 350 um degeneration resistor is ten 35 um rppd segments in series, and the two chains stand side by side. The folding cascodes form two aligned rows of 16 fingers under one NWell with the folding sources above them. Cc is one 57.7 um square cap_cmim whose top plate reaches ``fold`` through TopVia1.
+
+``layout/rules.py`` measures the latch-up rule LU.b and the wide-metal spacing on the GDS, and ``make test`` runs it on the core. The farthest point of any N+ area from a substrate tie is 8.8 um, against 20 um.

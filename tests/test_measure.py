@@ -333,3 +333,61 @@ def test_startup_post_prints_late_final(tmp_path, monkeypatch, capsys):
     assert "settle_us = 0.0000" in out
     assert "i10_late_final_ua = 0.00000" in out
     assert "settle_late_us = 70.0000" in out
+
+
+# supply headroom
+
+def stepped_supply(start_level, levels, current_at, step=0.5e-6):
+    """A run of the headroom bench: start level until 100 us, then 30 us steps."""
+    time, supply, current = [], [], []
+    end = 100e-6 + 30e-6 * len(levels)
+    t = 0.0
+    while t <= end + 1e-12:
+        if t <= 100e-6:
+            level = start_level
+        else:
+            level = levels[min(int((t - 100e-6 - 1e-12) // 30e-6), len(levels) - 1)]
+        time.append(t)
+        supply.append(level)
+        current.append(current_at(level))
+        t += step
+    return time, supply, current
+
+
+HEADROOM_LEVELS = [round(2.8 - 0.05 * k, 2) for k in range(21)]
+
+
+def test_headroom_finds_lowest_regulating_step():
+    run = stepped_supply(3.3, HEADROOM_LEVELS, lambda v: 10e-6 if v >= 2.0 else 9.9e-6)
+    levels = measure.headroom_levels(*run)
+    assert len(levels) == 22
+    assert measure.lowest_supply(levels) == pytest.approx(2.0)
+
+
+def test_headroom_tolerance_edge():
+    # 0.19% low passes and 0.21% low fails
+    def current(v):
+        if v > 3:
+            return 10e-6
+        return 10e-6 * (1 - 0.0019) if v >= 2.4 else 10e-6 * (1 - 0.0021)
+
+    run = stepped_supply(3.3, HEADROOM_LEVELS, current)
+    assert measure.lowest_supply(measure.headroom_levels(*run)) == pytest.approx(2.4)
+
+
+def test_headroom_stops_at_first_excursion():
+    # a step that recovers below a failed one does not count
+    run = stepped_supply(3.3, HEADROOM_LEVELS, lambda v: 9e-6 if abs(v - 2.5) < 1e-6 else 10e-6)
+    assert measure.lowest_supply(measure.headroom_levels(*run)) == pytest.approx(2.55)
+
+
+def test_headroom_failing_first_step_raises():
+    run = stepped_supply(3.3, HEADROOM_LEVELS, lambda v: 10e-6 if v > 3 else 5e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.lowest_supply(measure.headroom_levels(*run))
+
+
+def test_headroom_without_steps_raises():
+    run = stepped_supply(3.3, [], lambda v: 10e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.headroom_levels(*run)

@@ -2,7 +2,6 @@
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -99,15 +98,6 @@ def test_unit_counts():
     assert unit_count("amris_mirror", "tap1") == 2
 
 
-def test_generated_arrays_match_generator(tmp_path):
-    copy = tmp_path / "circuits"
-    copy.mkdir()
-    shutil.copy(CIRCUITS / "make_units.py", copy)
-    subprocess.run([sys.executable, str(copy / "make_units.py")], check=True, capture_output=True)
-    for name in ("amris_output.spice", "amris_mirror.spice"):
-        assert (copy / name).read_text() == (CIRCUITS / name).read_text(), f"{name} differs from its generator"
-
-
 def test_macro_joins_fb_to_res():
     _, body = subcircuit("amris")
     core = next(line.split() for line in body if line.split()[-1] == "amris_core")
@@ -122,6 +112,7 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 def test_fault_patch_is_marked_and_applies(patch, tmp_path):
     assert patch.read_text().lower().startswith("deliberate test bug")
     shutil.copytree(CIRCUITS, tmp_path / "circuits")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

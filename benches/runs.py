@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Amris runs outside sign-off: crossings, mismatch and the resistor pin"""
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/crossings.toml"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+CROSSINGS = ["ss_hot_low", "ff_hot_low", "ff_cold_low", "ff_cold_high", "sf_cold", "sf_hot", "fs_cold", "fs_hot",
+             "ss_passives_bcs", "ff_passives_wcs"]
+CROSSING_BENCHES = ["bias", "ota", "dc", "compliance", "loop", "startup", "slowramp", "line", "headroom"]
+CROSSING_FIGURES = [
+    ("bias", "ibias_ua"), ("bias", "settle_bias_us"),
+    ("ota", "gain_db"), ("ota", "gm_ratio"), ("ota", "out_headroom_v"),
+    ("dc", "i10_ua"), ("dc", "i1_ua"),
+    ("compliance", "i10_held_ua"), ("compliance", "i1_held_ua"),
+    ("loop", "pm_deg"), ("loop", "gm_db"),
+    ("startup", "settle_us"), ("startup", "i10_final_ua"), ("startup", "i10_peak_ua"),
+    ("startup", "settle_late_us"), ("startup", "i10_late_final_ua"),
+    ("slowramp", "settle_slow_us"), ("slowramp", "i10_slow_final_ua"),
+    ("line", "i10_line_pct"),
+    ("headroom", "vdd_min_v"),
+]
+# the held outputs are judged against the rows of the loaded ones
+SAME_LIMITS = {"compliance.i10_held_ua": "dc.i10_ua", "compliance.i1_held_ua": "dc.i1_ua"}
+
+MISMATCH_CORNERS = ["typical", "slow_cold", "fast_hot"]
+PIN_CORNERS = ["typical", "slow_cold", "fast_hot"]
+PIN_CASES = [("shorted to vssa", "1"), ("open", "1e12")]
+
+
+def limits():
+    """Bounds of each figure from the locked rows and the project's rows."""
+    bounds = {}
+    for name in ("signoff/amris.limits.toml", "signoff/amris.toml"):
+        with open(ROOT / name, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if "samples" in row or row.get("stretch"):
+                    continue
+                bounds.setdefault(row["figure"], (row.get("min"), row.get("max")))
+    for figure, twin in SAME_LIMITS.items():
+        bounds[figure] = bounds[twin]
+    return bounds
+
+
+def simulate(benches, corners, out, extra=()):
+    """Run signoff sim, echo its output and return its source line."""
+    jobs = os.environ.get("JOBS", "4")
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out), "-j", jobs,
+               *extra]
+    print("running", " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, result.stderr, sep="", flush=True)
+    if "SIGNOFF ERROR" in result.stdout + result.stderr:
+        raise SystemExit(f"signoff sim stopped: {' '.join(command)}")
+    sources = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
+    return " ".join(command), (sources[-1] if sources else "source not printed")
+
+
+def figures(folder):
+    """Every 'name = number' line that a run and its post printed."""
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return values
+
+
+def run_folders(out, bench, corner):
+    """The run folders of one bench at one corner, one per sample."""
+    base = ROOT / out / "spec" / bench / corner
+    if (base / "run.log").is_file():
+        return [base]
+    return sorted(path.parent for path in base.glob("*/run.log"))
+
+
+def judged(value, bounds):
+    if value is None or math.isnan(value):
+        return "no figure"
+    low, high = bounds
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "miss"
+    return ""
+
+
+def bound_text(bounds):
+    low, high = bounds
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f">= {low:g}"
+    if high is not None:
+        return f"<= {high:g}"
+    return ""
+
+
+def write(path, lines):
+    (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+# crossings
+
+def crossings():
+    out = "build/runs/crossings"
+    command, source = simulate(CROSSING_BENCHES, CROSSINGS, out, ["--samples", "0"])
+    bounds = limits()
+    with open(ROOT / CONFIG, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    header = "| Figure | Limit | " + " | ".join(CROSSINGS) + " |"
+    lines = [
+        "# Crossings",
+        "",
+        f"Written by `make crossings`, which ran `{command}`.",
+        f"signoff printed: {source}",
+        "",
+        "| Crossing | Process | Temperature (C) | Supply (V) | Passives | Board resistor (Ohm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name in CROSSINGS:
+        corner = corners[name]
+        lines.append(f"| {name} | {corner['process']} | {corner['temp']} | {corner['vdd']} | "
+                     f"{corner.get('res', 'typical')} | {corner['params']['rext']:g} |")
+    lines += [
+        "",
+        "A figure outside the limit of its row is marked miss, and a run that printed no figure is marked",
+        "no figure. The compliance bench holds both outputs at vdda - 0.75 V. The headroom bench steps the",
+        "supply down from 2.8 V in 50 mV steps and gives the lowest step at which I10 stays within 0.2% of its",
+        "value at the crossing's own supply.",
+        "",
+        header,
+        "|" + "---|" * (len(CROSSINGS) + 2),
+    ]
+    misses = []
+    for bench, name in CROSSING_FIGURES:
+        key = f"{bench}.{name}"
+        limit = bounds.get(key, (None, None))
+        cells = []
+        for corner in CROSSINGS:
+            folders = run_folders(out, bench, corner)
+            value = figures(folders[0]).get(name) if folders else None
+            verdict = judged(value, limit) if any(limit) or value is None else ""
+            if verdict:
+                misses.append(f"{key} at {corner}: {verdict}" + ("" if value is None else f" ({value:.4g})"))
+            cells.append(("-" if value is None else f"{value:.5g}") + (f" {verdict}" if verdict else ""))
+        lines.append(f"| {key} | {bound_text(limit)} | " + " | ".join(cells) + " |")
+    lines += ["", "## Misses", ""] + ([f"- {miss}" for miss in misses] or ["None."])
+    write("runs/crossings.md", lines)
+    return misses
+
+
+# mismatch
+
+def mismatch():
+    out = "build/runs/mismatch"
+    command, source = simulate(["dc"], MISMATCH_CORNERS, out, ["--samples", "30"])
+    lines = [
+        "# Mismatch",
+        "",
+        f"Written by `make mismatch`, which ran `{command}`.",
+        f"signoff printed: {source}",
+        "",
+        "Each corner ran the dc bench with 30 fixed-seed mismatch samples. Sigma is the sample standard",
+        "deviation over the mean.",
+        "",
+        "| Corner | Samples | I10 mean (uA) | I10 sigma/mean (%) | I1 mean (uA) | I1 sigma/mean (%) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in MISMATCH_CORNERS:
+        runs = [figures(folder) for folder in run_folders(out, "dc", corner)]
+        i10 = [run["i10_ua"] for run in runs if "i10_ua" in run]
+        i1 = [run["i1_ua"] for run in runs if "i1_ua" in run]
+        if len(i10) < 2 or len(i1) < 2:
+            lines.append(f"| {corner} | {len(i10)} | no figure | | | |")
+            continue
+        lines.append(f"| {corner} | {len(i10)} | {statistics.mean(i10):.4f} | "
+                     f"{statistics.stdev(i10) / statistics.mean(i10) * 100:.3f} | {statistics.mean(i1):.4f} | "
+                     f"{statistics.stdev(i1) / statistics.mean(i1) * 100:.3f} |")
+    write("runs/mismatch.md", lines)
+    return []
+
+
+# resistor pin
+
+def pins():
+    lines = [
+        "# Resistor pin shorted and open",
+        "",
+        "Written by `make pins`. The dc bench ran with the board resistor replaced by the value shown.",
+        "",
+        "| Case | Corner | I10 (uA) | I1 (uA) | Supply current (uA) | Command |",
+        "|---|---|---|---|---|---|",
+    ]
+    for case, rext in PIN_CASES:
+        out = f"build/runs/pins_{rext}"
+        command, source = simulate(["dc"], PIN_CORNERS, out, ["--samples", "0", "--at", f"rext={rext}"])
+        for corner in PIN_CORNERS:
+            folders = run_folders(out, "dc", corner)
+            values = figures(folders[0]) if folders else {}
+            cells = [f"{values[name]:.4g}" if name in values else "no figure" for name in ("i10_ua", "i1_ua", "idd_ua")]
+            lines.append(f"| {case} (rext {rext} Ohm) | {corner} | " + " | ".join(cells) + f" | `{command}` |")
+    lines += [f"signoff printed: {source}", "",
+              "The gate bank has no clamp yet, so a shorted pin drives the outputs as far as the supply allows."]
+    write("runs/pins.md", lines)
+    return []
+
+
+RUNS = {"crossings": crossings, "mismatch": mismatch, "pins": pins}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in RUNS:
+        print(f"usage: runs.py {{{','.join(RUNS)}}}", file=sys.stderr)
+        return 2
+    misses = RUNS[argv[1]]()
+    for miss in misses:
+        print(f"miss: {miss}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
