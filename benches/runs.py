@@ -51,7 +51,17 @@ def limits():
 
 
 def simulate(benches, corners, out, extra=()):
-    """Run signoff sim, echo its output and return its source line."""
+    """Run signoff sim, echo its output and return its command and source line.
+
+    With TABLE_ONLY=1 in the environment, nothing runs and both are read back from the last run.
+    """
+    record = ROOT / out / "command.txt"
+    if os.environ.get("TABLE_ONLY") == "1":
+        if not record.is_file():
+            raise SystemExit(f"no earlier run in {out}")
+        command, source = record.read_text().splitlines()[:2]
+        print(f"reading the runs of {command}")
+        return command, source
     jobs = os.environ.get("JOBS", "4")
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out), "-j", jobs,
                *extra]
@@ -61,7 +71,9 @@ def simulate(benches, corners, out, extra=()):
     if "SIGNOFF ERROR" in result.stdout + result.stderr:
         raise SystemExit(f"signoff sim stopped: {' '.join(command)}")
     sources = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
-    return " ".join(command), (sources[-1] if sources else "source not printed")
+    source = sources[-1] if sources else "source not printed"
+    record.write_text(" ".join(command) + "\n" + source + "\n")
+    return " ".join(command), source
 
 
 def figures(folder):
@@ -81,12 +93,12 @@ def figures(folder):
     return values
 
 
-def run_folders(out, bench, corner):
-    """The run folders of one bench at one corner, one per sample."""
-    base = ROOT / out / "spec" / bench / corner
-    if (base / "run.log").is_file():
-        return [base]
-    return sorted(path.parent for path in base.glob("*/run.log"))
+def run_folders(out, bench, corner, samples=False):
+    """The run folder of one bench at one corner, or its mismatch samples' folders."""
+    base = ROOT / out / "spec" / bench
+    if samples:
+        return sorted(path.parent for path in base.glob(f"{corner}_sample_*/run.log"))
+    return [base / corner] if (base / corner / "run.log").is_file() else []
 
 
 def judged(value, bounds):
@@ -139,6 +151,10 @@ def crossings():
                      f"{corner.get('res', 'typical')} | {corner['params']['rext']:g} |")
     lines += [
         "",
+        "The signoff line at the top names the cells that ran on their schematics, and the core ran extracted where it",
+        "is not named. The bias bench holds the bias block alone, and the ota bench includes the OTA's schematic itself,",
+        "so neither holds the core.",
+        "",
         "A figure outside the limit of its row is marked miss, and a run that printed no figure is marked",
         "no figure. The compliance bench holds both outputs at vdda - 0.75 V. The headroom bench steps the",
         "supply down from 2.8 V in 50 mV steps and gives the lowest step at which I10 stays within 0.2% of its",
@@ -177,13 +193,15 @@ def mismatch():
         f"signoff printed: {source}",
         "",
         "Each corner ran the dc bench with 30 fixed-seed mismatch samples. Sigma is the sample standard",
-        "deviation over the mean.",
+        "deviation over the mean. The signoff line names the cells that ran on their schematics, and the core",
+        "ran extracted where it is not named. Rows i10_sigma and i1_sigma hold the slow_cold figures to 0.5% and",
+        "0.7% in CI.",
         "",
         "| Corner | Samples | I10 mean (uA) | I10 sigma/mean (%) | I1 mean (uA) | I1 sigma/mean (%) |",
         "|---|---|---|---|---|---|",
     ]
     for corner in MISMATCH_CORNERS:
-        runs = [figures(folder) for folder in run_folders(out, "dc", corner)]
+        runs = [figures(folder) for folder in run_folders(out, "dc", corner, samples=True)]
         i10 = [run["i10_ua"] for run in runs if "i10_ua" in run]
         i1 = [run["i1_ua"] for run in runs if "i1_ua" in run]
         if len(i10) < 2 or len(i1) < 2:
@@ -199,24 +217,34 @@ def mismatch():
 # resistor pin
 
 def pins():
-    lines = [
-        "# Resistor pin shorted and open",
-        "",
-        "Written by `make pins`. The dc bench ran with the board resistor replaced by the value shown.",
-        "",
-        "| Case | Corner | I10 (uA) | I1 (uA) | Supply current (uA) | Command |",
-        "|---|---|---|---|---|---|",
-    ]
+    rows, commands = [], []
     for case, rext in PIN_CASES:
         out = f"build/runs/pins_{rext}"
         command, source = simulate(["dc"], PIN_CORNERS, out, ["--samples", "0", "--at", f"rext={rext}"])
+        commands += [f"- {case}: `{command}`", f"  (signoff printed: {source})"]
         for corner in PIN_CORNERS:
-            folders = run_folders(out, "dc", corner)
+            # signoff names a run with --at after the corner and the value
+            folders = run_folders(out, "dc", f"{corner}_rext_{float(rext)}")
             values = figures(folders[0]) if folders else {}
             cells = [f"{values[name]:.4g}" if name in values else "no figure" for name in ("i10_ua", "i1_ua", "idd_ua")]
-            lines.append(f"| {case} (rext {rext} Ohm) | {corner} | " + " | ".join(cells) + f" | `{command}` |")
-    lines += [f"signoff printed: {source}", "",
-              "The gate bank has no clamp yet, so a shorted pin drives the outputs as far as the supply allows."]
+            rows.append(f"| {case} ({rext} Ohm) | {corner} | " + " | ".join(cells) + " |")
+    lines = [
+        "# Resistor pin shorted and open",
+        "",
+        "Written by `make pins`, which ran the dc bench with the board resistor replaced by the value shown:",
+        "",
+        *commands,
+        "",
+        "The signoff lines name the cells that ran on their schematics, and the core ran extracted where it is",
+        "not named. The supply current includes both outputs.",
+        "",
+        "| Case | Corner | I10 (uA) | I1 (uA) | Supply current (uA) |",
+        "|---|---|---|---|---|",
+        *rows,
+        "",
+        "The gate bank has no clamp yet, so with the pin shorted the OTA pulls the gate bank down and the outputs",
+        "rise far above their values. With the pin open the outputs turn off.",
+    ]
     write("runs/pins.md", lines)
     return []
 

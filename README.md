@@ -50,21 +50,27 @@ The rows still open, and the parts not built yet (the drawn core, the model, the
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the kit's OSDI models, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make sim     # dc bench at the typical corner: I10, I1 and the quiescent current
-make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+make sim        # dc bench at the typical corner: I10, I1 and the quiescent current
+make layout     # draw the core into build/gds/amris_core.gds, print its area and centroids
+make test       # pytest, the rule script on the core, signoff run on every configuration in signoff/, then signoff/pending
+make crossings  # every block bench at ten crossings of process, temperature, supply and passives (runs/crossings.md)
+make mismatch   # 30 mismatch samples of the dc bench at the three corners (runs/mismatch.md)
+make pins       # the resistor pin shorted and open at the three corners (runs/pins.md)
 ```
 
-Both targets first set up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners.
+Every target first sets up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. The last three targets take several minutes each on 7 cores (set `JOBS`) and are not part of CI. To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners.
 
 ## Contents
 
 | Folder | Contents |
 | --- | --- |
 | circuits/ | The six subcircuits: amris_bias, amris_ota, amris_output, amris_mirror, amris_core and the macro amris. `make_units.py` types out the two unit arrays. |
-| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias), the bench-side circuits in `environment.spice`, and `measure.py` for margins, settling and the operating-point check |
-| signoff/ | The locked limits, the sign-off configuration and the pending list |
+| layout/ | `amris_core.py` draws the core from `unit_array.py` and `ota.py` on the kit's PCells in `kit.py`. `rules.py` measures LU.b and the wide-metal spacing, and `plot.py` draws the picture in `doc/`. |
+| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, and compliance and headroom for the crossings), the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` for the runs outside CI |
+| signoff/ | The locked limits, the configurations of the macro (`amris.toml`) and of the drawn core (`amris_core.toml`), and the pending list |
+| runs/ | Tables written by `make crossings`, `make mismatch` and `make pins` |
 | tests/ | pytest cases, and the planted faults in `tests/faults/` |
-| doc/ | Design note, design review and the failure notes |
+| doc/ | Design note, design review, the failure notes and the layout picture |
 
 ## Pins
 

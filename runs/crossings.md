@@ -1,0 +1,53 @@
+# Crossings
+
+Written by `make crossings`, which ran `signoff sim benches/crossings.toml bias ota dc compliance loop startup slowramp line headroom --corner ss_hot_low,ff_hot_low,ff_cold_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_bcs,ff_passives_wcs --out build/runs/crossings -j 6 --samples 0`.
+signoff printed: Not a sign-off. Schematic of amris_bias; runs in build/runs/crossings/spec
+
+| Crossing | Process | Temperature (C) | Supply (V) | Passives | Board resistor (Ohm) |
+|---|---|---|---|---|---|
+| ss_hot_low | ss | 125 | 2.7 | wcs | 120120 |
+| ff_hot_low | ff | 125 | 2.7 | bcs | 119880 |
+| ff_cold_low | ff | -40 | 2.7 | bcs | 119880 |
+| ff_cold_high | ff | -40 | 3.6 | bcs | 119880 |
+| sf_cold | sf | -40 | 2.7 | typical | 120000 |
+| sf_hot | sf | 125 | 2.7 | typical | 120000 |
+| fs_cold | fs | -40 | 2.7 | typical | 120000 |
+| fs_hot | fs | 125 | 2.7 | typical | 120000 |
+| ss_passives_bcs | ss | -40 | 2.7 | bcs | 120120 |
+| ff_passives_wcs | ff | 125 | 3.6 | wcs | 119880 |
+
+The signoff line at the top names the cells that ran on their schematics, and the core ran extracted where it
+is not named. The bias bench holds the bias block alone, and the ota bench includes the OTA's schematic itself,
+so neither holds the core.
+
+A figure outside the limit of its row is marked miss, and a run that printed no figure is marked
+no figure. The compliance bench holds both outputs at vdda - 0.75 V. The headroom bench steps the
+supply down from 2.8 V in 50 mV steps and gives the lowest step at which I10 stays within 0.2% of its
+value at the crossing's own supply.
+
+| Figure | Limit | ss_hot_low | ff_hot_low | ff_cold_low | ff_cold_high | sf_cold | sf_hot | fs_cold | fs_hot | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| bias.ibias_ua |  | 1.1141 | 1.44 | 1.003 | 1.0057 | 0.88517 | 1.2706 | 0.86565 | 1.2444 | 1.0506 | 1.073 |
+| bias.settle_bias_us |  | 1.7847 | 1.5016 | 1.4403 | 1.2856 | 1.5418 | 1.6221 | 1.5935 | 1.6612 | 1.515 | 1.553 |
+| ota.gain_db | >= 63.5 | 83.661 | 84.127 | 107.86 | 107.38 | 106.58 | 83.527 | 107.61 | 84.307 | 106.27 | 82.533 |
+| ota.gm_ratio | >= 3 | 5.4754 | 5.4901 | 5.9489 | 5.9417 | 6.0698 | 5.5923 | 5.8256 | 5.3763 | 6.0549 | 5.3903 |
+| ota.out_headroom_v | >= 0.3 | 0.51385 | 0.36754 | 0.53723 | 0.51418 | 0.59142 | 0.41069 | 0.63606 | 0.47266 | 0.61384 | 0.40753 |
+| dc.i10_ua | 9.78 to 10.13 | 10 | 10.021 | 10.004 | 10.004 | 9.9932 | 10.011 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| dc.i1_ua | 0.97 to 1.02 | 1 | 1.0021 | 1.0004 | 1.0004 | 0.99933 | 1.001 | 0.99934 | 1.0011 | 0.9983 | 1.0023 |
+| compliance.i10_held_ua | 9.78 to 10.13 | 10 | 10.02 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9932 | 10.01 | 9.983 | 10.022 |
+| compliance.i1_held_ua | 0.97 to 1.02 | 1 | 1.002 | 1.0003 | 1.0004 | 0.99932 | 1.001 | 0.99933 | 1.001 | 0.9983 | 1.0022 |
+| loop.pm_deg | >= 55 | 79.239 | 72.52 | 74.526 | 74.46 | 78.132 | 76.359 | 78.102 | 76.329 | 74.857 | 79.002 |
+| loop.gm_db | >= 10 | 19.161 | 18.009 | 17.751 | 17.726 | 18.48 | 18.751 | 18.264 | 18.552 | 18.047 | 18.909 |
+| startup.settle_us | <= 20 | 2.26 | 2.3814 | 1.0214 | 1.9214 | 1.5737 | 2.8272 | 2.0206 | 3.1929 | 2.7925 | 3.1214 |
+| startup.i10_final_ua | >= 9.78 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| startup.i10_peak_ua |  | 22.465 | 23.265 | 18.848 | 14.461 | 18.43 | 23.611 | 18.208 | 23.556 | 15.522 | 20.827 |
+| startup.settle_late_us | <= 20 | 5.3314 | 4.6017 | 4.1992 | 4.178 | 4.5972 | 5.0483 | 4.8358 | 5.2631 | 3.8536 | 5.8622 |
+| startup.i10_late_final_ua | >= 9.78 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| slowramp.settle_slow_us | <= 20 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| slowramp.i10_slow_final_ua | >= 9.78 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| line.i10_line_pct | <= 0.2 | 0.019499 | 0.013772 | 0.0091968 | 0.0091968 | 0.011738 | 0.016882 | 0.010267 | 0.014884 | 0.01201 | 0.016366 |
+| headroom.vdd_min_v |  | 2 | 1.85 | 1.9 | 1.9 | 2.05 | 1.95 | 1.95 | 1.9 | 2.1 | 1.8 |
+
+## Misses
+
+None.

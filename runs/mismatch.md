@@ -1,0 +1,15 @@
+# Mismatch
+
+Written by `make mismatch`, which ran `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/mismatch -j 7 --samples 30`.
+signoff printed: Not a sign-off. Schematic of amris_bias; runs in build/runs/mismatch/spec
+
+Each corner ran the dc bench with 30 fixed-seed mismatch samples. Sigma is the sample standard
+deviation over the mean. The signoff line names the cells that ran on their schematics, and the core
+ran extracted where it is not named. Rows i10_sigma and i1_sigma hold the slow_cold figures to 0.5% and
+0.7% in CI.
+
+| Corner | Samples | I10 mean (uA) | I10 sigma/mean (%) | I1 mean (uA) | I1 sigma/mean (%) |
+|---|---|---|---|---|---|
+| typical | 30 | 9.9970 | 0.259 | 1.0001 | 0.335 |
+| slow_cold | 30 | 9.9791 | 0.272 | 0.9984 | 0.358 |
+| fast_hot | 30 | 10.0180 | 0.241 | 1.0022 | 0.307 |
