@@ -23,27 +23,32 @@ A folded-cascode OTA compares the resistor node with the reference and drives th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amris.toml`, the run that `make test` makes, on the schematic with estimated wire loads. No layout exists yet, so no figure is extracted, and no figure comes from a model. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives, 120.20 kOhm board resistor at temperature) and fast_hot (ff, 3.6 V, 125 C, bcs passives, 119.76 kOhm).
+Every figure below comes from `signoff run signoff/amris.toml`, the run that `make test` makes, unless the row names another run. In that run the core (OTA, Cc, output device and mirror bank) is the netlist extracted from `build/gds/amris_core.gds` with its parasitic capacitance, and the bias block is still its schematic, so signoff labels each figure as schematic. The OTA rows come from the OTA bench, which holds the OTA's own schematic. No figure comes from a model. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives, 120.20 kOhm board resistor at temperature) and fast_hot (ff, 3.6 V, 125 C, bcs passives, 119.76 kOhm).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- |
-| I10 (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | schematic |
-| I1 (uA) | 0.97 to 1.02 | 1.0001 | 0.9983 | 1.0022 | schematic |
-| I10 mismatch sigma, 30 seeds (%) | at most 0.5 | | 0.24 | | schematic |
-| I1 mismatch sigma, 30 seeds (%) | at most 0.7 | | 0.44 | | schematic |
-| Phase margin (deg) | at least 55 | 77.3 | 80.6 | 72.4 | schematic |
-| Gain margin (dB) | at least 10 | 18.4 | 18.8 | 18.0 | schematic |
-| Loop crossover (kHz) | | 160 | 140 | 179 | schematic |
-| Settling after a 10 us supply ramp (us) | at most 20 | 2.7 | 2.0 | 2.1 | schematic |
-| Settling after a late reference (us) | at most 20 | 4.9 | 5.0 | 4.6 | schematic |
-| I10 at the end of a 10 ms supply ramp (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | schematic |
-| I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.014 | 0.015 | schematic |
-| Quiescent current, outputs excluded (uA) | at most 50 | 22.2 | | | schematic |
-| I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | schematic |
-| OTA DC gain (dB) | at least 63.5 | 105.3 | 105.7 | 84.2 | schematic |
-| OTA cascode gm over pair gm | at least 3 | 5.6 | 5.9 | 5.5 | schematic |
+| I10 (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| I1 (uA) | 0.97 to 1.02 | 1.0001 | 0.9983 | 1.0022 | extracted core, schematic bias |
+| I10 mismatch sigma, 30 seeds (%) | at most 0.5 | 0.259 | 0.272 | 0.241 | extracted core, schematic bias; typical and fast_hot from `make mismatch` (`runs/mismatch.md`) |
+| I1 mismatch sigma, 30 seeds (%) | at most 0.7 | 0.335 | 0.358 | 0.307 | as above |
+| Phase margin (deg) | at least 55 | 77.4 | 80.7 | 72.5 | extracted core, schematic bias |
+| Gain margin (dB) | at least 10 | 18.4 | 18.9 | 18.0 | extracted core, schematic bias |
+| Settling after a 10 us supply ramp (us) | at most 20 | 2.6 | 2.7 | 2.0 | extracted core, schematic bias |
+| I10 at the end of the 10 us ramp run (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| Settling after a late reference (us) | at most 20 | 4.9 | 5.0 | 4.6 | extracted core, schematic bias |
+| I10 at the end of the late-reference run (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| Settling after a 10 ms supply ramp (us) | at most 20 | 0 | 0 | 0 | extracted core, schematic bias |
+| I10 at the end of a 10 ms supply ramp (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.015 | 0.014 | extracted core, schematic bias |
+| Quiescent current, outputs excluded (uA) | at most 50 | 22.2 | | | extracted core, schematic bias |
+| I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | extracted core, schematic bias |
+| OTA DC gain (dB) | at least 63.5 | 105.3 | 105.7 | 84.2 | OTA schematic |
+| OTA cascode gm over pair gm | at least 3 | 5.6 | 5.9 | 5.5 | OTA schematic |
+| OTA output range above the gate-bank level (V) | at least 0.3 | 0.51 | 0.68 | 0.36 | OTA schematic |
 
-The rows still open, and the parts not built yet (the drawn core, the model, the yield estimate, the datasheet, two of the planned faults, the crossing runs and the shorted-pin clamp), are listed in `signoff/pending`, which `make test` prints.
+The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre; `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
+
+The macro's verdict is SIGNOFF OPEN: the rows and parts still open (the model and its agreement row, the yield estimate, the datasheet, the I1 unit-count fault and the gate-bank clamp for a shorted resistor pin) are listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
