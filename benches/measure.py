@@ -345,7 +345,7 @@ def window_mean(time, signal, end, window):
 
 
 def headroom_levels(time, supply, current):
-    """Supply level and mean current at the end of each step, the 3.6 V reference first."""
+    """Supply level and mean current at the end of each step, the corner's own supply first."""
     if len(time) != len(supply) or len(time) != len(current) or len(time) < 2:
         raise MeasurementError("waveform too short or ragged")
     levels = []

@@ -14,27 +14,8 @@ sys.path[:0] = [_KIT_PYTHON, os.path.join(_KIT_PYTHON, "pycell4klayout-api", "so
 sys.modules.setdefault("pya", db)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-# layer and datatype of each drawn layer
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-}
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
+from layers import LAYERS, PIN_DATATYPE, TEXT_DATATYPE  # noqa: E402
+
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 VIA_UM = 0.19

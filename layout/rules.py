@@ -11,18 +11,7 @@ except ImportError as error:
     print(f"rules: cannot import klayout.db ({error})", file=sys.stderr)
     raise SystemExit(2)
 
-LAYERS = {
-    "Activ": (1, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+from layers import LAYERS  # noqa: E402
 
 TIE_LIMIT_UM = 20.0
 TIE_TOLERANCE_UM = 0.005

@@ -148,23 +148,25 @@ def test_upper_metal_width_threshold(tmp_path):
     assert space_figure(tmp_path, line_pair("Metal2", 0.39, 0.23, 2.0), "Metal2", 0.39, 1.0, 0.24) is None
 
 
-@pytest.mark.parametrize("space, broken", [(0.55, True), (0.65, False)])
-def test_very_wide_space(tmp_path, space, broken):
-    found = space_figure(tmp_path, line_pair("Metal3", 11.0, space, 12.0), "Metal3", 10.0, 10.0, 0.6)
+# layer, line width, run length, wider than, run above, limit, and a space each side of the limit
+WIDE_CASES = [
+    ("Metal3", 11.0, 12.0, 10.0, 10.0, 0.6, 0.55, True),
+    ("Metal3", 11.0, 12.0, 10.0, 10.0, 0.6, 0.65, False),
+    ("TopMetal2", 6.0, 60.0, 5.0, 50.0, 5.0, 4.9, True),
+    ("TopMetal2", 6.0, 60.0, 5.0, 50.0, 5.0, 5.1, False),
+]
+
+
+@pytest.mark.parametrize("layer, width, length, wider, run, limit, space, broken", WIDE_CASES)
+def test_very_wide_space(tmp_path, layer, width, length, wider, run, limit, space, broken):
+    found = space_figure(tmp_path, line_pair(layer, width, space, length), layer, wider, run, limit)
     assert found == pytest.approx(space, abs=1e-6)
-    assert (found < 0.6) == broken
+    assert (found < limit) == broken
 
 
 def test_very_wide_needs_long_run(tmp_path):
     boxes = line_pair("Metal1", 11.0, 0.55, 9.0)
     assert space_figure(tmp_path, boxes, "Metal1", 10.0, 10.0, 0.6) is None
-
-
-@pytest.mark.parametrize("space, broken", [(4.9, True), (5.1, False)])
-def test_top_metal2_space(tmp_path, space, broken):
-    found = space_figure(tmp_path, line_pair("TopMetal2", 6.0, space, 60.0), "TopMetal2", 5.0, 50.0, 5.0)
-    assert found == pytest.approx(space, abs=1e-6)
-    assert (found < 5.0) == broken
 
 
 def test_top_metal2_short_run_not_judged(tmp_path):

@@ -70,7 +70,7 @@ Every target first sets up a Python environment in `build/venv` from `requiremen
 | Folder | Contents |
 | --- | --- |
 | circuits/ | The six subcircuits: amris_bias, amris_ota, amris_output, amris_mirror, amris_core and the macro amris. `make_units.py` types out the two unit arrays. |
-| layout/ | `amris_core.py` draws the core from `unit_array.py` and `ota.py` on the kit's PCells in `kit.py`. `rules.py` measures LU.b and the wide-metal spacing, and `plot.py` draws the picture in `doc/`. |
+| layout/ | `amris_core.py` draws the core from `unit_array.py` and `ota.py` on the kit's PCells in `kit.py`, with the layer numbers in `layers.py`. `rules.py` measures LU.b and the wide-metal spacing, and `plot.py` draws the picture in `doc/`. |
 | benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, and compliance and headroom for the crossings), the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` for the runs outside CI |
 | signoff/ | The locked limits, the configurations of the macro (`amris.toml`) and of the drawn core (`amris_core.toml`), and the pending list |
 | runs/ | Tables written by `make crossings`, `make mismatch` and `make pins` |
