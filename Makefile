@@ -25,9 +25,10 @@ units: setup
 units-build: setup
 	$(PYTHON) circuits/make_units.py --out build/units
 
-# draw the core
+# draw the core, then hold each unit group's centroid to the array's centre
 layout: setup
 	$(PYTHON) layout/amris_core.py
+	$(PYTHON) layout/amris_core.py --check
 
 # latch-up and wide-metal spacing on the drawn core
 rules: layout
