@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup sim bench test pytest signoff units units-build layout rules crossings mismatch pins clean
+.PHONY: all setup sim bench test pytest signoff units units-build layout rules crossings mismatch pins yield plots clean
 
 all: test
 
@@ -69,6 +69,13 @@ mismatch: setup
 
 pins: setup
 	$(PYTHON) benches/runs.py pins
+
+yield: setup
+	$(PYTHON) model/yield_estimate.py
+
+# datasheet plots in doc/, from their own bench runs under build/plots
+plots: setup
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

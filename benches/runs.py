@@ -63,23 +63,33 @@ def simulate(benches, corners, out, extra=()):
         print(f"reading the runs of {command}")
         return command, source
     jobs = os.environ.get("JOBS", "4")
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out), "-j", jobs,
-               *extra]
+    command, code, output, source = signoff_sim(
+        [CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out), "-j", jobs, *extra])
+    print(output, end="", flush=True)
+    if "SIGNOFF ERROR" in output:
+        raise SystemExit(f"signoff sim stopped: {command}")
+    source = source or "source not printed"
+    record.write_text(command + "\n" + source + "\n")
+    return command, source
+
+
+def signoff_sim(arguments):
+    """Run signoff sim from the project's root.
+
+    Returns its command line, exit code, output and the last line that names the netlists, or None.
+    """
+    command = ["signoff", "sim", *map(str, arguments)]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, result.stderr, sep="", flush=True)
-    if "SIGNOFF ERROR" in result.stdout + result.stderr:
-        raise SystemExit(f"signoff sim stopped: {' '.join(command)}")
-    sources = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
-    source = sources[-1] if sources else "source not printed"
-    record.write_text(" ".join(command) + "\n" + source + "\n")
-    return " ".join(command), source
+    output = result.stdout + result.stderr
+    sources = [line for line in output.splitlines() if line.startswith("Not a sign-off.")]
+    return " ".join(command), result.returncode, output, sources[-1] if sources else None
 
 
 def figures(folder):
-    """Every 'name = number' line that a run and its post printed."""
+    """Every 'name = number' line that a run and its post, or a command bench, printed."""
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.is_file():
             continue

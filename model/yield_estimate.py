@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Amris yield estimate"""
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import amris_model  # noqa: E402
+import bench  # noqa: E402
+import runs  # noqa: E402
+
+CONFIG = "signoff/amris.toml"
+LIMITS = "signoff/amris.limits.toml"
+CORNERS = ["typical", "slow_cold", "fast_hot"]
+MISMATCH_SAMPLES = 30
+DRAWS = 5000
+SEED = 1
+# block figures that mismatch moves, drawn together with their measured covariance
+DRAWN = ["ota_offset_uv", "ratio10_ppm", "ratio1_ppm"]
+
+
+class YieldError(Exception):
+    pass
+
+
+def simulate(out, samples, jobs):
+    command, code, output, _ = runs.signoff_sim(
+        [CONFIG, "model", "--corner", ",".join(CORNERS), "--samples", samples, "--out", out, "-j", jobs])
+    if code != 0 or "SIGNOFF ERROR" in output:
+        print(output, end="", file=sys.stderr)
+        raise YieldError(f"signoff sim stopped with exit code {code}")
+    return command
+
+
+def windows():
+    """Windows of rows i10 and i1 of the locked limits, in uA."""
+    with open(ROOT / LIMITS, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    return {output: (rows[output]["min"], rows[output]["max"]) for output in ("i10", "i1")}
+
+
+def command_figures(folder):
+    log = folder / "command.log"
+    if not log.is_file():
+        raise YieldError(f"no command.log in {folder}")
+    return bench.parse_figures(log.read_text(errors="replace"))
+
+
+def reference_voltage(folder):
+    match = re.search(r"^\.param vref=(\S+)$", (folder / "header.spice").read_text(), re.MULTILINE)
+    if not match:
+        raise YieldError(f"{folder / 'header.spice'} sets no vref")
+    return float(match[1])
+
+
+def nominal_blocks(folder):
+    """Block figures of the run without mismatch, as the model takes them."""
+    figures = {}
+    for name in bench.DECKS:
+        log = folder / f"{name}.log"
+        if not log.is_file():
+            raise YieldError(f"no {name}.log in {folder}")
+        figures.update(bench.block_figures(name, log.read_text(errors="replace")))
+    return bench.model_inputs(figures, folder, reference_voltage(folder))
+
+
+def sample_table(base, corner):
+    """Drawn figures and the model's and transistors' currents of each mismatch sample."""
+    folders = sorted(base.glob(f"{corner}_sample_*"))
+    if len(folders) != MISMATCH_SAMPLES:
+        raise YieldError(f"{len(folders)} mismatch runs at {corner}, not {MISMATCH_SAMPLES}")
+    needed = DRAWN + ["i10_ua", "i1_ua", "i10_model_ua", "i1_model_ua"]
+    rows = []
+    for folder in folders:
+        figures = command_figures(folder)
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise YieldError(f"the run in {folder} printed no {', '.join(missing)}")
+        rows.append([figures[name] for name in needed])
+    return dict(zip(needed, np.array(rows).T))
+
+
+def draw_blocks(nominal, deviation):
+    """The nominal block figures with one drawn set of mismatch deviations added."""
+    blocks = dict(nominal)
+    blocks["v_os"] = nominal["v_os"] + deviation[0] * 1e-6
+    blocks["ratio"] = {"i10": nominal["ratio"]["i10"] * (1 + deviation[1] * 1e-6),
+                       "i1": nominal["ratio"]["i1"] * (1 + deviation[2] * 1e-6)}
+    return blocks
+
+
+def estimate(nominal, samples, limits, rng):
+    """Share of draws inside both windows, with the draws' currents."""
+    measured = np.array([samples[name] for name in DRAWN])
+    covariance = np.cov(measured)
+    deviations = rng.multivariate_normal(np.zeros(len(DRAWN)), covariance, size=DRAWS)
+    currents = {"i10": np.empty(DRAWS), "i1": np.empty(DRAWS)}
+    for k, deviation in enumerate(deviations):
+        result = amris_model.predict(draw_blocks(nominal, deviation))
+        currents["i10"][k] = result["i10"] * 1e6
+        currents["i1"][k] = result["i1"] * 1e6
+    inside = {output: (currents[output] >= low) & (currents[output] <= high)
+              for output, (low, high) in limits.items()}
+    return currents, inside, covariance
+
+
+def report(results, commands, limits):
+    lines = [
+        "# Yield",
+        "",
+        "Written by `make yield`, which ran",
+        "",
+        *[f"- `{command}`" for command in commands],
+        "",
+        f"and drew {DRAWS} samples at each corner with numpy's default generator, seed {SEED}.",
+        "",
+        f"The {MISMATCH_SAMPLES} fixed-seed mismatch runs of the model bench give the sigma of the OTA offset and of",
+        "both mirror ratios, and their covariance, on the extracted core with the schematic bias. Each draw adds",
+        "one set of deviations to the block figures of the corner's run without mismatch, and the model turns it",
+        "into I10 and I1. A draw passes when both lie inside the windows of rows i10 and i1",
+        f"({limits['i10'][0]:g} uA to {limits['i10'][1]:g} uA and {limits['i1'][0]:g} uA to {limits['i1'][1]:g} uA).",
+        "The board resistor is at the corner's own extreme of its tolerance, so it is not drawn.",
+        "",
+        "| Corner | Offset sigma (uV) | I10 ratio sigma (%) | I1 ratio sigma (%) | I10 range of draws (uA) | "
+        "I1 range of draws (uA) | Outside I10 | Outside I1 | Yield |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, (currents, inside, covariance, _) in results.items():
+        sigma = np.sqrt(np.diag(covariance))
+        both = inside["i10"] & inside["i1"]
+        lines.append(
+            f"| {corner} | {sigma[0]:.1f} | {sigma[1] * 1e-4:.3f} | {sigma[2] * 1e-4:.3f} | "
+            f"{currents['i10'].min():.3f} to {currents['i10'].max():.3f} | "
+            f"{currents['i1'].min():.4f} to {currents['i1'].max():.4f} | "
+            f"{DRAWS - inside['i10'].sum()} | {DRAWS - inside['i1'].sum()} | "
+            f"{both.sum()} of {DRAWS} ({both.mean() * 100:.2f}%) |")
+    lines += [
+        "",
+        "## The model under mismatch",
+        "",
+        "In each mismatch run the model bench compares the model, fed with that run's own block figures, with the",
+        "transistors of the same run. The largest errors over the runs of each corner are:",
+        "",
+        "| Corner | Runs | Largest I10 error (%) | Largest I1 error (%) | I10 sigma, transistors (%) | "
+        "I1 sigma, transistors (%) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, (_, _, _, samples) in results.items():
+        errors = {output: np.abs(samples[f"{output}_model_ua"] / samples[f"{output}_ua"] - 1) * 100
+                  for output in ("i10", "i1")}
+        spread = {output: np.std(samples[f"{output}_ua"], ddof=1) / np.mean(samples[f"{output}_ua"]) * 100
+                  for output in ("i10", "i1")}
+        lines.append(f"| {corner} | {len(samples['i10_ua'])} | {errors['i10'].max():.4f} | {errors['i1'].max():.4f} | "
+                     f"{spread['i10']:.3f} | {spread['i1']:.3f} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Estimate the yield from the model and its mismatch runs.")
+    parser.add_argument("--jobs", type=int, default=7)
+    parser.add_argument("--no-run", action="store_true", help="read the last runs again")
+    args = parser.parse_args(argv)
+    nominal_out, samples_out = "build/runs/yield_nominal", "build/runs/yield_samples"
+    record = ROOT / "build/runs/yield_commands.txt"
+    try:
+        if args.no_run:
+            if not record.is_file():
+                raise YieldError("no earlier run to read")
+            commands = record.read_text().splitlines()
+        else:
+            commands = [simulate(nominal_out, 0, args.jobs), simulate(samples_out, MISMATCH_SAMPLES, args.jobs)]
+            record.parent.mkdir(parents=True, exist_ok=True)
+            record.write_text("\n".join(commands) + "\n")
+
+        limits = windows()
+        rng = np.random.default_rng(SEED)
+        results = {}
+        for corner in CORNERS:
+            print(f"drawing {DRAWS} samples at {corner}", flush=True)
+            nominal = nominal_blocks(ROOT / nominal_out / "spec/model" / corner)
+            samples = sample_table(ROOT / samples_out / "spec/model", corner)
+            currents, inside, covariance = estimate(nominal, samples, limits, rng)
+            results[corner] = (currents, inside, covariance, samples)
+            print(f"{corner}: {(inside['i10'] & inside['i1']).sum()} of {DRAWS} inside both windows", flush=True)
+    except (YieldError, bench.BenchError, amris_model.ModelError) as error:
+        print(f"yield: {error}", file=sys.stderr)
+        return 1
+
+    path = ROOT / "runs/yield.md"
+    path.write_text("\n".join(report(results, commands, limits)) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
