@@ -23,7 +23,7 @@ A folded-cascode OTA compares the resistor node with the reference and drives th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amris.toml`, the run that `make test` makes, unless the row names another run. In that run the core (OTA, Cc, output device and mirror bank) is the netlist extracted from `build/gds/amris_core.gds` with its parasitic capacitance, and the bias block is still its schematic, so signoff labels each figure as schematic. The OTA rows come from the OTA bench, which holds the OTA's own schematic. No figure comes from a model. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives, 120.20 kOhm board resistor at temperature) and fast_hot (ff, 3.6 V, 125 C, bcs passives, 119.76 kOhm).
+Every figure below comes from `signoff run signoff/amris.toml`, the run that `make test` makes, unless the row names another run. In that run the core (OTA, Cc, output device and mirror bank) is the netlist extracted from `build/gds/amris_core.gds` with its parasitic capacitance, and the bias block is still its schematic, so signoff labels each figure as schematic. The OTA rows come from the OTA bench, which holds the OTA's own schematic. The model rows compare the Python model, fed by block benches on the same extracted core, with the whole macro. The datasheet, `doc/datasheet.md`, gathers these figures with those of the runs outside CI. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives, 120.20 kOhm board resistor at temperature) and fast_hot (ff, 3.6 V, 125 C, bcs passives, 119.76 kOhm).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -42,13 +42,15 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.015 | 0.014 | extracted core, schematic bias |
 | Quiescent current, outputs excluded (uA) | at most 50 | 22.2 | | | extracted core, schematic bias |
 | I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | extracted core, schematic bias |
+| Model I10 against the transistors (%) | at most 0.3 | 0.000022 | 0.000004 | 0.000031 | model and extracted core |
+| Model I1 against the transistors (%) | at most 0.3 | 0.000003 | 0.000003 | 0.000020 | model and extracted core |
 | OTA DC gain (dB) | at least 63.5 | 105.3 | 105.7 | 84.2 | OTA schematic |
 | OTA cascode gm over pair gm | at least 3 | 5.6 | 5.9 | 5.5 | OTA schematic |
 | OTA output range above the gate-bank level (V) | at least 0.3 | 0.51 | 0.68 | 0.36 | OTA schematic |
 
 The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre; `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
 
-The macro's verdict is SIGNOFF OPEN: the rows and parts still open (the model and its agreement row, the yield estimate, the datasheet, the I1 unit-count fault and the gate-bank clamp for a shorted resistor pin) are listed in `signoff/pending`, which `make test` prints.
+The yield estimate from 5000 draws of the measured offset and ratio sigmas at each corner is in `runs/yield.md` (`make yield`). The macro's verdict is SIGNOFF OPEN: the one part still open, the gate-bank clamp for a shorted resistor pin, is listed in `signoff/pending`, which `make test` prints.
 
 ## Use
 
@@ -61,9 +63,11 @@ make test       # pytest, the rule script on the core, signoff run on every conf
 make crossings  # every block bench at ten crossings of process, temperature, supply and passives (runs/crossings.md)
 make mismatch   # 30 mismatch samples of the dc bench at the three corners (runs/mismatch.md)
 make pins       # the resistor pin shorted and open at the three corners (runs/pins.md)
+make yield      # 30 mismatch runs of the model bench at the three corners, then 5000 draws each (runs/yield.md)
+make plots      # the datasheet's plots in doc/, from their own bench runs
 ```
 
-Every target first sets up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. The last three targets take several minutes each on 7 cores (set `JOBS`) and are not part of CI. To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners.
+Every target first sets up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. The last five targets take several minutes each on up to 7 cores and are not part of CI (set `JOBS` for the first three). To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners.
 
 ## Contents
 
@@ -72,10 +76,11 @@ Every target first sets up a Python environment in `build/venv` from `requiremen
 | circuits/ | The six subcircuits: amris_bias, amris_ota, amris_output, amris_mirror, amris_core and the macro amris. `make_units.py` types out the two unit arrays. |
 | layout/ | `amris_core.py` draws the core from `unit_array.py` and `ota.py` on the kit's PCells in `kit.py`, with the layer numbers in `layers.py`. `rules.py` measures LU.b and the wide-metal spacing, and `plot.py` draws the picture in `doc/`. |
 | benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, and compliance and headroom for the crossings), the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` for the runs outside CI |
+| model/ | `amris_model.py`, the model's equations, `bench.py`, the model bench, with its decks `ota.spice`, `mirror.spice`, `load.spice` and `macro.spice`, and `yield_estimate.py` |
 | signoff/ | The locked limits, the configurations of the macro (`amris.toml`) and of the drawn core (`amris_core.toml`), and the pending list |
-| runs/ | Tables written by `make crossings`, `make mismatch` and `make pins` |
-| tests/ | pytest cases, and the planted faults in `tests/faults/` |
-| doc/ | Design note, design review, the failure notes and the layout picture |
+| runs/ | Tables written by `make crossings`, `make mismatch`, `make pins` and `make yield` |
+| tests/ | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| doc/ | Datasheet with its plots and `plots.py`, design note, design review, the failure notes and the layout picture |
 
 ## Pins
 

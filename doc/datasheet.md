@@ -1,0 +1,143 @@
+# Amris bias-current generator, IHP SG13G2
+
+Amris is a hard macro that forces the 1.2 V of an external bandgap across an off-chip 120 kOhm resistor and mirrors the resulting 10 uA into two column-bias outputs, I10 (10 uA) and I1 (1 uA). It needs no trim. A folded-cascode OTA holds the resistor pin at the reference, and a common-centroid array of PMOS units carries the reference and both outputs on one gate bank. The macro runs from a 2.7 V to 3.6 V analog supply from -40 C to 125 C, starts by itself, and draws 22 uA of its own at 3.3 V. Every device is a 3.3 V sg13_hv transistor, an rppd resistor or a cap_cmim capacitor. The drawn core is 151.6 um by 144.9 um.
+
+## Pins
+
+| Pin | Kind | Range | Function |
+| --- | --- | --- | --- |
+| vdda | supply | 2.7 V to 3.6 V | Analog supply |
+| vssa | ground | 0 V | Analog ground and substrate |
+| vref | input | 1.2 V | Bandgap voltage, gate load only |
+| rext | analog | 1.2 V | Off-chip 120 kOhm resistor to vssa |
+| i10 | output | 0.5 V to vdda - 0.75 V | 10 uA into a column mirror |
+| i1 | output | 0.5 V to vdda - 0.75 V | 1 uA into a column mirror |
+
+## Operating conditions
+
+| Condition | Value |
+| --- | --- |
+| Supply | 2.7 V to 3.6 V |
+| Temperature | -40 C to 125 C |
+| Reference | 1.2 V from a source of up to 20 kOhm |
+| Board resistor | 120 kOhm, 0.1%, 10 ppm/K, with up to 5 pF of pad and board capacitance on the pin |
+| Output voltage | 0.5 V to vdda - 0.75 V on each output |
+
+The output currents track vref / R_ext, so you should budget the tolerance and drift of the bandgap and of the board resistor on top of the figures below. The benches place the resistor at its 0.1% extreme towards each corner's own extreme of current, with a temperature coefficient of -10 ppm/K, which gives 120.20 kOhm at slow_cold and 119.76 kOhm at fast_hot.
+
+## Electrical characteristics
+
+Typ is the typical corner (tt, 3.3 V, 27 C, 120 kOhm). Min and max are taken over the three corners (typical, slow_cold at ss, 2.7 V, -40 C, and fast_hot at ff, 3.6 V, 125 C) and, where the run column names C, also over the ten crossings of process, temperature, supply and passives of `runs/crossings.md`. The outputs load two stacked NMOS diodes (20 um / 1 um for I10, 2 um / 1 um for I1), which put them near 1.3 V to 1.75 V. The limit column gives the specification's limit, or the project's own where the row is marked (p).
+
+In every simulated figure the core is the netlist extracted from the drawn layout with its wire capacitance, and the bias block is its schematic. The source column says "extracted" for these figures. The OTA rows come from the OTA's own schematic. Model figures come from the Python model in `model/`, fed by block benches on the same extracted core.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| I10 | | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 | uA | extracted | S, C |
+| I1 | | 0.9983 | 1.0001 | 1.0023 | 0.97 to 1.02 | uA | extracted | S, C |
+| I10, output held | V(i10) = vdda - 0.75 V | 9.983 | | 10.022 | 9.78 to 10.13 | uA | extracted | C |
+| I1, output held | V(i1) = vdda - 0.75 V | 0.9983 | | 1.0022 | 0.97 to 1.02 | uA | extracted | C |
+| I10 mismatch, sigma/mean | 30 fixed seeds | 0.241 | 0.259 | 0.272 | 0.5 at slow_cold | % | extracted | S, M |
+| I1 mismatch, sigma/mean | 30 fixed seeds | 0.307 | 0.335 | 0.358 | 0.7 at slow_cold | % | extracted | S, M |
+| Yield, both windows | 5000 draws at each corner | 100.00 | 100.00 | 100.00 | | % | model | Y |
+| I10 change with supply | 2.7 V to 3.6 V | 0.0092 | 0.012 | 0.0195 | 0.2 | % | extracted | S, C |
+| Quiescent current | outputs excluded, typical only | | 22.2 | | 50 | uA | extracted | S |
+| I10 noise | 10 Hz to 1 MHz, typical only | | 2.7 | | 11 (stretch) | nA rms | extracted | S |
+| Loop phase margin | | 72.5 | 77.4 | 80.7 | 55 min | deg | extracted | S, C |
+| Loop gain margin | | 17.7 | 18.4 | 19.2 | 10 min | dB | extracted | S, C |
+| Loop crossover | corners only | 140 | 159 | 178 | | kHz | extracted | D |
+| Start-up settling | after a 10 us supply ramp, to 1% | 1.0 | 2.6 | 3.2 | 20 | us | extracted | S, C |
+| Start-up overshoot | peak I10 during the 10 us ramp run | 14.5 | 20.5 | 23.6 | | uA | extracted | D, C |
+| Late-reference settling | vref steps 20 us after vdda, to 1% | 3.9 | 4.9 | 5.9 | 20 (p) | us | extracted | S, C |
+| Late-reference overshoot | peak I10, corners only | 10.30 | 10.63 | 11.24 | | uA | extracted | D |
+| Slow-ramp settling | after a 10 ms supply ramp, to 1% | 0 | 0 | 0 | 20 (p) | us | extracted | S, C |
+| I10 at the end of each start-up run | 10 us ramp, late reference, 10 ms ramp | 9.983 | 10.001 | 10.023 | 9.78 min | uA | extracted | S, C |
+| Lowest regulating supply | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 | | 2.10 | | V | extracted | C |
+| I10 with rext shorted to vssa | 1 Ohm, corners only | 50.7 | 68.3 | 88.0 | | uA | extracted | P |
+| I1 with rext shorted to vssa | 1 Ohm, corners only | 5.08 | 6.83 | 8.80 | | uA | extracted | P |
+| Supply current with rext shorted | both outputs included, corners only | 116 | 156 | 203 | | uA | extracted | P |
+| I10 with rext open | 1e12 Ohm, corners only | | | 0.0006 | | uA | extracted | P |
+| Supply current with rext open | both outputs included, corners only | 8.2 | 10.7 | 15.3 | | uA | extracted | P |
+| Model I10 against the transistors | absolute error, three corners | 0.000004 | 0.000022 | 0.000031 | 0.3 | % | model, extracted | S, Y |
+| Model I1 against the transistors | absolute error, three corners | 0.000003 | 0.000003 | 0.000020 | 0.3 (p) | % | model, extracted | S, Y |
+| Core area | 151.60 um by 144.90 um | | 21967 | | | um2 | layout | L |
+| OTA DC gain | output at the gate-bank level | 82.5 | 105.3 | 107.9 | 63.5 min (p) | dB | OTA schematic | S, C |
+| OTA cascode gm over pair gm | | 5.38 | 5.64 | 6.07 | 3 min (p) | | OTA schematic | S, C |
+| OTA output range above the gate bank | | 0.36 | 0.51 | 0.68 | 0.3 min (p) | V | OTA schematic | S, C |
+
+With the resistor pin shorted, the gate bank has no clamp, so the outputs rise to 5 to 9 times their values and the supply current to about 200 uA. Nothing is overstressed, because every device takes the full supply, but the column bias is then wrong. With the pin open, both outputs turn off.
+
+### Runs
+
+| Run | Command | Record |
+| --- | --- | --- |
+| S | `signoff run signoff/amris.toml`, made by `make test` and CI | `build/signoff/amris/spec/values.csv` |
+| C | `make crossings` | `runs/crossings.md` |
+| M | `make mismatch` | `runs/mismatch.md` |
+| P | `make pins` | `runs/pins.md` |
+| Y | `make yield`, which also runs the model bench without mismatch at the three corners | `runs/yield.md` |
+| D | `make plots` | the plots below, and `build/plots/` |
+| L | `make layout`, and the area row of `signoff run signoff/amris_core.toml` | `build/gds/amris_core.gds` |
+
+## The model
+
+The model in `model/amris_model.py` predicts I10 and I1 at one supply, temperature and process from figures that block benches measure at the same point. The model bench (`python3 model/bench.py`, bench `model` of `signoff/amris.toml`) runs four decks through signoff's header and netlist, with the extracted core and the schematic bias.
+
+| Deck | Measures |
+| --- | --- |
+| `model/ota.spice` | OTA gain A_ota and offset V_os at a gate level V_gate0 of vdda - 1 V, with the resistor node held at vref |
+| `model/mirror.spice` | Gate-bank level V_gate and transconductance g_bank at which the reference delivers vref / R_ext, both mirror ratios with every drain at vref, and the output characteristics of I10 and I1 |
+| `model/load.spice` | Board resistor R_ext at temperature, and the load lines of both column mirrors |
+| `model/macro.spice` | The whole macro, as the dc bench runs it, for comparison |
+
+The model then evaluates
+
+- loop gain T = A_ota g_bank R_ext
+- V_res = V_ref + (V_os + (V_gate - V_gate0) / A_ota) (1 - 1/(1 + T))
+- I_ref = V_res / R_ext
+- I_out = M I_ref - (V_load - V_res) / r_out, for each output
+
+where M is the mirror ratio, V_load the load voltage at I_out from the load line, and r_out the output resistance between V_res and V_load from the output characteristic. The bench prints each term apart, in ppm of the ideal output M_nominal vref / R_ext. The table below comes from the runs without mismatch of run Y.
+
+| Term (ppm of I10) | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| Offset, V_os / V_ref | 98.0 | -12.8 | 219.9 |
+| Finite OTA gain, (V_gate - V_gate0) / A_ota / V_ref | -0.31 | -0.64 | 1.99 |
+| Loop gain, the share of the input error that the loop leaves | -0.0001 | 0.00001 | -0.003 |
+| I10 mirror ratio, M / M_nominal - 1 | 0.0000 | 0.0000 | 0.0000 |
+| I10 output resistance, at the load voltage | -3.0 | -25.3 | -0.6 |
+| I1 mirror ratio (ppm of I1) | 0.0002 | 0.0000 | 0.35 |
+| I1 output resistance (ppm of I1) | -2.7 | -23.3 | -0.5 |
+
+The OTA's systematic offset is the only term above a few ppm at the corners, and it sets most of the small difference between I10 and vref / R_ext. It also moves with the supply, from 19 ppm at 2.7 V to 136 ppm at 3.6 V at typical, which is nearly all of the 0.012% line figure. Over temperature at typical, I10 rises by 0.18% from -40 C to 125 C, and 0.165% of that comes from the board resistor's -10 ppm/K (run D). Without mismatch the mirror ratios are 1 and 0.1 to within 0.4 ppm. Under mismatch the OTA offset sets most of the spread of I10, with a sigma of 2.5 mV to 2.7 mV (0.21% to 0.23% of vref), while the I10 ratio adds 0.08% to 0.11% and the I1 ratio 0.18% to 0.23% (run Y). Every one of the 5000 draws at each corner lies inside both windows, the closest being 9.889 uA for I10 and 0.9844 uA for I1 at slow_cold. In the 90 mismatch runs the model stays within 0.003% of the transistors of the same run.
+
+## Plots
+
+Each plot is drawn by `doc/plots.py` (`make plots`, run D) from its own bench runs.
+
+![I10 and I1 over temperature](plot_temperature.png)
+
+I10 and I1 over temperature at typical process and 3.3 V, transistors and model on the same axes.
+
+![I10 over supply](plot_supply.png)
+
+I10 over supply at typical process and 27 C, transistors and model.
+
+![Loop gain](plot_loop.png)
+
+Loop gain of the regulation loop, broken at the feedback input, at the three corners, with the margins in the legend.
+
+![Start-up](plot_startup.png)
+
+I10 after a 10 us supply ramp at the three corners. The lower panel shows the 1% band around each final value.
+
+![Layout](amris_core_layout.png)
+
+The drawn core (`layout/plot.py`). The unit array lies along the bottom, and the OTA with the compensation capacitor along the top.
+
+## Limitations
+
+- The gate bank has no clamp, so a shorted resistor pin lets the outputs rise as shown above.
+- The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
+- The bias block is simulated on its schematic in every run.
+- The crossings, mismatch at typical and fast_hot, pin, yield and plot runs are make targets outside CI, and their records are committed under `runs/` and `doc/`.
