@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 
 The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre; `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
 
-The yield estimate from 5000 draws of the measured offset and ratio sigmas at each corner is in `runs/yield.md` (`make yield`). The macro's verdict is SIGNOFF OPEN: the one part still open, the gate-bank clamp for a shorted resistor pin, is listed in `signoff/pending`, which `make test` prints.
+The yield estimate from 5000 draws of the measured offset and ratio sigmas at each corner is in `runs/yield.md` (`make yield`). `signoff run signoff/amris.toml` ends in SIGNOFF PASS: every row at every corner and the seven planted faults, among them the third I1 unit (`i1_three_units`), which moves both the transistors' I1 and the model's. The gate-bank clamp for a shorted resistor pin is not built. It has no row, so it stands as the project's own item in `signoff/pending`, which `make test` prints.
 
 ## Use
 
