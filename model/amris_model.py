@@ -83,7 +83,7 @@ def predict(blocks):
     Terms are in ppm of the ideal output, M_nominal V_ref / R_ext, and their sum is the output's
     departure from it to first order.
     """
-    for name in ("v_ref", "r_ext", "v_os", "a_ota", "v_gate0", "v_gate", "gm_bank", "ratio"):
+    for name in ("v_ref", "r_ext", "v_os", "a_ota", "v_gate0", "v_gate", "gm_bank", "ratio", "mirror", "load"):
         if name not in blocks:
             raise ModelError(f"block figure {name} is missing")
     if blocks["a_ota"] <= 0 or blocks["gm_bank"] <= 0 or blocks["r_ext"] <= 0:

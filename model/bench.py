@@ -87,22 +87,9 @@ def simulate(name, folder, header, netlist):
 
 
 def read_table(path, names):
-    """Columns of a wrdata table written with wr_vecnames and wr_singlescale, as numpy arrays."""
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise BenchError(f"{path.name} holds a line that is not numbers") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(header):
-        raise BenchError(f"{path.name} is not a table of {len(header)} columns")
-    columns = dict(zip(header, rows.T))
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise BenchError(f"{path.name} has no column {', '.join(missing)}")
-    return [columns[name] for name in names]
+    """Columns of a wrdata table, as numpy arrays."""
+    table = measure.read_table(path)
+    return [np.array(measure.column(table, name)) for name in names]
 
 
 def check_ota(figures):

@@ -3,7 +3,6 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,6 @@ import bench  # noqa: E402
 import runs  # noqa: E402
 
 CONFIG = "signoff/amris.toml"
-LIMITS = "signoff/amris.limits.toml"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 MISMATCH_SAMPLES = 30
 DRAWS = 5000
@@ -39,10 +37,9 @@ def simulate(out, samples, jobs):
 
 
 def windows():
-    """Windows of rows i10 and i1 of the locked limits, in uA."""
-    with open(ROOT / LIMITS, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
-    return {output: (rows[output]["min"], rows[output]["max"]) for output in ("i10", "i1")}
+    """Windows of the dc bench's I10 and I1 rows, in uA."""
+    bounds = runs.limits()
+    return {"i10": bounds["dc.i10_ua"], "i1": bounds["dc.i1_ua"]}
 
 
 def command_figures(folder):
@@ -188,7 +185,7 @@ def main(argv=None):
             currents, inside, covariance = estimate(nominal, samples, limits, rng)
             results[corner] = (currents, inside, covariance, samples)
             print(f"{corner}: {(inside['i10'] & inside['i1']).sum()} of {DRAWS} inside both windows", flush=True)
-    except (YieldError, bench.BenchError, amris_model.ModelError) as error:
+    except (YieldError, bench.BenchError, bench.measure.MeasurementError, amris_model.ModelError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
 

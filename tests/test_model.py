@@ -159,13 +159,18 @@ def test_nan_figure_fails():
 
 
 def test_garbled_table_fails():
-    with pytest.raises(bench.BenchError, match="not numbers"):
+    with pytest.raises(bench.measure.MeasurementError, match="unparsed line"):
         bench.read_table(CASES / "mirror_out_garbled.txt", ["v-sweep", "i(vm10)"])
 
 
 def test_missing_table_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="was not written"):
+    with pytest.raises(bench.measure.MeasurementError, match="was not written"):
         bench.read_table(tmp_path / "load10.txt", ["i-sweep", "v(column10)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(bench.measure.MeasurementError, match="no column i\\(vm1\\)"):
+        bench.read_table(CASES / "mirror_out_good.txt", ["v-sweep", "i(vm1)"])
 
 
 def test_missing_block_figure_fails_the_model():
