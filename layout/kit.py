@@ -1,6 +1,7 @@
 """Kit cells and drawing primitives for the Amris layout"""
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.tl as tl
@@ -12,7 +13,16 @@ if not hasattr(db, "Logger"):
 _KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [_KIT_PYTHON, os.path.join(_KIT_PYTHON, "pycell4klayout-api", "source", "python")]
 sys.modules.setdefault("pya", db)
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's library writes its preprocessed modules to fixed names in the temp folder and deletes them,
+# so two layout builds at once (the fault builds run side by side) remove each other's files. Give each
+# process its own temp folder while the library loads.
+with tempfile.TemporaryDirectory(prefix="amris_pcells_") as _folder:
+    _shared, tempfile.tempdir = tempfile.tempdir, _folder
+    try:
+        import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = _shared
 
 from layers import LAYERS, PIN_DATATYPE, TEXT_DATATYPE  # noqa: E402
 
