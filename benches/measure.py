@@ -315,12 +315,16 @@ def post_startup(folder):
     expected = corner_expected_current()
     settle, final, peak = startup_figures(folder / "startup_ramp.txt", 10e-6, expected)
     settle_late, final_late, peak_late = startup_figures(folder / "startup_late.txt", 30e-6, expected)
+    settle_early, final_early, peak_early = startup_figures(folder / "startup_early.txt", 10e-6, expected)
     print(f"settle_us = {settle:.4f}")
     print(f"i10_final_ua = {final:.5f}")
     print(f"i10_peak_ua = {peak:.5f}")
     print(f"settle_late_us = {settle_late:.4f}")
     print(f"i10_late_final_ua = {final_late:.5f}")
     print(f"i10_late_peak_ua = {peak_late:.5f}")
+    print(f"settle_early_us = {settle_early:.4f}")
+    print(f"i10_early_final_ua = {final_early:.5f}")
+    print(f"i10_early_peak_ua = {peak_early:.5f}")
 
 
 def post_slowramp(folder):
@@ -334,6 +338,9 @@ HEADROOM_REFERENCE_END = 100e-6
 HEADROOM_STEP = 30e-6
 HEADROOM_WINDOW = 10e-6
 HEADROOM_TOLERANCE = 0.002
+# 2.8 V down to 1.8 V, then 1.85 V back up to 2.8 V
+HEADROOM_FALLING_STEPS = 21
+HEADROOM_RISING_STEPS = 20
 
 
 def window_mean(time, signal, end, window):
@@ -358,17 +365,51 @@ def headroom_levels(time, supply, current):
     return levels
 
 
-def lowest_supply(levels, tolerance=HEADROOM_TOLERANCE):
-    """Lowest step down to which every step keeps the current within tolerance of the reference."""
-    reference = levels[0][1]
-    lowest = None
-    for supply, current in levels[1:]:
+def last_in_window(reference, steps, tolerance):
+    """Supply of the last step before the first whose current leaves tolerance of the reference, or None."""
+    last = None
+    for supply, current in steps:
         if abs(current / reference - 1) > tolerance:
             break
-        lowest = supply
+        last = supply
+    return last
+
+
+def lowest_supply(levels, tolerance=HEADROOM_TOLERANCE):
+    """Lowest step down to which every step keeps the current within tolerance of the reference."""
+    lowest = last_in_window(levels[0][1], levels[1:], tolerance)
     if lowest is None:
         raise MeasurementError("the current leaves its window at the first step")
     return lowest
+
+
+def lowest_rising_supply(reference, steps, tolerance=HEADROOM_TOLERANCE):
+    """Lowest step of a rising staircase from which every later step keeps the current within tolerance."""
+    lowest = last_in_window(reference, reversed(steps), tolerance)
+    if lowest is None:
+        raise MeasurementError("the current is not back in its window at the top step")
+    return lowest
+
+
+def headroom_figures(levels):
+    """Lowest supply on the falling and on the rising staircase, each with a flag for a figure clipped at the bottom step.
+
+    The bottom step closes the falling staircase and opens the rising one.
+    """
+    if len(levels) != 1 + HEADROOM_FALLING_STEPS + HEADROOM_RISING_STEPS:
+        raise MeasurementError(f"{len(levels) - 1} supply steps, the deck holds "
+                               f"{HEADROOM_FALLING_STEPS + HEADROOM_RISING_STEPS}")
+    falling = levels[:1 + HEADROOM_FALLING_STEPS]
+    rising = levels[HEADROOM_FALLING_STEPS:]
+    bottom = falling[-1][0]
+    falling_v = lowest_supply(falling)
+    rising_v = lowest_rising_supply(levels[0][1], rising)
+    return {
+        "vdd_min_falling_v": falling_v,
+        "vdd_min_rising_v": rising_v,
+        "vdd_min_falling_clipped": int(falling_v == bottom),
+        "vdd_min_rising_clipped": int(rising_v == bottom),
+    }
 
 
 def post_headroom(folder):
@@ -376,8 +417,16 @@ def post_headroom(folder):
     levels = headroom_levels(column(table, "time"), column(table, "v(supply)"), column(table, "i(vm10)"))
     for supply, current in levels:
         print(f"  {supply:.3f} V: I10 {current * 1e6:.4f} uA")
+    figures = headroom_figures(levels)
+    for direction in ("falling", "rising"):
+        if figures[f"vdd_min_{direction}_clipped"]:
+            print(f"the {direction} supply regulates down to the bottom step, so its figure is an upper bound")
     print(f"i10_reference_ua = {levels[0][1] * 1e6:.5f}")
-    print(f"vdd_min_v = {lowest_supply(levels):.3f}")
+    print(f"vdd_min_falling_v = {figures['vdd_min_falling_v']:.3f}")
+    print(f"vdd_min_rising_v = {figures['vdd_min_rising_v']:.3f}")
+    print(f"vdd_min_v = {max(figures['vdd_min_falling_v'], figures['vdd_min_rising_v']):.3f}")
+    print(f"vdd_min_falling_clipped = {figures['vdd_min_falling_clipped']}")
+    print(f"vdd_min_rising_clipped = {figures['vdd_min_rising_clipped']}")
 
 
 POSTS = {

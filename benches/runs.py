@@ -24,16 +24,19 @@ CROSSING_FIGURES = [
     ("loop", "pm_deg"), ("loop", "gm_db"),
     ("startup", "settle_us"), ("startup", "i10_final_ua"), ("startup", "i10_peak_ua"),
     ("startup", "settle_late_us"), ("startup", "i10_late_final_ua"),
+    ("startup", "settle_early_us"), ("startup", "i10_early_final_ua"), ("startup", "i10_early_peak_ua"),
     ("slowramp", "settle_slow_us"), ("slowramp", "i10_slow_final_ua"),
     ("line", "i10_line_pct"),
-    ("headroom", "vdd_min_v"),
+    ("headroom", "vdd_min_falling_v"), ("headroom", "vdd_min_rising_v"),
 ]
 # the held outputs are judged against the rows of the loaded ones
 SAME_LIMITS = {"compliance.i10_held_ua": "dc.i10_ua", "compliance.i1_held_ua": "dc.i1_ua"}
 
 MISMATCH_CORNERS = ["typical", "slow_cold", "fast_hot"]
 PIN_CORNERS = ["typical", "slow_cold", "fast_hot"]
-PIN_CASES = [("shorted to vssa", "1"), ("open", "1e12")]
+# case, parameter that --at sets, value, unit
+PIN_CASES = [("shorted to vssa", "rext", "1", "Ohm"), ("open", "rext", "1e12", "Ohm"),
+             ("no reference", "vref", "0", "V")]
 
 
 def limits():
@@ -51,17 +54,17 @@ def limits():
 
 
 def simulate(benches, corners, out, extra=()):
-    """Run signoff sim, echo its output and return its command and source line.
+    """Run signoff sim, echo its output and return its command, source line and failed runs.
 
-    With TABLE_ONLY=1 in the environment, nothing runs and both are read back from the last run.
+    With TABLE_ONLY=1 in the environment, nothing runs and all three are read back from the last run.
     """
     record = ROOT / out / "command.txt"
     if os.environ.get("TABLE_ONLY") == "1":
         if not record.is_file():
             raise SystemExit(f"no earlier run in {out}")
-        command, source = record.read_text().splitlines()[:2]
-        print(f"reading the runs of {command}")
-        return command, source
+        lines = record.read_text().splitlines()
+        print(f"reading the runs of {lines[0]}")
+        return lines[0], lines[1], read_failures(lines[2:])
     jobs = os.environ.get("JOBS", "4")
     command, code, output, source = signoff_sim(
         [CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out), "-j", jobs, *extra])
@@ -69,8 +72,9 @@ def simulate(benches, corners, out, extra=()):
     if "SIGNOFF ERROR" in output:
         raise SystemExit(f"signoff sim stopped: {command}")
     source = source or "source not printed"
-    record.write_text(command + "\n" + source + "\n")
-    return command, source
+    failed = failed_runs(output, code)
+    record.write_text("\n".join([command, source, *write_failures(failed)]) + "\n")
+    return command, source, failed
 
 
 def signoff_sim(arguments):
@@ -84,6 +88,57 @@ def signoff_sim(arguments):
     output = result.stdout + result.stderr
     sources = [line for line in output.splitlines() if line.startswith("Not a sign-off.")]
     return " ".join(command), result.returncode, output, sources[-1] if sources else None
+
+
+# one line of signoff sim for each run, "BENCH CORNER[ NAME=VALUE ...]: " and then its figures or its failure
+STATUS = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*)((?: [A-Za-z_]\w*=\S+)*): (.*)$")
+FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=\S+(,|$)")
+EVERY_RUN = "every run"
+
+
+def run_name(corner, settings):
+    """Folder of a run, the corner followed by each --at setting as _NAME_VALUE."""
+    return corner + "".join(f"_{name}_{value}" for name, value in (part.split("=", 1) for part in settings.split()))
+
+
+def failed_runs(output, code):
+    """Runs that signoff sim reported as failed, as a set of (bench, folder) pairs.
+
+    A non-zero exit that no failed run and no missed row explains voids every run, so the
+    set then holds EVERY_RUN alone.
+    """
+    failed, missed = set(), False
+    for line in output.splitlines():
+        if line.startswith("row ") and ", missed " in line:
+            missed = True
+        match = STATUS.match(line.strip())
+        if match and not FIGURE_LIST.match(match.group(4)):
+            failed.add((match.group(1), run_name(match.group(2), match.group(3))))
+    if code != 0 and not failed and not missed:
+        return {EVERY_RUN}
+    return failed
+
+
+def write_failures(failed):
+    return [EVERY_RUN if run == EVERY_RUN else f"failed {run[0]} {run[1]}" for run in sorted(failed, key=str)]
+
+
+def read_failures(lines):
+    failed = set()
+    for line in lines:
+        if line == EVERY_RUN:
+            failed.add(EVERY_RUN)
+        elif line.startswith("failed "):
+            bench, name = line.split()[1:3]
+            failed.add((bench, name))
+    return failed
+
+
+def run_figures(folder, bench, failed):
+    """Figures of one run folder, or None where signoff sim reported the run as failed."""
+    if EVERY_RUN in failed or (bench, folder.name) in failed:
+        return None
+    return figures(folder)
 
 
 def figures(folder):
@@ -141,7 +196,7 @@ def write(path, lines):
 
 def crossings():
     out = "build/runs/crossings"
-    command, source = simulate(CROSSING_BENCHES, CROSSINGS, out, ["--samples", "0"])
+    command, source, failed = simulate(CROSSING_BENCHES, CROSSINGS, out, ["--samples", "0"])
     bounds = limits()
     with open(ROOT / CONFIG, "rb") as handle:
         corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
@@ -180,7 +235,8 @@ def crossings():
         cells = []
         for corner in CROSSINGS:
             folders = run_folders(out, bench, corner)
-            value = figures(folders[0]).get(name) if folders else None
+            values = run_figures(folders[0], bench, failed) if folders else None
+            value = values.get(name) if values else None
             verdict = judged(value, limit) if any(limit) or value is None else ""
             if verdict:
                 misses.append(f"{key} at {corner}: {verdict}" + ("" if value is None else f" ({value:.4g})"))
@@ -195,7 +251,7 @@ def crossings():
 
 def mismatch():
     out = "build/runs/mismatch"
-    command, source = simulate(["dc"], MISMATCH_CORNERS, out, ["--samples", "30"])
+    command, source, failed = simulate(["dc"], MISMATCH_CORNERS, out, ["--samples", "30"])
     lines = [
         "# Mismatch",
         "",
@@ -211,7 +267,8 @@ def mismatch():
         "|---|---|---|---|---|---|",
     ]
     for corner in MISMATCH_CORNERS:
-        runs = [figures(folder) for folder in run_folders(out, "dc", corner, samples=True)]
+        runs = [values for values in (run_figures(folder, "dc", failed)
+                                      for folder in run_folders(out, "dc", corner, samples=True)) if values]
         i10 = [run["i10_ua"] for run in runs if "i10_ua" in run]
         i1 = [run["i1_ua"] for run in runs if "i1_ua" in run]
         if len(i10) < 2 or len(i1) < 2:
@@ -228,32 +285,34 @@ def mismatch():
 
 def pins():
     rows, commands = [], []
-    for case, rext in PIN_CASES:
-        out = f"build/runs/pins_{rext}"
-        command, source = simulate(["dc"], PIN_CORNERS, out, ["--samples", "0", "--at", f"rext={rext}"])
+    for case, parameter, value, unit in PIN_CASES:
+        out = f"build/runs/pins_{parameter}_{value}"
+        command, source, failed = simulate(["dc"], PIN_CORNERS, out,
+                                           ["--samples", "0", "--at", f"{parameter}={value}"])
         commands += [f"- {case}: `{command}`", f"  (signoff printed: {source})"]
         for corner in PIN_CORNERS:
             # signoff names a run with --at after the corner and the value
-            folders = run_folders(out, "dc", f"{corner}_rext_{float(rext)}")
-            values = figures(folders[0]) if folders else {}
+            folders = run_folders(out, "dc", run_name(corner, f"{parameter}={float(value)}"))
+            values = (run_figures(folders[0], "dc", failed) if folders else None) or {}
             cells = [f"{values[name]:.4g}" if name in values else "no figure" for name in ("i10_ua", "i1_ua", "idd_ua")]
-            rows.append(f"| {case} ({rext} Ohm) | {corner} | " + " | ".join(cells) + " |")
+            rows.append(f"| {case} ({parameter} = {value} {unit}) | {corner} | " + " | ".join(cells) + " |")
     lines = [
-        "# Resistor pin shorted and open",
+        "# Resistor pin shorted and open, no reference",
         "",
-        "Written by `make pins`, which ran the dc bench with the board resistor replaced by the value shown:",
+        "Written by `make pins`, which ran the dc bench with the board resistor or the reference replaced by the value shown:",
         "",
         *commands,
         "",
         "The signoff lines name the cells that ran on their schematics, and the core ran extracted where it is",
-        "not named. The supply current includes both outputs.",
+        "not named. The supply current includes both outputs. A run that signoff sim reported as failed shows no figure.",
         "",
         "| Case | Corner | I10 (uA) | I1 (uA) | Supply current (uA) |",
         "|---|---|---|---|---|",
         *rows,
         "",
-        "The gate bank has no clamp yet, so with the pin shorted the OTA pulls the gate bank down and the outputs",
-        "rise far above their values. With the pin open the outputs turn off.",
+        "With the pin shorted the OTA pulls the gate bank down until the limiter (amris_limit) holds the outputs.",
+        "With the pin open the outputs turn off. With no reference the outputs are neither off nor regulated,",
+        "and the rows above give their values.",
     ]
     write("runs/pins.md", lines)
     return []

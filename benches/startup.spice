@@ -6,8 +6,9 @@ Amris startup bench
 * run selection
 * late=0: vdda and vref ramp together over 10 us
 * late=1: vref steps 20 us after vdda has settled
-.param late=0
-.param trefstart={1n + late * 30u} trefrise={10u - late * 9.9u}
+* early=1: vref is up from the start while vdda ramps over 10 us
+.param late=0 early=0
+.param trefstart={1n + late * 30u} trefrise={early * 1n + (1 - early) * (10u - late * 9.9u)}
 
 * supply and reference
 Vsupply supply 0 pwl(0 0 10u {vdd})
@@ -38,5 +39,12 @@ alterparam late=1
 reset
 tran 20n 100u
 wrdata startup_late.txt i(vm10)
+
+* reference up before the supply
+alterparam late=0
+alterparam early=1
+reset
+tran 20n 80u
+wrdata startup_early.txt i(vm10)
 .endc
 .end

@@ -327,12 +327,22 @@ def test_startup_peak_is_the_overshoot(tmp_path):
 def test_startup_post_prints_late_final(tmp_path, monkeypatch, capsys):
     write_trace(tmp_path / "startup_ramp.txt", [0.0] * 10 + [10e-6] * 71)
     write_trace(tmp_path / "startup_late.txt", [2e-12] * 101)
+    write_trace(tmp_path / "startup_early.txt", [0.0] * 10 + [25e-6] * 5 + [10e-6] * 66)
     set_corner(monkeypatch, tmp_path)
     assert measure.main(["measure.py", "startup"]) == 0
     out = capsys.readouterr().out
     assert "settle_us = 0.0000" in out
     assert "i10_late_final_ua = 0.00000" in out
     assert "settle_late_us = 70.0000" in out
+    assert "i10_early_peak_ua = 25.00000" in out
+    assert "i10_early_final_ua = 10.00000" in out
+
+
+def test_startup_post_fails_without_early_run(tmp_path, monkeypatch):
+    write_trace(tmp_path / "startup_ramp.txt", [10e-6] * 81)
+    write_trace(tmp_path / "startup_late.txt", [10e-6] * 101)
+    set_corner(monkeypatch, tmp_path)
+    assert measure.main(["measure.py", "startup"]) == 1
 
 
 # supply headroom
@@ -385,6 +395,49 @@ def test_headroom_failing_first_step_raises():
     run = stepped_supply(3.3, HEADROOM_LEVELS, lambda v: 10e-6 if v > 3 else 5e-6)
     with pytest.raises(measure.MeasurementError):
         measure.lowest_supply(measure.headroom_levels(*run))
+
+
+RISING_LEVELS = [round(1.85 + 0.05 * k, 2) for k in range(20)]
+
+
+def test_headroom_rising_needs_more_supply():
+    # the output recovers only at 2.3 V on the way up, though it held down to 2.0 V on the way down
+    state = {"low": False}
+
+    def current(v):
+        if v < 2.0:
+            state["low"] = True
+        if state["low"] and v < 2.3:
+            return 9.0e-6
+        return 10e-6
+
+    run = stepped_supply(3.3, HEADROOM_LEVELS + RISING_LEVELS, current)
+    figures = measure.headroom_figures(measure.headroom_levels(*run))
+    assert figures["vdd_min_falling_v"] == pytest.approx(2.0)
+    assert figures["vdd_min_rising_v"] == pytest.approx(2.3)
+    assert figures["vdd_min_falling_clipped"] == 0
+    assert figures["vdd_min_rising_clipped"] == 0
+
+
+def test_headroom_clipped_at_bottom_step():
+    run = stepped_supply(3.3, HEADROOM_LEVELS + RISING_LEVELS, lambda v: 10e-6)
+    figures = measure.headroom_figures(measure.headroom_levels(*run))
+    assert figures["vdd_min_falling_v"] == pytest.approx(1.8)
+    assert figures["vdd_min_rising_v"] == pytest.approx(1.8)
+    assert figures["vdd_min_falling_clipped"] == 1
+    assert figures["vdd_min_rising_clipped"] == 1
+
+
+def test_headroom_not_back_at_top_raises():
+    run = stepped_supply(3.3, HEADROOM_LEVELS + RISING_LEVELS, lambda v: 10e-6 if v > 3 else 5e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.headroom_figures(measure.headroom_levels(*run))
+
+
+def test_headroom_falling_only_run_raises():
+    run = stepped_supply(3.3, HEADROOM_LEVELS, lambda v: 10e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.headroom_figures(measure.headroom_levels(*run))
 
 
 def test_headroom_without_steps_raises():

@@ -43,3 +43,47 @@ def test_sample_folders_are_found(tmp_path, monkeypatch):
         ["typical_sample_1", "typical_sample_2"]
     assert [path.name for path in runs.run_folders("out", "dc", "typical")] == ["typical"]
     assert runs.run_folders("out", "dc", "slow_cold") == []
+
+
+# exit code and status lines of signoff sim
+
+GOOD = "dc typical: i10_ua=10.0012, i1_ua=1.0001\n"
+BROKEN = "dc slow_cold: ngspice: Error: timestep too small; see build/runs/x/spec/dc/slow_cold/run.log\n"
+
+
+def test_failed_run_is_no_figure(tmp_path):
+    failed = runs.failed_runs(GOOD + BROKEN, 1)
+    assert failed == {("dc", "slow_cold")}
+    for name in ("typical", "slow_cold"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text("i10_ua = 10.0012\n")
+    assert runs.run_figures(tmp_path / "typical", "dc", failed) == {"i10_ua": 10.0012}
+    assert runs.run_figures(tmp_path / "slow_cold", "dc", failed) is None
+
+
+def test_missed_row_keeps_the_figures():
+    output = GOOD + "row i10_typical, missed on the schematic: 10.2 above 10.13\n"
+    assert runs.failed_runs(output, 1) == set()
+
+
+def test_unexplained_exit_voids_every_run(tmp_path):
+    failed = runs.failed_runs(GOOD, 2)
+    assert failed == {runs.EVERY_RUN}
+    (tmp_path / "run.log").write_text("i10_ua = 10.0012\n")
+    assert runs.run_figures(tmp_path, "dc", failed) is None
+
+
+def test_clean_exit_fails_nothing():
+    assert runs.failed_runs(GOOD, 0) == set()
+
+
+def test_run_with_settings_names_its_folder():
+    output = "dc typical rext=1.0: ngspice: Error: no convergence; see run.log\n"
+    assert runs.failed_runs(output, 1) == {("dc", "typical_rext_1.0")}
+    assert runs.run_name("fast_hot", " rext=1e+12") == "fast_hot_rext_1e+12"
+
+
+def test_failures_survive_the_record():
+    failed = {("dc", "typical"), ("loop", "fast_hot")}
+    assert runs.read_failures(runs.write_failures(failed)) == failed
+    assert runs.read_failures(runs.write_failures({runs.EVERY_RUN})) == {runs.EVERY_RUN}
