@@ -90,6 +90,13 @@ def disk(radius, error):
                                 round(radius * math.sin(2 * math.pi * k / count))) for k in range(count)])
 
 
+def tie_vertices(ties):
+    for polygon in ties.each():
+        yield from polygon.each_point_hull()
+        for hole in range(polygon.holes()):
+            yield from polygon.each_point_hole(hole)
+
+
 def uncovered(area, ties, radius, error):
     return area - ties.minkowski_sum(disk(radius, error))
 
@@ -99,17 +106,22 @@ def tie_distance(layout, area, ties):
     if ties.is_empty():
         return math.inf, area.bbox().center()
 
-    # bound the distance by one tie point
+    # bound the distance by the best tie vertex
+    # The anchor must lie on a tie. The centre of a ring tie's box lies in its hole,
+    # and a bound taken from there can be far below the true distance.
     box = area.bbox()
-    anchor = min((tie.bbox().center() for tie in ties.each()), key=lambda p: p.distance(box.center()))
     corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
-    high = math.ceil(max(corner.distance(anchor) for corner in corners)) + 1
+    bound = min(max(corner.distance(vertex) for corner in corners) for vertex in tie_vertices(ties))
+    error = max(1, round(DISK_ERROR_UM / layout.dbu))
+    tolerance = max(1, round(TIE_TOLERANCE_UM / layout.dbu))
+    high = math.ceil(bound) + error + 1
     near = ties.interacting(db.Region(box.enlarged(high, high)))
+    if not uncovered(area, near, high, error).is_empty():
+        raise RuntimeError(f"LU.b bound {high * layout.dbu:.3f} um leaves part of the N+ area at"
+                           f" {point_um(layout, box.center())} um uncovered")
 
     # The inscribed disk makes the sized ties smaller than the true ones, so the
     # distance found by bisection is an upper bound within tolerance plus disk error.
-    error = max(1, round(DISK_ERROR_UM / layout.dbu))
-    tolerance = max(1, round(TIE_TOLERANCE_UM / layout.dbu))
     low = 0
     while high - low > tolerance:
         middle = (low + high) // 2
