@@ -39,8 +39,24 @@ def tie(x, y, contact=True):
     return boxes
 
 
-def n_plus(x1, y1, x2, y2):
-    return [("Activ", x1, y1, x2, y2)]
+def tie_ring(x, y, size, width=1.0):
+    """A square P+ tap ring of outer size with its lower left corner at (x, y), one contact per side."""
+    sides = [(x, y, x + size, y + width), (x, y + size - width, x + size, y + size),
+             (x, y + width, x + width, y + size - width), (x + size - width, y + width, x + size, y + size - width)]
+    boxes = []
+    for x1, y1, x2, y2 in sides:
+        middle_x, middle_y = (x1 + x2) / 2, (y1 + y2) / 2
+        boxes += [("Activ", x1, y1, x2, y2), ("pSD", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2),
+                  ("Cont", middle_x - 0.08, middle_y - 0.08, middle_x + 0.08, middle_y + 0.08)]
+    return boxes
+
+
+def n_plus(x1, y1, x2, y2, contact=False):
+    boxes = [("Activ", x1, y1, x2, y2)]
+    if contact:
+        middle_x, middle_y = (x1 + x2) / 2, (y1 + y2) / 2
+        boxes.append(("Cont", middle_x - 0.08, middle_y - 0.08, middle_x + 0.08, middle_y + 0.08))
+    return boxes
 
 
 def line_pair(layer, width, space, run, x=0.0, y=0.0):
@@ -104,6 +120,50 @@ def test_tie_distance_worst_area(tmp_path, order):
     worst, failures = tie_figure(tmp_path, boxes)
     assert worst == pytest.approx(18.0, abs=0.05)
     assert failures == []
+
+
+# The centre of a ring's box lies in its hole, off the tie, where the search bound once came from.
+def ring_centre_case(size):
+    middle = size / 2
+    return tie_ring(0, 0, size) + n_plus(middle - 0.5, middle - 0.5, middle + 0.5, middle + 0.5)
+
+
+def ring_near_case():
+    return tie_ring(0, 0, 60.0) + n_plus(5, 29.5, 6, 30.5) + n_plus(29.5, 49, 30.5, 50)
+
+
+@pytest.mark.parametrize("size, distance, broken", [(40.0, 19.0, False), (60.0, 29.0, True)])
+def test_tie_ring_centre(tmp_path, size, distance, broken):
+    worst, failures = tie_figure(tmp_path, ring_centre_case(size))
+    assert worst == pytest.approx(distance, abs=0.05)
+    assert bool(failures) == broken
+
+
+def test_tie_ring_near_side(tmp_path):
+    worst, failures = tie_figure(tmp_path, ring_near_case())
+    assert worst == pytest.approx(10.0, abs=0.05)
+    assert failures == []
+
+
+def test_tie_bound_off_the_tie_stops(tmp_path, monkeypatch):
+    layout, cell = rules.top_cell(write_gds(tmp_path / "ring.gds", ring_centre_case(60.0)))
+    centre = db.Point(30000, 30000)
+    monkeypatch.setattr(rules, "tie_vertices", lambda ties: iter([centre]))
+    with pytest.raises(RuntimeError, match="uncovered"):
+        rules.worst_tie_distance(layout, cell)
+
+
+def test_contacted_n_plus_not_a_tie(tmp_path):
+    worst, failures = tie_figure(tmp_path, tie(0, 0) + n_plus(30, 0, 32, 1, contact=True))
+    assert worst == pytest.approx(31.0, abs=0.05)
+    assert failures
+
+
+def test_p_plus_in_nwell_not_a_tie(tmp_path):
+    boxes = tie(0, 0) + tie(32, 0) + [("NWell", 30, -2, 36, 3)] + n_plus(38, 0, 40, 1)
+    worst, failures = tie_figure(tmp_path, boxes)
+    assert worst == pytest.approx(39.0, abs=0.05)
+    assert failures
 
 
 # wide-metal spacing
@@ -182,8 +242,11 @@ def test_metal_space_worst_pair(tmp_path, order):
 
 # script exit status
 
-def test_script_passes(tmp_path):
-    boxes = tie(0, 0) + n_plus(10, 0, 20, 1) + line_pair("Metal1", 0.4, 0.23, 2.0, y=5.0)
+@pytest.mark.parametrize("boxes", [
+    tie(0, 0) + n_plus(10, 0, 20, 1) + line_pair("Metal1", 0.4, 0.23, 2.0, y=5.0),
+    ring_near_case(),
+])
+def test_script_passes(tmp_path, boxes):
     code, output = run_script(write_gds(tmp_path / "clean.gds", boxes))
     assert code == 0
     assert "rules: pass" in output
@@ -193,6 +256,7 @@ def test_script_passes(tmp_path):
     tie(0, 0) + n_plus(19, 0, 22, 1),
     tie(0, 0) + n_plus(5, 0, 6, 1) + line_pair("Metal2", 0.5, 0.23, 2.0, y=5.0),
     n_plus(5, 0, 6, 1),
+    ring_centre_case(60.0),
 ])
 def test_script_fails(tmp_path, boxes):
     code, output = run_script(write_gds(tmp_path / "broken.gds", boxes))
