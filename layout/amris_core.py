@@ -30,7 +30,7 @@ EDGE_UM = 2.0
 OTA_SHIFT_UM = 0.0
 
 # largest distance of a unit group's centroid from the array's centre
-CENTROID_LIMIT_UM = 0.5
+CENTROID_LIMIT_UM = 0.05
 
 
 def track_positions(bottom):
