@@ -122,7 +122,7 @@ def test_tie_distance_worst_area(tmp_path, order):
     assert failures == []
 
 
-# The centre of a ring's box lies in its hole, off the tie, where the search bound once came from.
+# The centre of a ring's box lies in its hole, off the tie.
 def ring_centre_case(size):
     middle = size / 2
     return tie_ring(0, 0, size) + n_plus(middle - 0.5, middle - 0.5, middle + 0.5, middle + 0.5)
