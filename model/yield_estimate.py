@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Amris yield estimate"""
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -21,6 +23,8 @@ DRAWS = 5000
 SEED = 1
 # block figures that mismatch moves, drawn together with their measured covariance
 DRAWN = ["ota_offset_uv", "ratio10_ppm", "ratio1_ppm"]
+MODEL_ERROR_PPM = 50
+CONFIDENCE = 0.95
 
 
 class YieldError(Exception):
@@ -92,10 +96,13 @@ def draw_blocks(nominal, deviation):
     return blocks
 
 
-def estimate(nominal, samples, limits, rng):
-    """Share of draws inside both windows, with the draws' currents."""
-    measured = np.array([samples[name] for name in DRAWN])
-    covariance = np.cov(measured)
+def sample_covariance(samples):
+    """Covariance of the drawn figures over the mismatch runs, in uV and ppm."""
+    return np.cov(np.array([samples[name] for name in DRAWN]))
+
+
+def draw(nominal, covariance, limits, rng):
+    """Currents of each draw and whether it lies inside each window."""
     deviations = rng.multivariate_normal(np.zeros(len(DRAWN)), covariance, size=DRAWS)
     currents = {"i10": np.empty(DRAWS), "i1": np.empty(DRAWS)}
     for k, deviation in enumerate(deviations):
@@ -104,7 +111,72 @@ def estimate(nominal, samples, limits, rng):
         currents["i1"][k] = result["i1"] * 1e6
     inside = {output: (currents[output] >= low) & (currents[output] <= high)
               for output, (low, high) in limits.items()}
+    return currents, inside
+
+
+def estimate(nominal, samples, limits, rng):
+    """Share of draws inside both windows, with the draws' currents."""
+    covariance = sample_covariance(samples)
+    currents, inside = draw(nominal, covariance, limits, rng)
     return currents, inside, covariance
+
+
+def model_errors_ppm(samples):
+    """Model against the transistors in each mismatch run, in ppm."""
+    return {output: np.abs(samples[f"{output}_model_ua"] / samples[f"{output}_ua"] - 1) * 1e6
+            for output in ("i10", "i1")}
+
+
+def model_error_problems(samples, corner):
+    """Runs in which the model is further than MODEL_ERROR_PPM from the transistors."""
+    problems = []
+    for output, errors in model_errors_ppm(samples).items():
+        if not np.all(np.isfinite(errors)):
+            problems.append(f"{corner}: a run gave no {output.upper()} error")
+        elif errors.max() > MODEL_ERROR_PPM:
+            problems.append(f"{corner}: the model's {output.upper()} is {errors.max():.1f} ppm from the transistors "
+                            f"in run {int(errors.argmax())}, over {MODEL_ERROR_PPM} ppm")
+    return problems
+
+
+def yield_lower_bound(passed, draws, confidence=CONFIDENCE):
+    """One-sided lower bound of the yield (Clopper-Pearson), (1 - confidence)^(1/N) when every draw passes."""
+    if passed == 0:
+        return 0.0
+    if passed == draws:
+        return (1 - confidence) ** (1 / draws)
+    return float(stats.beta.ppf(1 - confidence, passed, draws - passed + 1))
+
+
+def yield_text(passed, draws):
+    """'4990 of 5000, at least 99.66%', with the bound rounded down."""
+    bound = math.floor(yield_lower_bound(passed, draws) * 1e4) / 100
+    return f"{passed} of {draws}, at least {bound:.2f}%"
+
+
+def closest_draw(results, limits, output):
+    """Draw nearest to either edge of an output's window, over every corner.
+
+    Returns the current, the edge's name and value, and the corner.
+    """
+    low, high = limits[output]
+    best = None
+    for corner, (currents, _, _, _) in results.items():
+        for edge, value, distance in (("low", low, currents[output] - low), ("high", high, high - currents[output])):
+            index = int(np.argmin(distance))
+            if best is None or distance[index] < best[0]:
+                best = (distance[index], float(currents[output][index]), edge, value, corner)
+    return best[1:]
+
+
+def closest_sentence(results, limits):
+    parts = []
+    for output, digits in (("i10", 3), ("i1", 4)):
+        current, edge, value, corner = closest_draw(results, limits, output)
+        side = "above" if edge == "low" else "below"
+        parts.append(f"{current:.{digits}f} uA for {output.upper()}, {abs(current - value):.{digits}f} uA {side} "
+                     f"the {edge} edge of its window ({value:g} uA), at {corner}")
+    return "The draws closest to a window edge are " + " and ".join(parts) + "."
 
 
 def report(results, commands, limits):
@@ -123,6 +195,8 @@ def report(results, commands, limits):
         "into I10 and I1. A draw passes when both lie inside the windows of rows i10 and i1",
         f"({limits['i10'][0]:g} uA to {limits['i10'][1]:g} uA and {limits['i1'][0]:g} uA to {limits['i1'][1]:g} uA).",
         "The board resistor is at the corner's own extreme of its tolerance, so it is not drawn.",
+        f"The yield is the one-sided {CONFIDENCE * 100:g}% lower bound (Clopper-Pearson) from the share of passing",
+        "draws.",
         "",
         "| Corner | Offset sigma (uV) | I10 ratio sigma (%) | I1 ratio sigma (%) | I10 range of draws (uA) | "
         "I1 range of draws (uA) | Outside I10 | Outside I1 | Yield |",
@@ -135,26 +209,29 @@ def report(results, commands, limits):
             f"| {corner} | {sigma[0]:.1f} | {sigma[1] * 1e-4:.3f} | {sigma[2] * 1e-4:.3f} | "
             f"{currents['i10'].min():.3f} to {currents['i10'].max():.3f} | "
             f"{currents['i1'].min():.4f} to {currents['i1'].max():.4f} | "
-            f"{DRAWS - inside['i10'].sum()} | {DRAWS - inside['i1'].sum()} | "
-            f"{both.sum()} of {DRAWS} ({both.mean() * 100:.2f}%) |")
+            f"{both.size - inside['i10'].sum()} | {both.size - inside['i1'].sum()} | "
+            f"{yield_text(int(both.sum()), both.size)} |")
     lines += [
+        "",
+        closest_sentence(results, limits),
         "",
         "## The model under mismatch",
         "",
         "In each mismatch run the model bench compares the model, fed with that run's own block figures, with the",
-        "transistors of the same run. The largest errors over the runs of each corner are:",
+        f"transistors of the same run. The largest error over the runs of each corner must stay within",
+        f"{MODEL_ERROR_PPM} ppm, or `make yield` fails after writing this record.",
         "",
-        "| Corner | Runs | Largest I10 error (%) | Largest I1 error (%) | I10 sigma, transistors (%) | "
-        "I1 sigma, transistors (%) |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Runs | Largest I10 error (ppm) | Largest I1 error (ppm) | Within limit | "
+        "I10 sigma, transistors (%) | I1 sigma, transistors (%) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner, (_, _, _, samples) in results.items():
-        errors = {output: np.abs(samples[f"{output}_model_ua"] / samples[f"{output}_ua"] - 1) * 100
-                  for output in ("i10", "i1")}
+        errors = model_errors_ppm(samples)
         spread = {output: np.std(samples[f"{output}_ua"], ddof=1) / np.mean(samples[f"{output}_ua"]) * 100
                   for output in ("i10", "i1")}
-        lines.append(f"| {corner} | {len(samples['i10_ua'])} | {errors['i10'].max():.4f} | {errors['i1'].max():.4f} | "
-                     f"{spread['i10']:.3f} | {spread['i1']:.3f} |")
+        within = "no" if model_error_problems(samples, corner) else "yes"
+        lines.append(f"| {corner} | {len(samples['i10_ua'])} | {errors['i10'].max():.1f} | {errors['i1'].max():.1f} | "
+                     f"{within} | {spread['i10']:.3f} | {spread['i1']:.3f} |")
     return lines
 
 
@@ -192,7 +269,12 @@ def main(argv=None):
     path = ROOT / "runs/yield.md"
     path.write_text("\n".join(report(results, commands, limits)) + "\n")
     print(f"wrote {path.relative_to(ROOT)}")
-    return 0
+
+    # hold the model to the transistors of each mismatch run
+    problems = [problem for corner, result in results.items() for problem in model_error_problems(result[3], corner)]
+    for problem in problems:
+        print(f"yield: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
