@@ -32,14 +32,15 @@ Xboard board 0 env_board
 op
 let low = v(vdda) - 1.6
 let high = v(vdda) - 0.5
-dc vgate $&low $&high 1m
+dc vgate $&low $&high 5m
 let excess = i(vres) - i(vmt)
 meas dc vcoarse find v(xcore.gate) when excess=0
 
 * then finely, with the bank's transconductance and both ratios at every drain on vref
-let low = vcoarse - 2m
-let high = vcoarse + 2m
-dc vgate $&low $&high 2u
+* At typical, 20 uV steps read the gate level and gm of 2 uV steps to seven digits, in half the time.
+let low = vcoarse - 6m
+let high = vcoarse + 6m
+dc vgate $&low $&high 20u
 let excess = i(vres) - i(vmt)
 let gm = -deriv(i(vres)) * 1e6
 let ratio10 = (i(vm10) / i(vres) - 1) * 1e6

@@ -1,5 +1,7 @@
 """Amris model tests"""
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import amris_model  # noqa: E402
 import bench  # noqa: E402
+import fit  # noqa: E402
+import predict  # noqa: E402
 
 CASES = ROOT / "tests/cases/model"
 
@@ -188,3 +192,211 @@ def test_unsettled_ota_point_fails():
 
 def test_settled_ota_reading_passes():
     bench.check_ota(bench.block_figures("ota", (CASES / "ota_good.log").read_text()))
+
+
+# mapping of deck figures into the model's units
+
+MAPPING = CASES / "mapping"
+
+
+def mapped_figures(folder=MAPPING, replace=None):
+    figures = {}
+    for name in bench.DECKS:
+        text = (folder / f"{name}.log").read_text()
+        for old, new in (replace or {}).items():
+            text = text.replace(old, new)
+        figures.update(bench.block_figures(name, text))
+    return figures
+
+
+def test_mapping_gives_each_scalar_its_sign_and_unit():
+    blocks = bench.model_inputs(mapped_figures(), MAPPING, 1.2)
+    assert blocks["v_ref"] == 1.2
+    assert blocks["r_ext"] == pytest.approx(120.2e3, rel=1e-12)
+    assert blocks["v_os"] == pytest.approx(+98e-6, rel=1e-12)
+    assert blocks["a_ota"] == pytest.approx(1.8e5, rel=1e-12)
+    assert blocks["v_gate0"] == pytest.approx(2.3, rel=1e-12)
+    assert blocks["v_gate"] == pytest.approx(2.234, rel=1e-12)
+    assert blocks["gm_bank"] == pytest.approx(47e-6, rel=1e-12)
+    assert blocks["ratio"]["i10"] == pytest.approx(1 + 12.5e-6, rel=1e-12)
+    assert blocks["ratio"]["i1"] == pytest.approx(0.1 * (1 - 250e-6), rel=1e-12)
+
+
+def test_mapping_keeps_a_negative_offset_negative():
+    figures = mapped_figures(replace={"ota_offset_uv = 9.8000000000e+01": "ota_offset_uv = -1.530000000e+01"})
+    assert bench.model_inputs(figures, MAPPING, 1.2)["v_os"] == pytest.approx(-15.3e-6, rel=1e-12)
+
+
+def test_mapping_gives_the_curves_in_volts_and_amperes():
+    blocks = bench.model_inputs(mapped_figures(), MAPPING, 1.2)
+    v_out, i10 = blocks["mirror"]["i10"]
+    _, i1 = blocks["mirror"]["i1"]
+    assert v_out[0] == pytest.approx(0.2) and v_out[-1] == pytest.approx(3.0)
+    assert np.interp(1.2, v_out, i10) == pytest.approx(10e-6, rel=1e-9)
+    assert np.interp(1.2, v_out, i1) == pytest.approx(1e-6, rel=1e-9)
+    for output, top, resistance in (("i10", 20e-6, 50e3), ("i1", 2e-6, 500e3)):
+        current, voltage = blocks["load"][output]
+        assert current[-1] == pytest.approx(top)
+        assert voltage == pytest.approx(1.0 + current * resistance)
+
+
+def test_mapped_blocks_predict_the_offset_into_i10():
+    result = amris_model.predict(bench.model_inputs(mapped_figures(), MAPPING, 1.2))
+    assert result["i10_terms_ppm"]["offset"] == pytest.approx(98e-6 / 1.2 * 1e6)
+    assert result["v_res"] == pytest.approx(1.2 + 98e-6 + (2.234 - 2.3) / 1.8e5, rel=1e-9)
+
+
+# fit over temperature and supply
+
+def known_figure(temp, vdd):
+    """Quadratic in temperature and supply with no cross term, which the fit must recover exactly."""
+    dt, dv = temp - 27, vdd - 3.3
+    return 5 + 0.3 * dt - 2e-3 * dt * dt + 0.7 * dv + 0.1 * dv * dv
+
+
+def test_fit_recovers_a_quadratic_in_temperature_and_supply():
+    coefficients = fit.fit_coefficients({point: known_figure(*point) for point in fit.FIT_POINTS})
+    for temp, vdd in [(-10, 3.0), (90, 3.0), (60, 3.3), (125, 2.7)]:
+        assert fit.evaluate(coefficients, temp, vdd) == pytest.approx(known_figure(temp, vdd), abs=1e-9)
+
+
+def test_fit_recovers_an_array_point_by_point():
+    scale = np.array([1.0, -2.0, 0.5])
+    coefficients = fit.fit_coefficients({point: known_figure(*point) * scale for point in fit.FIT_POINTS})
+    assert fit.evaluate(coefficients, 90, 3.0) == pytest.approx(known_figure(90, 3.0) * scale, abs=1e-9)
+
+
+def test_missing_fit_point_fails():
+    values = {point: known_figure(*point) for point in fit.FIT_POINTS if point != (27.0, 2.7)}
+    with pytest.raises(fit.FitError, match="no figures at 27 C, 2.7 V"):
+        fit.fit_coefficients(values)
+
+
+def test_fit_point_without_a_number_fails():
+    values = {point: known_figure(*point) for point in fit.FIT_POINTS}
+    values[(125.0, 3.3)] = float("nan")
+    with pytest.raises(fit.FitError, match="no number"):
+        fit.fit_coefficients(values)
+
+
+def blocks_at_point(temp, vdd):
+    """Block figures that follow the fit's form, with a board resistor of -10 ppm/K."""
+    dt, dv = temp - 27, vdd - 3.3
+    return blocks(
+        r_ext=120e3 * (1 - 10e-6 * dt), v_os=(120 + 1.0 * dt + 0.004 * dt * dt + 150 * dv) * 1e-6,
+        a_ota=10 ** ((100 - 0.001 * dt * dt + 2 * dv) / 20), v_gate0=vdd - 1, v_gate=vdd - 0.94 - 1e-3 * dt,
+        gm_bank=(50 - 0.1 * dt) * 1e-6, ratio={"i10": 1 + 1e-6 * dt, "i1": 0.1 * (1 - 2e-6 * dt)},
+        mirror={"i10": linear_mirror(10e-6, 1.2, 1e9 * (1 + 0.002 * dt)), "i1": linear_mirror(1e-6, 1.2, 1e10)},
+        load={"i10": linear_load(1.0 - 2e-3 * dt, 50e3), "i1": linear_load(1.0 - 2e-3 * dt, 500e3)})
+
+
+def test_fitted_blocks_predict_the_currents_between_the_fit_points():
+    fitted = fit.fit_blocks({point: blocks_at_point(*point) for point in fit.FIT_POINTS})
+    for temp, vdd in predict.HELD_OUT:
+        direct = amris_model.predict(blocks_at_point(temp, vdd))
+        from_fit = amris_model.predict(fit.blocks_at(fitted, temp, vdd))
+        for output in ("i10", "i1"):
+            assert from_fit[output] == pytest.approx(direct[output], rel=1e-7)
+
+
+def test_fit_follows_the_board_resistor():
+    fitted = fit.fit_blocks({point: blocks_at_point(*point) for point in fit.FIT_POINTS})
+    assert fit.blocks_at(fitted, 90, 3.0)["r_ext"] == pytest.approx(120e3 * (1 - 630e-6), rel=1e-9)
+
+
+def test_mirror_sweep_short_of_the_fit_range_fails():
+    points = {point: blocks_at_point(*point) for point in fit.FIT_POINTS}
+    v_out, current = points[(27.0, 2.7)]["mirror"]["i10"]
+    points[(27.0, 2.7)]["mirror"]["i10"] = (v_out[v_out < 2.0], current[v_out < 2.0])
+    with pytest.raises(fit.FitError, match="does not cover"):
+        fit.fit_blocks(points)
+
+
+def test_load_lines_on_different_sweeps_fail():
+    points = {point: blocks_at_point(*point) for point in fit.FIT_POINTS}
+    current, voltage = points[(125.0, 3.3)]["load"]["i1"]
+    points[(125.0, 3.3)]["load"]["i1"] = (current * 1.01, voltage)
+    with pytest.raises(fit.FitError, match="i1 load lines"):
+        fit.fit_blocks(points)
+
+
+def test_fit_points_survive_their_record(tmp_path):
+    points = {point: blocks_at_point(*point) for point in fit.FIT_POINTS}
+    fit.save_points(tmp_path / "fit_points.json", points)
+    again = fit.load_points(tmp_path / "fit_points.json")
+    expected = amris_model.predict(fit.blocks_at(fit.fit_blocks(points), 90, 3.0))
+    assert amris_model.predict(fit.blocks_at(fit.fit_blocks(again), 90, 3.0))["i10"] == expected["i10"]
+
+
+def test_missing_fit_record_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="was not written"):
+        fit.load_points(tmp_path / "fit_points.json")
+
+
+# decks of the predict bench
+
+def test_point_names():
+    assert predict.point_name(-10, 3.0) == "m10c_3v0"
+    assert predict.point_name(125, 3.3) == "125c_3v3"
+
+
+def test_point_header_changes_the_supply(tmp_path):
+    header = tmp_path / "signoff_header.spice"
+    header.write_text("* typical\n.temp 27\n.param vdd=3.3\n.param vref=1.2\n")
+    written = predict.point_header(header, 2.7, tmp_path)
+    assert written.read_text() == "* typical\n.temp 27\n.param vdd=2.7\n.param vref=1.2\n"
+
+
+def test_header_with_two_supplies_fails(tmp_path):
+    header = tmp_path / "signoff_header.spice"
+    header.write_text(".param vdd=3.3\n.param vdd=3.6\n")
+    with pytest.raises(bench.BenchError, match="exactly one line"):
+        predict.point_header(header, 2.7, tmp_path)
+
+
+def test_point_deck_sets_the_temperature_first():
+    text = predict.point_deck("load", "header.spice", "cells.spice", -40)
+    assert ".control\noption temp=-40\nset wr_singlescale" in text
+
+
+def test_log_at_another_temperature_fails():
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    predict.check_temperature("ota", log, 27)
+    with pytest.raises(bench.BenchError, match="ran at \\[27.0\\] C, not 90 C"):
+        predict.check_temperature("ota", log, 90)
+    with pytest.raises(bench.BenchError, match="not 90 C"):
+        predict.check_temperature("ota", "", 90)
+
+
+# planted slips, each applied to a copy that its own tests must then fail
+
+SLIPS = [
+    ("model_offset_sign", "test_model.py", "mapping or mapped"),
+    ("model_draw_scale", "test_yield.py", "one_sigma_window_of_the_offset"),
+    ("model_no_offset", "test_model.py", "test_predict_terms_have_known_values or mapped_blocks"),
+    ("model_fit_no_temperature", "test_model.py", "fit_recovers or board_resistor or between_the_fit_points"),
+]
+
+
+def run_copy(folder, tests, selection):
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"tests/{tests}",
+                           "-k", selection], cwd=folder, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("slip, tests, selection", SLIPS, ids=[slip for slip, _, _ in SLIPS])
+def test_planted_slip_fails_its_tests(tmp_path, slip, tests, selection):
+    ignore = shutil.ignore_patterns("__pycache__")
+    for folder in ("model", "benches", "signoff", "tests/cases/model"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=ignore)
+    for name in ("test_model.py", "test_yield.py"):
+        shutil.copy(ROOT / "tests" / name, tmp_path / "tests" / name)
+
+    # the copy passes before the slip and fails after it
+    clean = run_copy(tmp_path, tests, selection)
+    assert clean.returncode == 0, clean.stdout + clean.stderr
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / f"{slip}.patch")], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    caught = run_copy(tmp_path, tests, selection)
+    assert caught.returncode == 1, caught.stdout + caught.stderr
+    assert " failed" in caught.stdout
