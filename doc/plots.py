@@ -2,6 +2,7 @@
 """Amris datasheet plots"""
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,6 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import amris_model  # noqa: E402
+import fit  # noqa: E402
 import measure  # noqa: E402
 import runs  # noqa: E402
 
@@ -20,7 +24,8 @@ CONFIG = "signoff/amris.toml"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 TEMPERATURES = [-40, -10, 27, 60, 90, 125]
-SUPPLIES = [2.7, 3.0, 3.3, 3.6]
+SUPPLIES = [2.7, 2.85, 3.0, 3.15, 3.3, 3.45, 3.6]
+CURVE_POINTS = 100
 TYPICAL_SUPPLY = 3.3
 TYPICAL_TEMPERATURE = 27.0
 RAMP_END = 10e-6
@@ -39,10 +44,10 @@ class PlotError(Exception):
 
 # Runs
 
-def simulate(bench, folder, corners, at=None):
+def simulate(bench, folder, corners, at=None, jobs=3):
     """Run one bench into its own folder and keep the line that names its netlists."""
     out = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    arguments = [CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", "--out", out, "-j", "3"]
+    arguments = [CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", "--out", out, "-j", jobs]
     _, code, output, source = runs.signoff_sim(arguments + (["--at", at] if at else []))
     if code != 0 or "SIGNOFF ERROR" in output:
         print(output, end="", file=sys.stderr)
@@ -142,15 +147,16 @@ def sweep(folder, bench, corner, name, setting, wanted, figures):
 
 # Figures
 
-def new_figure(rows, title, caption):
-    figure, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True, squeeze=False)
+def new_figure(rows, title, caption, tall=False):
+    size = (SIZE[0], SIZE[1] * 1.4) if tall else SIZE
+    figure, axes = plt.subplots(rows, 1, figsize=size, dpi=DPI, sharex=True, squeeze=False)
     figure.suptitle(title, fontsize=10)
     figure.text(0.01, 0.01, caption, fontsize=7, color="0.35")
     return figure, axes[:, 0]
 
 
-def save(figure, path):
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+def save(figure, path, bottom=0.03):
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
@@ -230,56 +236,110 @@ def startup_plot(folder, target):
     save(figure, target)
 
 
+def fitted_model(folder):
+    """Model currents in uA at any temperature and supply, from the predict run's fit."""
+    path = run_folder(folder, "predict", "typical")
+    logged(path, ["predict_i10_error_pct", "predict_i1_error_pct"])
+    fitted = fit.fit_blocks(fit.load_points(path / "fit_points.json"))
+
+    def currents(temp, vdd):
+        result = amris_model.predict(fit.blocks_at(fitted, temp, vdd))
+        return {output: result[output] * 1e6 for output in ("i10", "i1")}
+    return currents
+
+
+def fit_caption(folder, sweep_folder):
+    """What was fitted and what was compared, with the runs that made each."""
+    temperatures = ", ".join(f"{temp:g}" for temp, vdd in fit.FIT_POINTS if vdd == fit.VNOM)
+    supplies = ", ".join(f"{vdd:g}" for temp, vdd in fit.FIT_POINTS if temp == fit.TNOM and vdd != fit.VNOM)
+    return (f"Lines: model, its block figures fitted at {temperatures} C ({fit.VNOM:g} V) and at {supplies} V "
+            f"({fit.TNOM:g} C),\nfrom {source_caption(folder / 'predict', 'predict')}.\n"
+            f"Points: transistors, {source_caption(sweep_folder, 'dc')}, typical process.\n"
+            f"Filled points lie on fit points, open points were left out of the fit.")
+
+
+def is_fit_point(temp, vdd):
+    return any(math.isclose(temp, fit_temp) and math.isclose(vdd, fit_vdd) for fit_temp, fit_vdd in fit.FIT_POINTS)
+
+
+def compare_axes(axes, settings, conditions, model, points, outputs):
+    """Model line, transistor points and the model's error at each point."""
+    current_axes, error_axes = axes[:-1], axes[-1]
+    curve = [model(*conditions(value)) for value in settings]
+    for row, (output, colour) in zip(current_axes, outputs):
+        row.plot(settings, [currents[output] for currents in curve], "-", color=colour, linewidth=1)
+        for value, figures, _ in points:
+            filled = is_fit_point(*conditions(value))
+            row.plot(value, figures[f"{output}_ua"], "o", color=colour, markerfacecolor=colour if filled else "white")
+        row.set_ylabel(f"{output.upper()} (uA)", fontsize=8)
+        row.ticklabel_format(axis="y", useOffset=False)
+
+    # name the line and both kinds of point once
+    colour = outputs[0][1]
+    current_axes[0].plot([], [], "-", color=colour, label="model")
+    current_axes[0].plot([], [], "o", color=colour, label="transistors, fit point")
+    current_axes[0].plot([], [], "o", color=colour, markerfacecolor="white", label="transistors, left out")
+    current_axes[0].legend(fontsize=7)
+    for output, colour in outputs:
+        errors = [(model(*conditions(value))[output] / figures[f"{output}_ua"] - 1) * 1e6
+                  for value, figures, _ in points]
+        error_axes.plot([value for value, _, _ in points], errors, "-", color=colour, linewidth=0.8,
+                        label=output.upper())
+        for (value, _, _), error in zip(points, errors):
+            filled = is_fit_point(*conditions(value))
+            error_axes.plot(value, error, "o", color=colour, markerfacecolor=colour if filled else "white")
+    error_axes.axhline(0, color="0.5", linewidth=0.8, linestyle=":")
+    error_axes.set_ylabel("model error (ppm)", fontsize=8)
+    error_axes.ticklabel_format(axis="y", useOffset=False, style="plain")
+    error_axes.legend(fontsize=7)
+    for row in axes:
+        row.tick_params(labelsize=7)
+        row.grid(True, linewidth=0.4)
+
+
 def temperature_plot(folder, target):
-    caption = source_caption(folder, "model") + f", typical process, {TYPICAL_SUPPLY:g} V"
-    figure, axes = new_figure(2, "Output currents over temperature", caption)
-    points = sweep(folder, "model", "typical", "temp", temperature, TEMPERATURES,
-                   ["i10_ua", "i1_ua", "i10_model_ua", "i1_model_ua"])
+    sweep_folder = folder / "dc_temperature"
+    model = fitted_model(folder / "predict")
+    points = sweep(sweep_folder, "dc", "typical", "temp", temperature, TEMPERATURES, ["i10_ua", "i1_ua"])
     for _, _, path in points:
         if not math.isclose(supply(path), TYPICAL_SUPPLY):
             raise PlotError(f"{path} ran at vdd = {supply(path):g}, not {TYPICAL_SUPPLY:g}")
-    temperatures = [value for value, _, _ in points]
-    for row, output in zip(axes, ("i10", "i1")):
-        row.plot(temperatures, [values[f"{output}_ua"] for _, values, _ in points], "o-", color="tab:blue",
-                 label="transistors")
-        row.plot(temperatures, [values[f"{output}_model_ua"] for _, values, _ in points], "s--",
-                 color="tab:orange", label="model")
-        row.set_ylabel(f"{output.upper()} (uA)", fontsize=8)
-        row.ticklabel_format(axis="y", useOffset=False)
-        row.tick_params(labelsize=7)
-        row.grid(True, linewidth=0.4)
-    axes[0].legend(fontsize=7)
-    axes[1].set_xlabel("temperature (C)", fontsize=8)
-    save(figure, target)
+    figure, axes = new_figure(3, "Output currents over temperature", fit_caption(folder, sweep_folder), tall=True)
+    settings = [TEMPERATURES[0] + (TEMPERATURES[-1] - TEMPERATURES[0]) * k / (CURVE_POINTS - 1)
+                for k in range(CURVE_POINTS)]
+    compare_axes(axes, settings, lambda temp: (temp, TYPICAL_SUPPLY), model, points,
+                 [("i10", "tab:blue"), ("i1", "tab:orange")])
+    axes[-1].set_xlabel(f"temperature (C), at {TYPICAL_SUPPLY:g} V", fontsize=8)
+    save(figure, target, bottom=0.09)
 
 
 def supply_plot(folder, target):
-    caption = source_caption(folder, "model") + f", typical process, {TYPICAL_TEMPERATURE:g} C"
-    figure, (axes,) = new_figure(1, "I10 over supply", caption)
-    points = sweep(folder, "model", "typical", "vdd", supply, SUPPLIES, ["i10_ua", "i10_model_ua"])
+    sweep_folder = folder / "dc_supply"
+    model = fitted_model(folder / "predict")
+    points = sweep(sweep_folder, "dc", "typical", "vdd", supply, SUPPLIES, ["i10_ua", "i1_ua"])
     for _, _, path in points:
         if not math.isclose(temperature(path), TYPICAL_TEMPERATURE):
             raise PlotError(f"{path} ran at {temperature(path):g} C, not {TYPICAL_TEMPERATURE:g} C")
-    supplies = [value for value, _, _ in points]
-    axes.plot(supplies, [values["i10_ua"] for _, values, _ in points], "o-", color="tab:blue", label="transistors")
-    axes.plot(supplies, [values["i10_model_ua"] for _, values, _ in points], "s--", color="tab:orange",
-              label="model")
-    axes.set_xlabel("supply (V)", fontsize=8)
-    axes.set_ylabel("I10 (uA)", fontsize=8)
-    axes.ticklabel_format(axis="y", useOffset=False)
-    axes.tick_params(labelsize=7)
-    axes.grid(True, linewidth=0.4)
-    axes.legend(fontsize=7)
-    save(figure, target)
+    figure, axes = new_figure(2, "I10 over supply", fit_caption(folder, sweep_folder), tall=True)
+    settings = [SUPPLIES[0] + (SUPPLIES[-1] - SUPPLIES[0]) * k / (CURVE_POINTS - 1) for k in range(CURVE_POINTS)]
+    compare_axes(axes, settings, lambda vdd: (TYPICAL_TEMPERATURE, vdd), model, points, [("i10", "tab:blue")])
+    axes[-1].set_xlabel(f"supply (V), at {TYPICAL_TEMPERATURE:g} C", fontsize=8)
+    save(figure, target, bottom=0.09)
 
 
-# The two model sweeps keep their own folders, because signoff sim empties the folder it writes to.
+# Runs of each plot, by folder. signoff sim empties the folder it writes to, so each run has its own.
+RUNS = {
+    "loop": ("loop", CORNERS, None),
+    "startup": ("startup", CORNERS, None),
+    "predict": ("predict", ["typical"], None),
+    "dc_temperature": ("dc", ["typical"], "temp=" + ",".join(map(str, TEMPERATURES))),
+    "dc_supply": ("dc", ["typical"], "vdd=" + ",".join(map(str, SUPPLIES))),
+}
 PLOTS = {
-    "loop": ("loop", "loop", CORNERS, None, loop_plot),
-    "startup": ("startup", "startup", CORNERS, None, startup_plot),
-    "temperature": ("model", "model_temperature", ["typical"], "temp=" + ",".join(map(str, TEMPERATURES)),
-                    temperature_plot),
-    "supply": ("model", "model_supply", ["typical"], "vdd=" + ",".join(map(str, SUPPLIES)), supply_plot),
+    "loop": (["loop"], lambda folder, target: loop_plot(folder / "loop", target)),
+    "startup": (["startup"], lambda folder, target: startup_plot(folder / "startup", target)),
+    "temperature": (["predict", "dc_temperature"], temperature_plot),
+    "supply": (["predict", "dc_supply"], supply_plot),
 }
 
 
@@ -289,20 +349,26 @@ def main(argv=None):
     parser.add_argument("--no-run", action="store_true", help="redraw from the last runs")
     parser.add_argument("--runs", type=Path, default=ROOT / "build/plots", help="folder of the runs")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc", help="folder of the PNG files")
+    parser.add_argument("-j", "--jobs", type=int, default=int(os.environ.get("JOBS", "3")),
+                        help="cores for each signoff sim, JOBS or 3 by default")
     args = parser.parse_args(argv)
     unknown = [name for name in args.plots if name not in PLOTS]
     if unknown:
         parser.error(f"no plot {', '.join(unknown)}; there are {', '.join(PLOTS)}")
 
+    names = args.plots or list(PLOTS)
+    folder = args.runs.resolve()
+    name = "runs"
     try:
-        for name in args.plots or PLOTS:
-            bench, subfolder, corners, at, draw = PLOTS[name]
-            folder = args.runs.resolve() / subfolder
-            if not args.no_run:
-                folder.mkdir(parents=True, exist_ok=True)
-                simulate(bench, folder, corners, at)
-            draw(folder, args.doc.resolve() / f"plot_{name}.png")
-    except (PlotError, measure.MeasurementError) as error:
+        # run each bench once, also where two plots share it
+        if not args.no_run:
+            for subfolder in dict.fromkeys(run for name in names for run in PLOTS[name][0]):
+                bench, corners, at = RUNS[subfolder]
+                (folder / subfolder).mkdir(parents=True, exist_ok=True)
+                simulate(bench, folder / subfolder, corners, at, args.jobs)
+        for name in names:
+            PLOTS[name][1](folder, args.doc.resolve() / f"plot_{name}.png")
+    except (PlotError, measure.MeasurementError, fit.FitError, amris_model.ModelError) as error:
         print(f"plots: {name}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -89,6 +89,7 @@ The model in `model/amris_model.py` predicts I10 and I1 at one supply, temperatu
 | `model/mirror.spice` | Gate-bank level V_gate and transconductance g_bank at which the reference delivers vref / R_ext, both mirror ratios with every drain at vref, and the output characteristics of I10 and I1 |
 | `model/load.spice` | Board resistor R_ext at temperature, and the load lines of both column mirrors |
 | `model/macro.spice` | The whole macro, as the dc bench runs it, for comparison |
+| `model/predict.py` | Bench `predict`: the OTA, mirror and load decks at five fit points of the corner's process, and the macro at two held-out points |
 
 The model then evaluates
 
@@ -97,7 +98,15 @@ The model then evaluates
 - I_ref = V_res / R_ext
 - I_out = M I_ref - (V_load - V_res) / r_out, for each output
 
-where M is the mirror ratio, V_load the load voltage at I_out from the load line, and r_out the output resistance between V_res and V_load from the output characteristic. The bench prints each term apart, in ppm of the ideal output M_nominal vref / R_ext. The table below comes from the runs without mismatch of run Y.
+where M is the mirror ratio, V_load the load voltage at I_out from the load line, and r_out the output resistance between V_res and V_load from the output characteristic.
+
+To predict between simulated points, `model/fit.py` gives every block figure X a dependence on temperature T and supply V,
+
+- X(T, V) = X_0 + a_1 (T - 27 C) + a_2 (T - 27 C)^2 + b_1 (V - 3.3 V) + b_2 (V - 3.3 V)^2
+
+with the five coefficients set by the block decks at -40 C, 27 C and 125 C at 3.3 V and at 2.7 V and 3.6 V at 27 C. X stands for R_ext, V_os, V_gate0, V_gate, g_bank, both mirror ratios, each point of both output characteristics and load lines, and A_ota in dB. The predict bench runs the decks at these points, with the temperature set by `option temp` in each deck's control block and the supply in a copy of signoff's header, and compares the model from the fit with the macro at -10 C and 90 C, both at 3.0 V. The fit has no term in both T and V.
+
+The model bench prints each term apart, in ppm of the ideal output M_nominal vref / R_ext. The table below comes from the runs without mismatch of run Y.
 
 | Term (ppm of I10) | typical | slow_cold | fast_hot |
 | --- | --- | --- | --- |
