@@ -84,7 +84,9 @@ def sample_table(base, corner):
         if missing:
             raise YieldError(f"the run in {folder} printed no {', '.join(missing)}")
         rows.append([figures[name] for name in needed])
-    return dict(zip(needed, np.array(rows).T))
+    table = dict(zip(needed, np.array(rows).T))
+    table["run"] = [folder.name for folder in folders]
+    return table
 
 
 def draw_blocks(nominal, deviation):
@@ -134,8 +136,10 @@ def model_error_problems(samples, corner):
         if not np.all(np.isfinite(errors)):
             problems.append(f"{corner}: a run gave no {output.upper()} error")
         elif errors.max() > MODEL_ERROR_PPM:
+            index = int(errors.argmax())
+            run = samples["run"][index] if "run" in samples else f"run {index}"
             problems.append(f"{corner}: the model's {output.upper()} is {errors.max():.1f} ppm from the transistors "
-                            f"in run {int(errors.argmax())}, over {MODEL_ERROR_PPM} ppm")
+                            f"in {run}, over {MODEL_ERROR_PPM} ppm")
     return problems
 
 
@@ -176,7 +180,7 @@ def closest_sentence(results, limits):
         side = "above" if edge == "low" else "below"
         parts.append(f"{current:.{digits}f} uA for {output.upper()}, {abs(current - value):.{digits}f} uA {side} "
                      f"the {edge} edge of its window ({value:g} uA), at {corner}")
-    return "The draws closest to a window edge are " + " and ".join(parts) + "."
+    return "The draws closest to a window edge are " + ", and ".join(parts) + "."
 
 
 def report(results, commands, limits):
@@ -218,7 +222,7 @@ def report(results, commands, limits):
         "## The model under mismatch",
         "",
         "In each mismatch run the model bench compares the model, fed with that run's own block figures, with the",
-        f"transistors of the same run. The largest error over the runs of each corner must stay within",
+        "transistors of the same run. The largest error over the runs of each corner must stay within",
         f"{MODEL_ERROR_PPM} ppm, or `make yield` fails after writing this record.",
         "",
         "| Corner | Runs | Largest I10 error (ppm) | Largest I1 error (ppm) | Within limit | "

@@ -127,6 +127,12 @@ def test_model_beyond_50_ppm_below_fails():
     assert len(problems) == 1 and "I1 " in problems[0]
 
 
+def test_failing_run_named_by_its_folder():
+    table = mismatch_table(70)
+    table["run"] = [f"typical_sample_{k}" for k in range(yield_estimate.MISMATCH_SAMPLES)]
+    assert "in typical_sample_7," in yield_estimate.model_error_problems(table, "typical")[0]
+
+
 def test_missing_model_error_fails():
     table = mismatch_table(0)
     table["i10_model_ua"][2] = np.nan
@@ -169,7 +175,7 @@ def test_closest_draw_names_its_edge_and_corner():
 def test_closest_sentence():
     assert yield_estimate.closest_sentence(made_up_results(), LIMITS) == (
         "The draws closest to a window edge are 9.800 uA for I10, 0.020 uA above the low edge of its window "
-        "(9.78 uA), at slow_cold and 1.0190 uA for I1, 0.0010 uA below the high edge of its window (1.02 uA), "
+        "(9.78 uA), at slow_cold, and 1.0190 uA for I1, 0.0010 uA below the high edge of its window (1.02 uA), "
         "at fast_hot.")
 
 
