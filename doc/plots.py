@@ -254,7 +254,7 @@ def fit_caption(folder, sweep_folder):
     supplies = ", ".join(f"{vdd:g}" for temp, vdd in fit.FIT_POINTS if temp == fit.TNOM and vdd != fit.VNOM)
     return (f"Lines: model, its block figures fitted at {temperatures} C ({fit.VNOM:g} V) and at {supplies} V "
             f"({fit.TNOM:g} C),\nfrom {source_caption(folder / 'predict', 'predict')}.\n"
-            f"Points: transistors, {source_caption(sweep_folder, 'dc')}, typical process.\n"
+            f"Points: transistors, the macro deck of {source_caption(sweep_folder, 'model')}, typical process.\n"
             f"Filled points lie on fit points, open points were left out of the fit.")
 
 
@@ -298,9 +298,9 @@ def compare_axes(axes, settings, conditions, model, points, outputs):
 
 
 def temperature_plot(folder, target):
-    sweep_folder = folder / "dc_temperature"
+    sweep_folder = folder / "model_temperature"
     model = fitted_model(folder / "predict")
-    points = sweep(sweep_folder, "dc", "typical", "temp", temperature, TEMPERATURES, ["i10_ua", "i1_ua"])
+    points = sweep(sweep_folder, "model", "typical", "temp", temperature, TEMPERATURES, ["i10_ua", "i1_ua"])
     for _, _, path in points:
         if not math.isclose(supply(path), TYPICAL_SUPPLY):
             raise PlotError(f"{path} ran at vdd = {supply(path):g}, not {TYPICAL_SUPPLY:g}")
@@ -314,9 +314,9 @@ def temperature_plot(folder, target):
 
 
 def supply_plot(folder, target):
-    sweep_folder = folder / "dc_supply"
+    sweep_folder = folder / "model_supply"
     model = fitted_model(folder / "predict")
-    points = sweep(sweep_folder, "dc", "typical", "vdd", supply, SUPPLIES, ["i10_ua", "i1_ua"])
+    points = sweep(sweep_folder, "model", "typical", "vdd", supply, SUPPLIES, ["i10_ua", "i1_ua"])
     for _, _, path in points:
         if not math.isclose(temperature(path), TYPICAL_TEMPERATURE):
             raise PlotError(f"{path} ran at {temperature(path):g} C, not {TYPICAL_TEMPERATURE:g} C")
@@ -328,18 +328,20 @@ def supply_plot(folder, target):
 
 
 # Runs of each plot, by folder. signoff sim empties the folder it writes to, so each run has its own.
+# The transistor points come from the model bench's macro deck, which prints I10 to 1 ppm, where the
+# dc bench's echo lines print it to 10 ppm.
 RUNS = {
     "loop": ("loop", CORNERS, None),
     "startup": ("startup", CORNERS, None),
     "predict": ("predict", ["typical"], None),
-    "dc_temperature": ("dc", ["typical"], "temp=" + ",".join(map(str, TEMPERATURES))),
-    "dc_supply": ("dc", ["typical"], "vdd=" + ",".join(map(str, SUPPLIES))),
+    "model_temperature": ("model", ["typical"], "temp=" + ",".join(map(str, TEMPERATURES))),
+    "model_supply": ("model", ["typical"], "vdd=" + ",".join(map(str, SUPPLIES))),
 }
 PLOTS = {
     "loop": (["loop"], lambda folder, target: loop_plot(folder / "loop", target)),
     "startup": (["startup"], lambda folder, target: startup_plot(folder / "startup", target)),
-    "temperature": (["predict", "dc_temperature"], temperature_plot),
-    "supply": (["predict", "dc_supply"], supply_plot),
+    "temperature": (["predict", "model_temperature"], temperature_plot),
+    "supply": (["predict", "model_supply"], supply_plot),
 }
 
 

@@ -10,7 +10,7 @@ import plots  # noqa: E402
 
 fit = plots.fit
 
-SOURCE = "Not a sign-off. Schematic of amris_bias; runs in build/plots/dc_temperature/spec\n"
+SOURCE = "Not a sign-off. Schematic of amris_bias; runs in build/plots/model_temperature/spec\n"
 
 
 def fake_run(folder, name, temp, vdd, figures, command=True, bench="model"):
@@ -28,14 +28,14 @@ def fake_run(folder, name, temp, vdd, figures, command=True, bench="model"):
     return path
 
 
-def dc_figures(temp, vdd=3.3):
+def transistor_figures(temp, vdd=3.3):
     """Transistor currents of a resistor of -10 ppm/K, with 50 ppm per volt of supply."""
     scale = (1 + 50e-6 * (vdd - 3.3)) / (1 - 10e-6 * (temp - 27))
     return {"i10_ua": 10 * scale, "i1_ua": scale}
 
 
 def fit_blocks_at(temp, vdd):
-    """Block figures that give the currents of dc_figures, with flat mirrors and plain loads."""
+    """Block figures that give the currents of transistor_figures, with flat mirrors and plain loads."""
     drain = np.linspace(0.2, 3.0, 57)
     current = np.linspace(0.05e-6, 20e-6, 400)
     return {
@@ -51,26 +51,24 @@ def fake_predict_run(folder):
     path.mkdir(parents=True)
     (path / "command.log").write_text("predict_i10_error_pct = 0.0027\npredict_i1_error_pct = 0.0027\n")
     fit.save_points(path / "fit_points.json", {point: fit_blocks_at(*point) for point in fit.FIT_POINTS})
-    (folder / "predict" / "source.txt").write_text(SOURCE.replace("dc_temperature", "predict"))
+    (folder / "predict" / "source.txt").write_text(SOURCE.replace("model_temperature", "predict"))
 
 
 @pytest.fixture
 def plot_runs(tmp_path):
     fake_predict_run(tmp_path)
     for temp in plots.TEMPERATURES:
-        fake_run(tmp_path / "dc_temperature", f"typical_temp_{float(temp)}", float(temp), 3.3, dc_figures(temp),
-                 command=False, bench="dc")
+        fake_run(tmp_path / "model_temperature", f"typical_temp_{float(temp)}", float(temp), 3.3, transistor_figures(temp))
     for vdd in plots.SUPPLIES:
-        fake_run(tmp_path / "dc_supply", f"typical_vdd_{vdd}", 27.0, vdd, dc_figures(27, vdd), command=False,
-                 bench="dc")
-    for name in ("dc_temperature", "dc_supply"):
+        fake_run(tmp_path / "model_supply", f"typical_vdd_{vdd}", 27.0, vdd, transistor_figures(27, vdd))
+    for name in ("model_temperature", "model_supply"):
         (tmp_path / name / "source.txt").write_text(SOURCE)
     return tmp_path
 
 
 @pytest.fixture
 def temperature_runs(plot_runs):
-    return plot_runs / "dc_temperature"
+    return plot_runs / "model_temperature"
 
 
 # deck settings
@@ -99,59 +97,58 @@ def test_deck_with_two_supplies_fails(tmp_path):
 # sweeps
 
 def test_sweep_sorted_by_deck(temperature_runs):
-    points = plots.sweep(temperature_runs, "dc", "typical", "temp", plots.temperature, plots.TEMPERATURES,
+    points = plots.sweep(temperature_runs, "model", "typical", "temp", plots.temperature, plots.TEMPERATURES,
                          ["i10_ua", "i1_ua"])
     assert [value for value, _, _ in points] == [-40, -10, 27, 60, 90, 125]
     assert [figures["i10_ua"] for _, figures, _ in points] == pytest.approx(
-        [dc_figures(temp)["i10_ua"] for temp in plots.TEMPERATURES])
+        [transistor_figures(temp)["i10_ua"] for temp in plots.TEMPERATURES])
 
 
 def test_sweep_missing_run_fails(temperature_runs):
-    (temperature_runs / "spec/dc/typical_temp_60.0/run.log").unlink()
+    (temperature_runs / "spec/model/typical_temp_60.0/command.log").unlink()
     with pytest.raises(plots.PlotError, match="no run.log or command.log"):
-        plots.sweep(temperature_runs, "dc", "typical", "temp", plots.temperature, plots.TEMPERATURES, ["i10_ua"])
+        plots.sweep(temperature_runs, "model", "typical", "temp", plots.temperature, plots.TEMPERATURES, ["i10_ua"])
 
 
 def test_sweep_missing_point_fails(tmp_path):
     for temp in plots.TEMPERATURES[:-1]:
-        fake_run(tmp_path, f"typical_temp_{float(temp)}", float(temp), 3.3, dc_figures(temp), command=False,
-                 bench="dc")
+        fake_run(tmp_path, f"typical_temp_{float(temp)}", float(temp), 3.3, transistor_figures(temp))
     with pytest.raises(plots.PlotError, match="not \\[-40"):
-        plots.sweep(tmp_path, "dc", "typical", "temp", plots.temperature, plots.TEMPERATURES, ["i10_ua"])
+        plots.sweep(tmp_path, "model", "typical", "temp", plots.temperature, plots.TEMPERATURES, ["i10_ua"])
 
 
 def test_sweep_missing_figure_fails(temperature_runs):
-    (temperature_runs / "spec/dc/typical_temp_27.0/run.log").write_text("i10_ua = 10.0\n")
+    (temperature_runs / "spec/model/typical_temp_27.0/command.log").write_text("i10_ua = 10.0\n")
     with pytest.raises(plots.PlotError, match="printed no i1_ua"):
-        plots.sweep(temperature_runs, "dc", "typical", "temp", plots.temperature, plots.TEMPERATURES,
+        plots.sweep(temperature_runs, "model", "typical", "temp", plots.temperature, plots.TEMPERATURES,
                     ["i10_ua", "i1_ua"])
 
 
 def test_folder_and_deck_disagree(temperature_runs):
-    fake_run(temperature_runs, "typical_temp_85.0", 90.0, 3.3, dc_figures(90), command=False, bench="dc")
+    fake_run(temperature_runs, "typical_temp_85.0", 90.0, 3.3, transistor_figures(90))
     with pytest.raises(plots.PlotError, match="run at temp = 90"):
-        plots.sweep(temperature_runs, "dc", "typical", "temp", plots.temperature, plots.TEMPERATURES, ["i10_ua"])
+        plots.sweep(temperature_runs, "model", "typical", "temp", plots.temperature, plots.TEMPERATURES, ["i10_ua"])
 
 
 # captions and plots
 
 def test_caption_names_netlists(temperature_runs):
-    assert plots.source_caption(temperature_runs, "dc") == \
-        "signoff sim, dc bench, extracted core, schematic bias"
+    assert plots.source_caption(temperature_runs, "model") == \
+        "signoff sim, model bench, extracted core, schematic bias"
 
 
 def test_caption_names_the_fit_and_the_comparison(plot_runs):
-    caption = plots.fit_caption(plot_runs, plot_runs / "dc_temperature")
+    caption = plots.fit_caption(plot_runs, plot_runs / "model_temperature")
     assert "fitted at -40, 27, 125 C (3.3 V) and at 2.7, 3.6 V (27 C)" in caption
     assert "signoff sim, predict bench" in caption
-    assert "Points: transistors, signoff sim, dc bench" in caption
+    assert "Points: transistors, the macro deck of signoff sim, model bench" in caption
     assert "left out of the fit" in caption
 
 
 def test_fitted_model_follows_the_fit_between_its_points(plot_runs):
     model = plots.fitted_model(plot_runs / "predict")
     for temp, vdd in [(-10, 3.0), (60, 3.3), (90, 3.45)]:
-        assert model(temp, vdd)["i10"] == pytest.approx(dc_figures(temp, vdd)["i10_ua"], rel=1e-6)
+        assert model(temp, vdd)["i10"] == pytest.approx(transistor_figures(temp, vdd)["i10_ua"], rel=1e-6)
 
 
 def test_fit_points_marked():
@@ -189,7 +186,7 @@ def test_supply_plot_written(plot_runs, tmp_path):
 
 
 def test_temperature_plot_wrong_supply_fails(plot_runs, tmp_path):
-    deck = plot_runs / "dc_temperature/spec/dc/typical_temp_90.0/run.sp"
+    deck = plot_runs / "model_temperature/spec/model/typical_temp_90.0/header.spice"
     deck.write_text(deck.read_text().replace("vdd=3.3", "vdd=3.0"))
     with pytest.raises(plots.PlotError, match="vdd = 3"):
         plots.temperature_plot(plot_runs, tmp_path / "plot_temperature.png")
