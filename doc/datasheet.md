@@ -104,7 +104,7 @@ To predict between simulated points, `model/fit.py` gives every block figure X a
 
 - X(T, V) = X_0 + a_1 (T - 27 C) + a_2 (T - 27 C)^2 + b_1 (V - 3.3 V) + b_2 (V - 3.3 V)^2
 
-with the five coefficients set by the block decks at -40 C, 27 C and 125 C at 3.3 V and at 2.7 V and 3.6 V at 27 C. X stands for R_ext, V_os, V_gate0, V_gate, g_bank, both mirror ratios, each point of both output characteristics and load lines, and A_ota in dB. The predict bench runs the decks at these points, with the temperature set by `option temp` in each deck's control block and the supply in a copy of signoff's header, and compares the model from the fit with the macro at -10 C and 90 C, both at 3.0 V. The fit has no term in both T and V.
+with the five coefficients set by the block decks at -40 C, 27 C and 125 C at 3.3 V and at 2.7 V and 3.6 V at 27 C. X stands for R_ext, V_os, V_gate0, V_gate, g_bank, both mirror ratios, each point of both output characteristics and load lines, and A_ota in dB. The predict bench runs the decks at these points, with the temperature set by `option temp` in each deck's control block and the supply in a copy of signoff's header, and compares the model from the fit with the macro at -10 C and 90 C, both at 3.0 V. The fit has no term in both T and V, and it is weakest near 90 C, where the OTA offset climbs faster than the quadratic.
 
 The model bench prints each term apart, in ppm of the ideal output M_nominal vref / R_ext. The table below comes from the runs without mismatch of run Y.
 
