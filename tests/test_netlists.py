@@ -113,6 +113,7 @@ def test_fault_patch_is_marked_and_applies(patch, tmp_path):
     assert patch.read_text().lower().startswith("deliberate test bug")
     shutil.copytree(CIRCUITS, tmp_path / "circuits")
     shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "model", tmp_path / "model", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
