@@ -10,7 +10,7 @@ Xreference refsource vref 0 env_reference
 
 * bias and core, loop broken between res (ret) and fb (fwd)
 Xbias vdda 0 vbn vbnc vbp vbpc vbpo amris_bias
-Xcore vdda 0 vref fwd ret i10 i1 vbn vbnc vbp vbpc vbpo amris_core
+Xcore vdda 0 vref fwd ret i10 i1 gate vbn vbnc vbp vbpc vbpo amris_core
 Vinj fwd ret dc 0 ac 1
 Iinj 0 ret dc 0 ac 0
 

@@ -3,5 +3,8 @@
 XBIAS vdda vssa vbn vbnc vbp vbpc vbpo amris_bias
 
 * fb joins res at the pin
-XCORE vdda vssa vref rext rext i10 i1 vbn vbnc vbp vbpc vbpo amris_core
+XCORE vdda vssa vref rext rext i10 i1 gate vbn vbnc vbp vbpc vbpo amris_core
+
+* outside the drawn core, beside the bias block
+XLIM vdda vssa gate vbn amris_limit
 .ends amris

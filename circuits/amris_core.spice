@@ -1,5 +1,5 @@
 * amris_core regulation loop and mirrors
-.subckt amris_core vdda vssa vref fb res i10 i1 vbn vbnc vbp vbpc vbpo
+.subckt amris_core vdda vssa vref fb res i10 i1 gate vbn vbnc vbp vbpc vbpo
 
 * error amplifier, resistor node on the diode side
 XOTA vdda vssa fb vref gate fold vbn vbnc vbp vbpc amris_ota

@@ -17,7 +17,7 @@ GDS = ROOT / "build" / "gds" / "amris_core.gds"
 # OTA pin names as the core's nets
 OTA_NETS = {"inp": "fb", "inn": "vref", "out": "gate"}
 GROUP_NAMES = {"R": "reference", "T": "i10", "O": "i1"}
-PORTS = ["vdda", "vssa", "vref", "fb", "res", "i10", "i1", "vbn", "vbnc", "vbp", "vbpc", "vbpo"]
+PORTS = ["vdda", "vssa", "vref", "fb", "res", "i10", "i1", "gate", "vbn", "vbnc", "vbp", "vbpc", "vbpo"]
 
 # channel between the array (below) and the OTA (above), one Metal4 track per net
 # bottom to top, so that each net's Metal3 drops cross no other net's

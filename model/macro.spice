@@ -19,14 +19,14 @@ Vm1 i1 column1 0
 Xcolumn1 column1 0 env_column1
 
 .control
-save i(vm10) i(vm1) v(rext) v(xdut.xcore.gate)
+save i(vm10) i(vm1) v(rext) v(xdut.gate)
 tran 20n 200u
 
 * average the last 10 us
 meas tran i10 avg i(vm10) from=190u to=200u
 meas tran i1 avg i(vm1) from=190u to=200u
 meas tran vres avg v(rext) from=190u to=200u
-meas tran vgate avg v(xdut.xcore.gate) from=190u to=200u
+meas tran vgate avg v(xdut.gate) from=190u to=200u
 let macro_i10_ua = i10 * 1e6
 let macro_i1_ua = i1 * 1e6
 let macro_res_v = vres

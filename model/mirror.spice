@@ -10,9 +10,9 @@ Vref vref 0 {vref}
 * bias and core, with the gate bank driven from outside
 * The OTA stays balanced at fb = vref, and Vgate takes its small output current.
 Xbias vdda 0 vbn vbnc vbp vbpc vbpo amris_bias
-Xcore vdda 0 vref fb res i10 i1 vbn vbnc vbp vbpc vbpo amris_core
+Xcore vdda 0 vref fb res i10 i1 bank vbn vbnc vbp vbpc vbpo amris_core
 Vfb fb vref 0
-Vgate xcore.gate 0 {vdd - 1}
+Vgate bank 0 {vdd - 1}
 
 * reference drain at vref, both outputs on one swept source
 Vres res 0 {vref}
@@ -34,7 +34,7 @@ let low = v(vdda) - 1.6
 let high = v(vdda) - 0.5
 dc vgate $&low $&high 1m
 let excess = i(vres) - i(vmt)
-meas dc vcoarse find v(xcore.gate) when excess=0
+meas dc vcoarse find v(bank) when excess=0
 
 * then finely, with the bank's transconductance and both ratios at every drain on vref
 let low = vcoarse - 2m
@@ -44,7 +44,7 @@ let excess = i(vres) - i(vmt)
 let gm = -deriv(i(vres)) * 1e6
 let ratio10 = (i(vm10) / i(vres) - 1) * 1e6
 let ratio1 = (10 * i(vm1) / i(vres) - 1) * 1e6
-meas dc gate find v(xcore.gate) when excess=0
+meas dc gate find v(bank) when excess=0
 meas dc gm_bank find gm when excess=0
 meas dc ratio10_ppm find ratio10 when excess=0
 meas dc ratio1_ppm find ratio1 when excess=0

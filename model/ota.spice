@@ -9,7 +9,7 @@ Vref vref 0 {vref}
 * bias and core, loop broken at fb
 * The reference units and the outputs sink into held nodes, so the OTA output sees only the gate bank.
 Xbias vdda 0 vbn vbnc vbp vbpc vbpo amris_bias
-Xcore vdda 0 vref fb res i10 i1 vbn vbnc vbp vbpc vbpo amris_core
+Xcore vdda 0 vref fb res i10 i1 bank vbn vbnc vbp vbpc vbpo amris_core
 Vres res 0 {vref}
 Vout10 i10 0 {vref}
 Vout1 i1 0 {vref}
@@ -18,7 +18,7 @@ Vout1 i1 0 {vref}
 * A gain of 0.1 keeps the output within 0.2 V of the level for offsets up to 20 mV, far beyond
 * the 6 mV seen under mismatch, and still resolves the 1 uV that the gain reading needs.
 Vlevel level vdda -1
-Eservo fb vref level xcore.gate 0.1
+Eservo fb vref level bank 0.1
 
 .option reltol=1e-6 vntol=1e-10
 
@@ -28,8 +28,8 @@ Eservo fb vref level xcore.gate 0.1
 * starting point can fall back to a transient operating point that has not settled.
 dc vlevel -0.8 -1.2 -0.05
 let vin = v(fb) - v(vref)
-let out = v(xcore.gate) - v(level)
-let gate = v(xcore.gate)
+let out = v(bank) - v(level)
+let gate = v(bank)
 let ota_gain = (gate[2] - gate[6]) / (vin[2] - vin[6])
 let ota_gain_upper = (gate[2] - gate[4]) / (vin[2] - vin[4])
 let ota_gain_lower = (gate[4] - gate[6]) / (vin[4] - vin[6])
