@@ -8,13 +8,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
-BLOCKS = ["amris_bias", "amris_ota", "amris_output", "amris_mirror", "amris_core", "amris"]
+BLOCKS = ["amris_bias", "amris_ota", "amris_output", "amris_mirror", "amris_core", "amris_limit", "amris"]
 PORTS = {
     "amris_bias": "vdda vssa vbn vbnc vbp vbpc vbpo",
     "amris_ota": "vdda vssa inp inn out fold vbn vbnc vbp vbpc",
     "amris_output": "vdda gate vbpo res",
     "amris_mirror": "vdda gate vbpo i10 i1",
-    "amris_core": "vdda vssa vref fb res i10 i1 vbn vbnc vbp vbpc vbpo",
+    "amris_core": "vdda vssa vref fb res i10 i1 gate vbn vbnc vbp vbpc vbpo",
+    "amris_limit": "vdda vssa gate vbn",
     "amris": "vdda vssa vref rext i10 i1",
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
@@ -98,11 +99,42 @@ def test_unit_counts():
     assert unit_count("amris_mirror", "tap1") == 2
 
 
+def instance_ports(body, block):
+    words = next(line.split() for line in body if line.split()[-1] == block)
+    return dict(zip(PORTS[block].split(), words[1:-1]))
+
+
 def test_macro_joins_fb_to_res():
     _, body = subcircuit("amris")
-    core = next(line.split() for line in body if line.split()[-1] == "amris_core")
-    ports = dict(zip(PORTS["amris_core"].split(), core[1:-1]))
+    ports = instance_ports(body, "amris_core")
     assert ports["fb"] == ports["res"] == "rext"
+
+
+def limiter_problems(body):
+    """Nets on which the limiter does not share the core's gate bank and the bias block's vbn."""
+    core = instance_ports(body, "amris_core")
+    bias = instance_ports(body, "amris_bias")
+    limiter = instance_ports(body, "amris_limit")
+    problems = []
+    if limiter["gate"] != core["gate"]:
+        problems.append("gate")
+    if limiter["vbn"] != bias["vbn"]:
+        problems.append("vbn")
+    return problems
+
+
+def test_limiter_holds_the_gate_bank_from_vbn():
+    _, body = subcircuit("amris")
+    assert limiter_problems(body) == []
+
+
+def test_limiter_check_catches_the_wrong_bias_line(tmp_path):
+    shutil.copytree(CIRCUITS, tmp_path / "circuits")
+    patch = ROOT / "tests" / "faults" / "limit_sink_vbnc.patch"
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = logical_lines(tmp_path / "circuits" / "amris.spice")
+    assert limiter_problems(lines[1:-1]) == ["vbn"]
 
 
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
