@@ -8,9 +8,10 @@ Xsupply supply vdda env_supply
 Vreference refsource 0 {vref}
 Xreference refsource vref 0 env_reference
 
-* bias and core, loop broken between res (ret) and fb (fwd)
+* bias, core and limiter, loop broken between res (ret) and fb (fwd)
 Xbias vdda 0 vbn vbnc vbp vbpc vbpo amris_bias
 Xcore vdda 0 vref fwd ret i10 i1 gate vbn vbnc vbp vbpc vbpo amris_core
+Xlim vdda 0 gate vbn amris_limit
 Vinj fwd ret dc 0 ac 1
 Iinj 0 ret dc 0 ac 0
 
