@@ -27,3 +27,100 @@ The 42 units and a dummy at each row end stand in two rows of 23 in one NWell, i
 In the OTA, the pair is ten 10 um / 2 um fingers in the order D A B B A A B B A D, with the dummies on vssa, and the tail stands beside it. The NMOS mirror stack and the pair each sit in a ptap ring on vssa. Each 350 um degeneration resistor is ten 35 um rppd segments in series, and the two chains stand side by side. The folding cascodes form two aligned rows of 16 fingers under one NWell with the folding sources above them. Cc is one 57.7 um square cap_cmim whose top plate reaches ``fold`` through TopVia1.
 
 ``layout/rules.py`` measures the latch-up rule LU.b and the wide-metal spacing on the GDS, and ``make test`` runs it on the core. The farthest point of any N+ area from a substrate tie is 8.8 um, against 20 um.
+
+Shorted-pin limiter
+-------------------
+
+With the rext pin shorted to vssa the feedback input sits at ground, so the OTA pulls the gate bank to its floor, and without a limiter the outputs rise to 5 to 9 times their values (``make pins``). The block ``amris_limit`` bounds them with a second loop on the gate bank, which stays off while the macro regulates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Connection
+   * - vdda, vssa
+     - Supply and ground
+   * - gate
+     - Gate bank of the unit array, a port of ``amris_core``
+   * - vbn
+     - NMOS bias line of ``amris_bias``
+
+A replica of a quarter of one output unit (eight 3 um / 7 um devices in series, the unit's own width at four times its length) carries 0.126 uA in regulation and drains into two NMOS diodes. A third NMOS device takes half of that current into a PMOS mirror, which sources it onto node ``lim``. Against it, ten vbn units in series sink a tenth of the bias current. In regulation the sink is the stronger, so ``lim`` sits 50 mV to 80 mV above vssa. The NMOS follower (drain on vdda, gate on ``lim``, source on the gate bank) then sees a Vgs of -1.5 V at slow_cold to -2.6 V at fast_hot and adds no leakage to the gate bank. Once the outputs pass the threshold, the mirror wins, ``lim`` swings to within 0.16 V to 0.27 V of vdda, and the follower sources the OTA's pull-down current into the gate bank until the outputs hold. These levels are read from the shorted bench's waveforms (``shorted_late.txt``) at the three corners. A 0.5 pF cap_cmim on ``lim`` makes it the dominant pole of the limiter loop.
+
+The replica does not drive ``lim`` directly. The follower's source sits about 2 V above the substrate, so its Vgs is about 1 V, and ``lim`` must rise to within 0.2 V of vdda, where a replica drain would leave the unit's saturation. The NMOS diode holds the replica's drain at 0.4 V to 0.7 V in both states, and the PMOS output stays in saturation up to 0.15 V under vdda because it runs in weak inversion. The failure notes "Limiter replica in triode", "Limiter narrow replica" and "Limiter ringing" give the measurements behind these choices.
+
+The limiter is placed beside the bias block, outside the drawn core. The core's layout, extraction and centroids stay as they were signed off, and the core gains only the port ``gate``, whose Metal4 track now runs to the left edge with a label (``signoff extract signoff/amris_core.toml amris_core`` matches the schematic). The threshold needs an accuracy of a few percent, not the array's common centroid, and the sink takes its bias from ``vbn`` next to it. Until the bias block is drawn, the limiter is simulated on its schematic, and the wire that joins it to the core's gate track is not in any extraction.
+
+Threshold
+~~~~~~~~~
+
+The threshold is the output current at which the halved replica current equals the sink, so it follows the bias current. Every run below held the outputs at 1.55 to 1.57 times their values per uA of bias current. Over the corners the bias current spreads from 0.775 uA to 1.442 uA (``make bench BENCH=bias`` at slow_cold and fast_hot, and the loop bench's operating point at typical), and the shorted bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias current (uA)
+     - I10 and I1 shorted over regulated
+     - Settling after the short (us)
+     - Settling after a power-up into the short (us)
+     - Peak I10 after the short over regulated
+   * - typical
+     - 1.012
+     - 1.583
+     - 9.1
+     - 9.9
+     - 5.3
+   * - slow_cold
+     - 0.775
+     - 1.201
+     - 10.3
+     - 9.9
+     - 4.2
+   * - fast_hot
+     - 1.442
+     - 2.257
+     - 7.7
+     - 6.3
+     - 6.9
+   * - fs_cold (crossing)
+     - 0.866
+     - 1.341
+     - 7.5
+     - 8.1
+     - 4.5
+   * - ff_hot_low (crossing)
+     - 1.44
+     - 2.255
+     - 7.4
+     - 6.5
+     - 6.2
+
+The first three rows come from ``make bench BENCH=shorted`` at each corner, the crossings from ``signoff sim benches/crossings.toml shorted --corner ff_hot_low,fs_cold --samples 0``, and the crossings' bias currents from ``runs/crossings.md``. The ratios are the same for I10 and I1 to four digits, and the short after regulation and the power-up into the short end at the same value. The peak comes about 4 us after the short, while ``lim`` slews up, and it does not enter the rows. The rows ``shorted_i10`` and ``shorted_i1`` hold the ratio to 2.5 and ``shorted_settle`` the settling to 20 us at every corner. The slow_cold threshold of 1.20 leaves the sink 20% above the halved replica current in regulation, and the lowest bias current sets that margin, so a sink scaled up for slow_cold would take fast_hot over 2.5.
+
+In regulation
+~~~~~~~~~~~~~
+
+The limiter costs the outputs nothing in regulation. The dc bench (``make bench BENCH=dc``) gives, on the macro as it was before the limiter and with the limiter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I10 without / with (uA)
+     - I1 without / with (uA)
+     - Quiescent current without / with (uA)
+   * - typical
+     - 10.00095 / 10.00095
+     - 1.000095 / 1.000095
+     - 22.246 / 22.502
+   * - slow_cold
+     - 9.982935 / 9.982935
+     - 0.9982955 / 0.9982955
+     - 19.354 / 19.609
+   * - fast_hot
+     - 10.02205 / 10.02205
+     - 1.002205 / 1.002205
+     - 27.491 / 27.749
+
+I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp and 4.9 us after a late reference with the limiter, against 2.6 us and 4.9 us without, and the limiter cuts the start-up peak of I10 from 20.5 uA to 18.4 uA.
