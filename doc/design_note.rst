@@ -45,16 +45,16 @@ With the rext pin shorted to vssa the feedback input sits at ground, so the OTA 
    * - vbn
      - NMOS bias line of ``amris_bias``
 
-A replica of a quarter of one output unit (eight 3 um / 7 um devices in series, the unit's own width at four times its length) carries 0.126 uA in regulation and drains into two NMOS diodes. A third NMOS device takes half of that current into a PMOS mirror, which sources it onto node ``lim``. Against it, ten vbn units in series sink a tenth of the bias current. In regulation the sink is the stronger, so ``lim`` sits 50 mV to 80 mV above vssa. The NMOS follower (drain on vdda, gate on ``lim``, source on the gate bank) then sees a Vgs of -1.5 V at slow_cold to -2.6 V at fast_hot and adds no leakage to the gate bank. Once the outputs pass the threshold, the mirror wins, ``lim`` swings to within 0.16 V to 0.27 V of vdda, and the follower sources the OTA's pull-down current into the gate bank until the outputs hold. These levels are read from the shorted bench's waveforms (``shorted_late.txt``) at the three corners. A 0.5 pF cap_cmim on ``lim`` makes it the dominant pole of the limiter loop.
+A replica of a quarter of one output unit (eight 3 um / 7 um devices in series, the unit's own width at four times its length) drains into two NMOS diodes. A third NMOS device takes half of that current into a PMOS mirror, which sources it onto node ``lim``. Against it, ten vbn units in series sink a tenth of the bias current. In regulation the sink is the stronger, so ``lim`` sits 50 mV to 80 mV above vssa. The NMOS follower (drain on vdda, gate on ``lim``, source on the gate bank) then sees a Vgs of -1.5 V at slow_cold to -2.6 V at fast_hot and adds no current to the gate bank. Once the outputs pass the threshold, the mirror wins, ``lim`` swings to within 0.16 V to 0.27 V of vdda, and the follower sources the OTA's pull-down current into the gate bank until the outputs hold. These levels are read from the shorted bench's waveforms (``shorted_late.txt``) at the three corners. A 0.5 pF cap_cmim on ``lim`` makes it the dominant pole of the limiter loop.
 
 The replica does not drive ``lim`` directly. The follower's source sits about 2 V above the substrate, so its Vgs is about 1 V, and ``lim`` must rise to within 0.2 V of vdda, where a replica drain would leave the unit's saturation. The NMOS diode holds the replica's drain at 0.4 V to 0.7 V in both states, and the PMOS output stays in saturation up to 0.15 V under vdda because it runs in weak inversion. The failure notes "Limiter replica in triode", "Limiter narrow replica" and "Limiter ringing" give the measurements behind these choices.
 
-The limiter is placed beside the bias block, outside the drawn core. The core's layout, extraction and centroids stay as they were signed off, and the core gains only the port ``gate``, whose Metal4 track now runs to the left edge with a label (``signoff extract signoff/amris_core.toml amris_core`` matches the schematic). The threshold needs an accuracy of a few percent, not the array's common centroid, and the sink takes its bias from ``vbn`` next to it. Until the bias block is drawn, the limiter is simulated on its schematic, and the wire that joins it to the core's gate track is not in any extraction.
+The limiter is placed beside the bias block, outside the drawn core. The core's layout, extraction and centroids stay as they were signed off, and the core gains only the port ``gate``, whose Metal4 track now runs to the left edge with a label (``signoff extract signoff/amris_core.toml amris_core`` matches the schematic). The threshold tolerates an error of several percent, so the replica needs no place in the array's common centroid, and the sink takes its bias from ``vbn`` next to it. Until the bias block is drawn, the limiter is simulated on its schematic, and the wire that joins it to the core's gate track is not in any extraction.
 
 Threshold
 ~~~~~~~~~
 
-The threshold is the output current at which the halved replica current equals the sink, so it follows the bias current. Every run below held the outputs at 1.55 to 1.57 times their values per uA of bias current. Over the corners the bias current spreads from 0.775 uA to 1.442 uA (``make bench BENCH=bias`` at slow_cold and fast_hot, and the loop bench's operating point at typical), and the shorted bench reads:
+The threshold is the output current at which the halved replica current equals the sink, so it follows the bias current. The shorted bench (``make bench BENCH=shorted CORNER=typical``) closes a 1 Ohm switch across the pin 60 us after power-up, once the macro regulates, and then powers the macro up into the closed switch. Each ratio is the larger of the two runs over the first run's regulated current, and the settling is the time after the short, or after the end of the supply ramp, until I10 stays within 1% of its final value. Every run below held the outputs at 1.55 to 1.57 times their values per uA of bias current. Over the corners the bias current spreads from 0.775 uA to 1.442 uA (``make bench BENCH=bias`` at slow_cold and fast_hot, and the loop bench's operating point at typical), and the shorted bench reads:
 
 .. list-table::
    :header-rows: 1
@@ -123,4 +123,4 @@ The limiter costs the outputs nothing in regulation. The dc bench (``make bench 
      - 1.002205 / 1.002205
      - 27.491 / 27.749
 
-I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp and 4.9 us after a late reference with the limiter, against 2.6 us and 4.9 us without, and the limiter cuts the start-up peak of I10 from 20.5 uA to 18.4 uA.
+I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp, 4.9 us after a late reference and 3.0 us with the reference up before the supply, against 2.6 us, 4.9 us and 3.2 us without. The limiter lowers the start-up peak of I10 from 20.5 uA to 18.4 uA, and from 22.9 uA to 20.8 uA with the reference up first.
