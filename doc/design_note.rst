@@ -123,4 +123,4 @@ The limiter costs the outputs nothing in regulation. The dc bench (``make bench 
      - 1.002205 / 1.002205
      - 27.491 / 27.749
 
-I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp, 4.9 us after a late reference and 3.0 us with the reference up before the supply, against 2.6 us, 4.9 us and 3.2 us without. The limiter lowers the start-up peak of I10 from 20.5 uA to 18.4 uA, and from 22.9 uA to 20.8 uA with the reference up first.
+I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). Mismatch does not bring the limiter in either. At slow_cold, where the threshold is lowest, the dc bench's 30 mismatch samples with the limiter (``signoff sim signoff/amris.toml dc --corner slow_cold --samples 30``) give a sigma of 0.272% for I10 and 0.358% for I1, the figures of the macro without it in the Results section of the Amris README. At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp, 4.9 us after a late reference and 3.0 us with the reference up before the supply, against 2.6 us, 4.9 us and 3.2 us without. The limiter lowers the start-up peak of I10 from 20.5 uA to 18.4 uA, and from 22.9 uA to 20.8 uA with the reference up first.
