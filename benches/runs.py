@@ -15,7 +15,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 CROSSINGS = ["ss_hot_low", "ff_hot_low", "ff_cold_low", "ff_cold_high", "sf_cold", "sf_hot", "fs_cold", "fs_hot",
              "ss_passives_bcs", "ff_passives_wcs"]
-CROSSING_BENCHES = ["bias", "ota", "dc", "compliance", "loop", "startup", "slowramp", "line", "headroom"]
+CROSSING_BENCHES = ["bias", "ota", "dc", "compliance", "loop", "startup", "slowramp", "line", "headroom", "shorted"]
 CROSSING_FIGURES = [
     ("bias", "ibias_ua"), ("bias", "settle_bias_us"),
     ("ota", "gain_db"), ("ota", "gm_ratio"), ("ota", "out_headroom_v"),
@@ -28,6 +28,7 @@ CROSSING_FIGURES = [
     ("slowramp", "settle_slow_us"), ("slowramp", "i10_slow_final_ua"),
     ("line", "i10_line_pct"),
     ("headroom", "vdd_min_falling_v"), ("headroom", "vdd_min_rising_v"),
+    ("shorted", "i10_short_ratio"), ("shorted", "i1_short_ratio"), ("shorted", "settle_short_us"),
 ]
 # the held outputs are judged against the rows of the loaded ones
 SAME_LIMITS = {"compliance.i10_held_ua": "dc.i10_ua", "compliance.i1_held_ua": "dc.i1_ua"}
@@ -221,9 +222,12 @@ def crossings():
         "so neither holds the core.",
         "",
         "A figure outside the limit of its row is marked miss, and a run that printed no figure is marked",
-        "no figure. The compliance bench holds both outputs at vdda - 0.75 V. The headroom bench steps the",
-        "supply down from 2.8 V in 50 mV steps and gives the lowest step at which I10 stays within 0.2% of its",
-        "value at the crossing's own supply.",
+        "no figure, as is a run that signoff sim reported as failed. The compliance bench holds both outputs at",
+        "vdda - 0.75 V. The headroom bench steps the supply down from 2.8 V to 1.8 V and back up in 50 mV steps,",
+        "and gives on each staircase the lowest step from which I10 stays within 0.2% of its value at the",
+        "crossing's own supply. A figure of 1.8 V is the bottom step, so it is an upper bound. The shorted bench",
+        "shorts the resistor pin with 1 Ohm once the macro regulates and again before power-up, and gives the",
+        "larger ratio of the shorted to the regulated current and the longer settling time of the two runs.",
         "",
         header,
         "|" + "---|" * (len(CROSSINGS) + 2),

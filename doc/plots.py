@@ -35,7 +35,7 @@ STARTUP_ZOOM = 0.03
 SIZE = (6.4, 4.0)
 DPI = 100
 SOURCE_LINE = re.compile(r"^Not a sign-off\. Schematic of (.+?); runs in ")
-CELLS = {"amris_core": "core", "amris_bias": "bias"}
+CELLS = {"amris_core": "core", "amris_bias": "bias", "amris_limit": "limiter"}
 
 
 class PlotError(Exception):
