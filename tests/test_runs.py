@@ -87,3 +87,9 @@ def test_failures_survive_the_record():
     failed = {("dc", "typical"), ("loop", "fast_hot")}
     assert runs.read_failures(runs.write_failures(failed)) == failed
     assert runs.read_failures(runs.write_failures({runs.EVERY_RUN})) == {runs.EVERY_RUN}
+
+
+def test_a_later_row_fills_the_open_side():
+    bounds = runs.limits()
+    assert bounds["startup.i10_final_ua"] == (9.78, 10.13)
+    assert bounds["shorted.i10_short_ratio"] == (None, 2.5)

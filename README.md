@@ -2,7 +2,7 @@
 
 Amris is a bias-current generator hard macro on IHP SG13G2 for the column readout of an automotive image sensor. It forces a 1.2 V bandgap voltage across an off-chip 120 kOhm resistor and mirrors the resulting 10 uA into two column-bias outputs, I10 at 1:1 and I1 at 10:1 down, untrimmed, from -40 C to 125 C on a 2.7 V to 3.6 V supply. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor.
 
-A folded-cascode OTA compares the resistor node with the reference and drives the gate bank of a PMOS unit array, in which the reference device and both output mirrors are units of one block. The loop is compensated by a 5 pF MIM capacitor from the resistor node into the OTA's output-side folding node (indirect feedback compensation). A self-biased cascode beta multiplier with its own start-up feeds the OTA and every cascode.
+A folded-cascode OTA compares the resistor node with the reference and drives the gate bank of a PMOS unit array, in which the reference device and both output mirrors are units of one block. The loop is compensated by a 5 pF MIM capacitor from the resistor node into the OTA's output-side folding node (indirect feedback compensation). A self-biased cascode beta multiplier with its own start-up feeds the OTA and every cascode. A current limiter beside the bias block (amris_limit) watches the gate bank through a quarter-unit replica and lifts it when the outputs pass about 1.2 to 2.3 times their values, so a shorted resistor pin no longer drives them to 5 to 9 times.
 
 ```
                       vdda
@@ -62,7 +62,7 @@ make layout     # draw the core into build/gds/amris_core.gds, print its area, f
 make test       # pytest, the rule script on the core, signoff run on every configuration in signoff/, then signoff/pending
 make crossings  # every block bench at ten crossings of process, temperature, supply and passives (runs/crossings.md)
 make mismatch   # 30 mismatch samples of the dc bench at the three corners (runs/mismatch.md)
-make pins       # the resistor pin shorted and open at the three corners (runs/pins.md)
+make pins       # the resistor pin shorted and open, and no reference, at the three corners (runs/pins.md)
 make yield      # 30 mismatch runs of the model bench at the three corners, then 5000 draws each (runs/yield.md)
 make plots      # the datasheet's plots in doc/, from their own bench runs
 ```
@@ -73,10 +73,10 @@ Every target first sets up a Python environment in `build/venv` from `requiremen
 
 | Folder | Contents |
 | --- | --- |
-| circuits/ | The six subcircuits: amris_bias, amris_ota, amris_output, amris_mirror, amris_core and the macro amris. `make_units.py` types out the two unit arrays. |
+| circuits/ | The seven subcircuits: amris_bias, amris_limit, amris_ota, amris_output, amris_mirror, amris_core and the macro amris. `make_units.py` types out the two unit arrays. |
 | layout/ | `amris_core.py` draws the core from `unit_array.py` and `ota.py` on the kit's PCells in `kit.py`, with the layer numbers in `layers.py`. `rules.py` measures LU.b and the wide-metal spacing, and `plot.py` draws the picture in `doc/`. |
-| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, and compliance and headroom for the crossings), the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` for the runs outside CI |
-| model/ | `amris_model.py`, the model's equations, `bench.py`, the model bench, with its decks `ota.spice`, `mirror.spice`, `load.spice` and `macro.spice`, and `yield_estimate.py` |
+| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, shorted, and compliance and headroom for the crossings), the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` for the runs outside CI |
+| model/ | `amris_model.py`, the model's equations, `bench.py`, the model bench, with its decks `ota.spice`, `mirror.spice`, `load.spice` and `macro.spice`, `fit.py`, the fit over temperature and supply, `predict.py`, the bench that compares the fitted model with the macro at points left out of the fit, and `yield_estimate.py` |
 | signoff/ | The locked limits, the configurations of the macro (`amris.toml`) and of the drawn core (`amris_core.toml`), and the pending list |
 | runs/ | Tables written by `make crossings`, `make mismatch`, `make pins` and `make yield` |
 | tests/ | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -1,7 +1,7 @@
 # Crossings
 
-Written by `make crossings`, which ran `signoff sim benches/crossings.toml bias ota dc compliance loop startup slowramp line headroom --corner ss_hot_low,ff_hot_low,ff_cold_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_bcs,ff_passives_wcs --out build/runs/crossings -j 6 --samples 0`.
-signoff printed: Not a sign-off. Schematic of amris_bias; runs in build/runs/crossings/spec
+Written by `make crossings`, which ran `signoff sim benches/crossings.toml bias ota dc compliance loop startup slowramp line headroom shorted --corner ss_hot_low,ff_hot_low,ff_cold_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_bcs,ff_passives_wcs --out build/runs/crossings -j 6 --samples 0`.
+signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/crossings/spec
 
 | Crossing | Process | Temperature (C) | Supply (V) | Passives | Board resistor (Ohm) |
 |---|---|---|---|---|---|
@@ -21,9 +21,12 @@ is not named. The bias bench holds the bias block alone, and the ota bench inclu
 so neither holds the core.
 
 A figure outside the limit of its row is marked miss, and a run that printed no figure is marked
-no figure. The compliance bench holds both outputs at vdda - 0.75 V. The headroom bench steps the
-supply down from 2.8 V in 50 mV steps and gives the lowest step at which I10 stays within 0.2% of its
-value at the crossing's own supply.
+no figure, as is a run that signoff sim reported as failed. The compliance bench holds both outputs at
+vdda - 0.75 V. The headroom bench steps the supply down from 2.8 V to 1.8 V and back up in 50 mV steps,
+and gives on each staircase the lowest step from which I10 stays within 0.2% of its value at the
+crossing's own supply. A figure of 1.8 V is the bottom step, so it is an upper bound. The shorted bench
+shorts the resistor pin with 1 Ohm once the macro regulates and again before power-up, and gives the
+larger ratio of the shorted to the regulated current and the longer settling time of the two runs.
 
 | Figure | Limit | ss_hot_low | ff_hot_low | ff_cold_low | ff_cold_high | sf_cold | sf_hot | fs_cold | fs_hot | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -36,17 +39,24 @@ value at the crossing's own supply.
 | dc.i1_ua | 0.97 to 1.02 | 1 | 1.0021 | 1.0004 | 1.0004 | 0.99933 | 1.001 | 0.99934 | 1.0011 | 0.9983 | 1.0023 |
 | compliance.i10_held_ua | 9.78 to 10.13 | 10 | 10.02 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9932 | 10.01 | 9.983 | 10.022 |
 | compliance.i1_held_ua | 0.97 to 1.02 | 1 | 1.002 | 1.0003 | 1.0004 | 0.99932 | 1.001 | 0.99933 | 1.001 | 0.9983 | 1.0022 |
-| loop.pm_deg | >= 55 | 79.239 | 72.52 | 74.526 | 74.46 | 78.132 | 76.359 | 78.102 | 76.329 | 74.857 | 79.002 |
-| loop.gm_db | >= 10 | 19.161 | 18.009 | 17.751 | 17.726 | 18.48 | 18.751 | 18.264 | 18.552 | 18.047 | 18.909 |
-| startup.settle_us | <= 20 | 2.26 | 2.3814 | 1.0214 | 1.9214 | 1.5737 | 2.8272 | 2.0206 | 3.1929 | 2.7925 | 3.1214 |
-| startup.i10_final_ua | >= 9.78 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
-| startup.i10_peak_ua |  | 22.465 | 23.265 | 18.848 | 14.461 | 18.43 | 23.611 | 18.208 | 23.556 | 15.522 | 20.827 |
-| startup.settle_late_us | <= 20 | 5.3314 | 4.6017 | 4.1992 | 4.178 | 4.5972 | 5.0483 | 4.8358 | 5.2631 | 3.8536 | 5.8622 |
-| startup.i10_late_final_ua | >= 9.78 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| loop.pm_deg | >= 55 | 78.629 | 71.865 | 73.747 | 73.677 | 77.421 | 75.712 | 77.388 | 75.676 | 74.081 | 78.383 |
+| loop.gm_db | >= 10 | 19.537 | 18.4 | 18.156 | 18.13 | 18.88 | 19.133 | 18.66 | 18.932 | 18.445 | 19.29 |
+| startup.settle_us | <= 20 | 1.9145 | 2.3414 | 1.4938 | 1.9414 | 2.0256 | 2.5643 | 2.5088 | 2.9482 | 3.1642 | 2.8814 |
+| startup.i10_final_ua | 9.78 to 10.13 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| startup.i10_peak_ua |  | 20.105 | 20.497 | 16.121 | 12.187 | 16.099 | 20.961 | 15.965 | 20.935 | 12.527 | 18.818 |
+| startup.settle_late_us | <= 20 | 5.4322 | 4.7033 | 4.2755 | 4.2351 | 4.6621 | 5.1727 | 4.9192 | 5.3655 | 3.9856 | 6.0049 |
+| startup.i10_late_final_ua | 9.78 to 10.13 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| startup.settle_early_us | <= 20 | 1.9054 | 2.49 | 1.3428 | 2.39 | 1.9637 | 2.7304 | 2.51 | 2.9907 | 3.1623 | 4.01 |
+| startup.i10_early_final_ua | 9.78 to 10.13 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| startup.i10_early_peak_ua |  | 20.109 | 21.759 | 16.921 | 19.147 | 16.371 | 21.44 | 15.978 | 21.069 | 12.541 | 22.632 |
 | slowramp.settle_slow_us | <= 20 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| slowramp.i10_slow_final_ua | >= 9.78 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
-| line.i10_line_pct | <= 0.2 | 0.019499 | 0.013772 | 0.0091968 | 0.0091968 | 0.011738 | 0.016882 | 0.010267 | 0.014884 | 0.01201 | 0.016366 |
-| headroom.vdd_min_v |  | 2 | 1.85 | 1.9 | 1.9 | 2.05 | 1.95 | 1.95 | 1.9 | 2.1 | 1.8 |
+| slowramp.i10_slow_final_ua | 9.78 to 10.13 | 10 | 10.021 | 10.003 | 10.004 | 9.9932 | 10.01 | 9.9933 | 10.011 | 9.983 | 10.023 |
+| line.i10_line_pct | <= 0.2 | 0.019499 | 0.013772 | 0.0091968 | 0.0091968 | 0.011738 | 0.016982 | 0.010267 | 0.014884 | 0.01201 | 0.016266 |
+| headroom.vdd_min_falling_v |  | 2 | 1.85 | 1.9 | 1.9 | 2.05 | 1.95 | 1.95 | 1.9 | 2.1 | 1.8 |
+| headroom.vdd_min_rising_v |  | 2 | 1.85 | 1.9 | 1.9 | 2.05 | 1.95 | 1.95 | 1.9 | 2.1 | 1.8 |
+| shorted.i10_short_ratio | <= 2.5 | 1.7449 | 2.2552 | 1.5582 | 1.6329 | 1.3763 | 1.9911 | 1.3413 | 1.9482 | 1.6378 | 1.6866 |
+| shorted.i1_short_ratio | <= 2.5 | 1.745 | 2.2552 | 1.5582 | 1.6329 | 1.3763 | 1.9911 | 1.3413 | 1.9482 | 1.6378 | 1.6866 |
+| shorted.settle_short_us | <= 20 | 11.393 | 7.4062 | 6.157 | 7.7192 | 7.4815 | 9.1725 | 8.1352 | 9.402 | 8.2469 | 12.745 |
 
 ## Misses
 
