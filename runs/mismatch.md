@@ -1,7 +1,7 @@
 # Mismatch
 
-Written by `make mismatch`, which ran `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/mismatch -j 7 --samples 30`.
-signoff printed: Not a sign-off. Schematic of amris_bias; runs in build/runs/mismatch/spec
+Written by `make mismatch`, which ran `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/mismatch -j 2 --samples 30`.
+signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/mismatch/spec
 
 Each corner ran the dc bench with 30 fixed-seed mismatch samples. Sigma is the sample standard
 deviation over the mean. The signoff line names the cells that ran on their schematics, and the core
