@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import textwrap
 import sys
 from pathlib import Path
 
@@ -34,6 +35,7 @@ STARTUP_SHOWN = 30e-6
 STARTUP_ZOOM = 0.03
 SIZE = (6.4, 4.0)
 DPI = 100
+CAPTION_WIDTH = 115
 SOURCE_LINE = re.compile(r"^Not a sign-off\. Schematic of (.+?); runs in ")
 CELLS = {"amris_core": "core", "amris_bias": "bias", "amris_limit": "limiter"}
 
@@ -151,7 +153,9 @@ def new_figure(rows, title, caption, tall=False):
     size = (SIZE[0], SIZE[1] * 1.4) if tall else SIZE
     figure, axes = plt.subplots(rows, 1, figsize=size, dpi=DPI, sharex=True, squeeze=False)
     figure.suptitle(title, fontsize=10)
-    figure.text(0.01, 0.01, caption, fontsize=7, color="0.35")
+    # wrap each caption line to the figure's width
+    lines = [part for line in caption.split("\n") for part in textwrap.wrap(line, CAPTION_WIDTH)]
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.35")
     return figure, axes[:, 0]
 
 

@@ -29,7 +29,7 @@ The output currents track vref / R_ext, so you should budget the tolerance and d
 
 Typ is the typical corner (tt, 3.3 V, 27 C, 120 kOhm). Min and max are taken over the three corners (typical, slow_cold at ss, 2.7 V, -40 C, and fast_hot at ff, 3.6 V, 125 C) and, where the run column names C, also over the ten crossings of process, temperature, supply and passives of `runs/crossings.md`. The outputs load two stacked NMOS diodes (20 um / 1 um for I10, 2 um / 1 um for I1), which put them near 1.3 V to 1.75 V. The limit column gives the specification's limit, or the project's own where the row is marked (p).
 
-In every simulated figure the core is the netlist extracted from the drawn layout with its wire capacitance, and the bias block is its schematic. The source column says "extracted" for these figures. The OTA rows come from the OTA's own schematic. Model figures come from the Python model in `model/`, fed by block benches on the same extracted core.
+In every simulated figure of the macro the core is the netlist extracted from the drawn layout with its wire capacitance, while the bias block and the limiter are their schematics. The source column says "extracted core, schematic bias" for these figures. Where the bias block or the limiter sets a figure (quiescent current, start-up, the lowest supply and the shorted pin), the column says "schematic", because no extraction of those blocks stands behind it. The OTA rows come from the OTA's own schematic. Model figures come from the Python model in `model/`, fed by block benches on the same extracted core and schematic bias.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -146,7 +146,7 @@ The drawn core (`layout/plot.py`). The unit array lies along the bottom, and the
 
 ## Limitations
 
-- The gate bank has no clamp, so a shorted resistor pin lets the outputs rise as shown above.
+- With the resistor pin shorted, I10 and I1 peak at 4 to 7 times their values for a few microseconds while the limiter's node slews, before they settle at the ratios above. No row holds that peak.
+- The bias block and the limiter are simulated on their schematics in every run, and the wire from the limiter to the core's gate port is not extracted.
 - The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
-- The bias block is simulated on its schematic in every run.
 - The crossings, mismatch at typical and fast_hot, pin, yield and plot runs are make targets outside CI, and their records are committed under `runs/` and `doc/`.
