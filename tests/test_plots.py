@@ -10,7 +10,7 @@ import plots  # noqa: E402
 
 fit = plots.fit
 
-SOURCE = "Not a sign-off. Schematic of amris_bias; runs in build/plots/model_temperature/spec\n"
+SOURCE = "Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/plots/model_temperature/spec\n"
 
 
 def fake_run(folder, name, temp, vdd, figures, command=True, bench="model"):
@@ -134,7 +134,7 @@ def test_folder_and_deck_disagree(temperature_runs):
 
 def test_caption_names_netlists(temperature_runs):
     assert plots.source_caption(temperature_runs, "model") == \
-        "signoff sim, model bench, extracted core, schematic bias"
+        "signoff sim, model bench, extracted core, schematic bias, schematic limiter"
 
 
 def test_caption_names_the_fit_and_the_comparison(plot_runs):
