@@ -1,6 +1,7 @@
 Amris dc bench
 .include $ROOT/benches/environment.spice
 .include $ROOT/circuits/amris_bias.spice
+.include $ROOT/circuits/amris_limit.spice
 .include $ROOT/circuits/amris_core.spice
 .include $ROOT/circuits/amris.spice
 

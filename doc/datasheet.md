@@ -33,39 +33,51 @@ In every simulated figure of the macro the core is the netlist extracted from th
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| I10 | | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 | uA | extracted | S, C |
-| I1 | | 0.9983 | 1.0001 | 1.0023 | 0.97 to 1.02 | uA | extracted | S, C |
-| I10, output held | V(i10) = vdda - 0.75 V | 9.983 | | 10.022 | 9.78 to 10.13 | uA | extracted | C |
-| I1, output held | V(i1) = vdda - 0.75 V | 0.9983 | | 1.0022 | 0.97 to 1.02 | uA | extracted | C |
-| I10 mismatch, sigma/mean | 30 fixed seeds | 0.241 | 0.259 | 0.272 | 0.5 at slow_cold | % | extracted | S, M |
-| I1 mismatch, sigma/mean | 30 fixed seeds | 0.307 | 0.335 | 0.358 | 0.7 at slow_cold | % | extracted | S, M |
-| Yield, both windows | 5000 draws at each corner | 100.00 | 100.00 | 100.00 | | % | model | Y |
-| I10 change with supply | 2.7 V to 3.6 V | 0.0092 | 0.012 | 0.0195 | 0.2 | % | extracted | S, C |
-| Quiescent current | outputs excluded, typical only | | 22.2 | | 50 | uA | extracted | S |
-| I10 noise | 10 Hz to 1 MHz, typical only | | 2.7 | | 11 (stretch) | nA rms | extracted | S |
-| Loop phase margin | | 72.5 | 77.4 | 80.7 | 55 min | deg | extracted | S, C |
-| Loop gain margin | | 17.7 | 18.4 | 19.2 | 10 min | dB | extracted | S, C |
-| Loop crossover | corners only | 140 | 159 | 178 | | kHz | extracted | D |
-| Start-up settling | after a 10 us supply ramp, to 1% | 1.0 | 2.6 | 3.2 | 20 | us | extracted | S, C |
-| Start-up overshoot | peak I10 during the 10 us ramp run | 14.5 | 20.5 | 23.6 | | uA | extracted | D, C |
-| Late-reference settling | vref steps 20 us after vdda, to 1% | 3.9 | 4.9 | 5.9 | 20 (p) | us | extracted | S, C |
-| Late-reference overshoot | peak I10, corners only | 10.30 | 10.63 | 11.24 | | uA | extracted | D |
-| Slow-ramp settling | after a 10 ms supply ramp, to 1% | 0 | 0 | 0 | 20 (p) | us | extracted | S, C |
-| I10 at the end of each start-up run | 10 us ramp, late reference, 10 ms ramp | 9.983 | 10.001 | 10.023 | 9.78 min | uA | extracted | S, C |
-| Lowest regulating supply | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 | | 2.10 | | V | extracted | C |
-| I10 with rext shorted to vssa | 1 Ohm, corners only | 50.7 | 68.3 | 88.0 | | uA | extracted | P |
-| I1 with rext shorted to vssa | 1 Ohm, corners only | 5.08 | 6.83 | 8.80 | | uA | extracted | P |
-| Supply current with rext shorted | both outputs included, corners only | 116 | 156 | 203 | | uA | extracted | P |
-| I10 with rext open | 1e12 Ohm, corners only | | | 0.0006 | | uA | extracted | P |
-| Supply current with rext open | both outputs included, corners only | 8.2 | 10.7 | 15.3 | | uA | extracted | P |
-| Model I10 against the transistors | absolute error, three corners | 0.000004 | 0.000022 | 0.000031 | 0.3 | % | model, extracted | S, Y |
-| Model I1 against the transistors | absolute error, three corners | 0.000003 | 0.000003 | 0.000020 | 0.3 (p) | % | model, extracted | S, Y |
+| I10 | | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 | uA | extracted core, schematic bias | S, C |
+| I1 | | 0.9983 | 1.0001 | 1.0023 | 0.97 to 1.02 | uA | extracted core, schematic bias | S, C |
+| I10, output held | V(i10) = vdda - 0.75 V | 9.983 | | 10.022 | 9.78 to 10.13 | uA | extracted core, schematic bias | C |
+| I1, output held | V(i1) = vdda - 0.75 V | 0.9983 | | 1.0022 | 0.97 to 1.02 | uA | extracted core, schematic bias | C |
+| I10 mismatch, sigma/mean | 30 fixed seeds | 0.241 | 0.259 | 0.272 | 0.5 at slow_cold | % | extracted core, schematic bias | S, M |
+| I1 mismatch, sigma/mean | 30 fixed seeds | 0.307 | 0.335 | 0.358 | 0.7 at slow_cold | % | extracted core, schematic bias | S, M |
+| Yield, both windows | 5000 of 5000 draws inside at each corner, 95% lower bound | at least 99.94 | | | | % | model | Y |
+| I10 change with supply | 2.7 V to 3.6 V | 0.0092 | 0.012 | 0.0195 | 0.2 | % | extracted core, schematic bias | S, C |
+| Quiescent current | outputs excluded, typical only | | 22.5 | | 50 | uA | schematic | S |
+| I10 noise | 10 Hz to 1 MHz, typical only | | 2.7 | | 11 (stretch) | nA rms | extracted core, schematic bias | S |
+| Loop phase margin | | 71.8 | 76.7 | 80.1 | 55 min | deg | extracted core, schematic bias | S, C |
+| Loop gain margin | | 18.1 | 18.8 | 19.5 | 10 min | dB | extracted core, schematic bias | S, C |
+| Loop crossover | corners only | 138 | 156 | 174 | | kHz | extracted core, schematic bias | S |
+| Start-up settling | after a 10 us supply ramp, to 1% | 1.5 | 2.4 | 3.2 | 20 | us | schematic | S, C |
+| Start-up overshoot | peak I10 during the 10 us ramp run | 12.2 | 18.4 | 21.0 | | uA | schematic | S, C |
+| Start-up settling, reference up first | vref at 1.2 V before a 10 us supply ramp, to 1% | 1.3 | 3.0 | 4.0 | 20 (p) | us | schematic | S, C |
+| Start-up overshoot, reference up first | peak I10 | 12.5 | 20.8 | 23.7 | | uA | schematic | S, C |
+| Late-reference settling | vref steps 20 us after vdda, to 1% | 4.0 | 4.9 | 6.0 | 20 (p) | us | extracted core, schematic bias | S, C |
+| Late-reference overshoot | peak I10, corners only | 10.30 | 10.62 | 11.20 | | uA | extracted core, schematic bias | S |
+| Slow-ramp settling | after a 10 ms supply ramp, to 1% | 0 | 0 | 0 | 20 (p) | us | schematic | S, C |
+| I10 at the end of each start-up run | 10 us ramp, reference up first, late reference, 10 ms ramp | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 (max p) | uA | extracted core, schematic bias | S, C |
+| Lowest regulating supply, falling | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
+| Lowest regulating supply, rising | as above, on a staircase rising from 1.8 V, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
+| I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.20 | 1.58 | 2.26 | 2.5 (p) | | schematic | S, C |
+| Settling with rext shorted | to 1%, the longer of the two runs | 6.2 | 9.9 | 12.7 | 20 (p) | us | schematic | S, C |
+| Peak I10 after the short, over its regulated value | corners only | 4.15 | 5.32 | 6.86 | | | schematic | S |
+| I10 with rext shorted to vssa | 1 Ohm, corners only | 12.0 | 15.8 | 22.6 | | uA | schematic | P |
+| I1 with rext shorted to vssa | 1 Ohm, corners only | 1.20 | 1.58 | 2.26 | | uA | schematic | P |
+| Supply current with rext shorted | both outputs included, corners only | 36.0 | 47.4 | 67.7 | | uA | schematic | P |
+| I10 with rext open | 1e12 Ohm, corners only | | | 0.0006 | | uA | extracted core, schematic bias | P |
+| Supply current with rext open | both outputs included, corners only | 8.3 | 10.7 | 15.3 | | uA | extracted core, schematic bias | P |
+| I10 with no reference | vref at 0 V, corners only | 1.00 | 2.74 | 3.79 | | uA | extracted core, schematic bias | P |
+| I1 with no reference | vref at 0 V, corners only | 0.100 | 0.274 | 0.379 | | uA | extracted core, schematic bias | P |
+| Model I10 against the transistors | absolute error, three corners | 0.000004 | 0.000022 | 0.000031 | 0.3, and 0.002 (p) | % | model, extracted core, schematic bias | S, Y |
+| Model I1 against the transistors | absolute error, three corners | 0.000003 | 0.000003 | 0.000020 | 0.3 (p), and 0.002 (p) | % | model, extracted core, schematic bias | S, Y |
+| Fitted model I10 against the transistors | largest error at -10 C and 90 C, 3.0 V, typical only | | 0.0027 | | 0.01 (p) | % | model fit, extracted core, schematic bias | S |
+| Fitted model I1 against the transistors | as above | | 0.0027 | | 0.01 (p) | % | model fit, extracted core, schematic bias | S |
 | Core area | 151.60 um by 144.90 um | | 21967 | | | um2 | layout | L |
 | OTA DC gain | output at the gate-bank level | 82.5 | 105.3 | 107.9 | 63.5 min (p) | dB | OTA schematic | S, C |
 | OTA cascode gm over pair gm | | 5.38 | 5.64 | 6.07 | 3 min (p) | | OTA schematic | S, C |
 | OTA output range above the gate bank | | 0.36 | 0.51 | 0.68 | 0.3 min (p) | V | OTA schematic | S, C |
 
-With the resistor pin shorted, the gate bank has no clamp, so the outputs rise to 5 to 9 times their values and the supply current to about 200 uA. Nothing is overstressed, because every device takes the full supply, but the column bias is then wrong. With the pin open, both outputs turn off.
+With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.2 to 2.3 times their values instead of 5 to 9 times. The limiter's threshold follows the bias current, which sets that spread. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
+
+The largest start-up peak of I10 comes with the reference up before the supply ramps, 23.7 uA at fast_hot (run S), 2.4 times the final value. The lowest regulating supply is the same on the falling and the rising staircase at every crossing (run C). At ff_passives_wcs it is the bench's bottom step of 1.8 V, so that figure is an upper bound.
 
 ### Runs
 
@@ -118,7 +130,7 @@ The model bench prints each term apart, in ppm of the ideal output M_nominal vre
 | I1 mirror ratio (ppm of I1) | 0.0002 | 0.0000 | 0.35 |
 | I1 output resistance (ppm of I1) | -2.7 | -23.3 | -0.5 |
 
-The OTA's systematic offset is the only term above a few ppm at the corners, and it sets most of the small difference between I10 and vref / R_ext. It also moves with the supply, from 19 ppm at 2.7 V to 136 ppm at 3.6 V at typical, which is nearly all of the 0.012% line figure. Over temperature at typical, I10 rises by 0.18% from -40 C to 125 C, and 0.165% of that comes from the board resistor's -10 ppm/K (run D). Without mismatch the mirror ratios are 1 and 0.1 to within 0.4 ppm. Under mismatch the OTA offset sets most of the spread of I10, with a sigma of 2.5 mV to 2.7 mV (0.21% to 0.23% of vref), while the I10 ratio adds 0.08% to 0.11% and the I1 ratio 0.18% to 0.23% (run Y). Every one of the 5000 draws at each corner lies inside both windows, the closest being 9.889 uA for I10 and 0.9844 uA for I1 at slow_cold. In the 90 mismatch runs the model stays within 0.003% of the transistors of the same run.
+The OTA's systematic offset is the only term above a few ppm at the corners, and it sets most of the small difference between I10 and vref / R_ext. It also moves with the supply, from 19 ppm at 2.7 V to 136 ppm at 3.6 V at typical, which is nearly all of the 0.012% line figure. Over temperature at typical, I10 rises by 0.18% from -40 C to 125 C, and 0.165% of that comes from the board resistor's -10 ppm/K (run D). Without mismatch the mirror ratios are 1 and 0.1 to within 0.4 ppm. Under mismatch the OTA offset sets most of the spread of I10, with a sigma of 2.5 mV to 2.7 mV (0.21% to 0.23% of vref), while the I10 ratio adds 0.08% to 0.11% and the I1 ratio 0.18% to 0.23% (run Y). Every one of the 5000 draws at each corner lies inside both windows, so the yield is at least 99.94% at 95% confidence. The draws closest to an edge lie below the high edges at fast_hot, 10.102 uA for I10 (0.028 uA from 10.13 uA) and 1.0147 uA for I1 (0.0053 uA from 1.02 uA). In the 90 mismatch runs the model stays within 0.003% of the transistors of the same run.
 
 ## Plots
 
