@@ -23,7 +23,7 @@ A folded-cascode OTA compares the resistor node with the reference and drives th
 
 ## Results
 
-Every figure below comes from `signoff run signoff/amris.toml`, the run that `make test` makes, unless the row names another run. In that run the core (OTA, Cc, output device and mirror bank) is the netlist extracted from `build/gds/amris_core.gds` with its parasitic capacitance, and the bias block is still its schematic, so signoff labels each figure as schematic. The OTA rows come from the OTA bench, which holds the OTA's own schematic. The model rows compare the Python model, fed by block benches on the same extracted core, with the whole macro. The datasheet, `doc/datasheet.md`, gathers these figures with those of the runs outside CI. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives, 120.20 kOhm board resistor at temperature) and fast_hot (ff, 3.6 V, 125 C, bcs passives, 119.76 kOhm).
+Every figure below comes from `signoff run signoff/amris.toml`, the run that `make test` makes, unless the row names another run. In that run the core (OTA, Cc, output device and mirror bank) is the netlist extracted from `build/gds/amris_core.gds` with its parasitic capacitance, and the bias block and the limiter are still their schematics, so signoff labels each figure as schematic. The source column says "schematic" where those blocks set the figure. The OTA rows come from the OTA bench, which holds the OTA's own schematic. The model rows compare the Python model, fed by block benches on the same extracted core, with the whole macro. The datasheet, `doc/datasheet.md`, gathers these figures with those of the runs outside CI. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, wcs passives, 120.20 kOhm board resistor at temperature) and fast_hot (ff, 3.6 V, 125 C, bcs passives, 119.76 kOhm).
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -31,26 +31,32 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | I1 (uA) | 0.97 to 1.02 | 1.0001 | 0.9983 | 1.0022 | extracted core, schematic bias |
 | I10 mismatch sigma, 30 seeds (%) | at most 0.5 | 0.259 | 0.272 | 0.241 | extracted core, schematic bias; typical and fast_hot from `make mismatch` (`runs/mismatch.md`) |
 | I1 mismatch sigma, 30 seeds (%) | at most 0.7 | 0.335 | 0.358 | 0.307 | as above |
-| Phase margin (deg) | at least 55 | 77.4 | 80.7 | 72.5 | extracted core, schematic bias |
-| Gain margin (dB) | at least 10 | 18.4 | 18.9 | 18.0 | extracted core, schematic bias |
-| Settling after a 10 us supply ramp (us) | at most 20 | 2.6 | 2.7 | 2.0 | extracted core, schematic bias |
-| I10 at the end of the 10 us ramp run (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
-| Settling after a late reference (us) | at most 20 | 4.9 | 5.0 | 4.6 | extracted core, schematic bias |
-| I10 at the end of the late-reference run (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
-| Settling after a 10 ms supply ramp (us) | at most 20 | 0 | 0 | 0 | extracted core, schematic bias |
-| I10 at the end of a 10 ms supply ramp (uA) | at least 9.78 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| Phase margin (deg) | at least 55 | 76.7 | 80.1 | 71.8 | extracted core, schematic bias |
+| Gain margin (dB) | at least 10 | 18.8 | 19.3 | 18.4 | extracted core, schematic bias |
+| Settling after a 10 us supply ramp (us) | at most 20 | 2.4 | 3.1 | 2.1 | schematic |
+| I10 at the end of the 10 us ramp run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| Settling after a late reference (us) | at most 20 | 4.9 | 5.0 | 4.7 | extracted core, schematic bias |
+| Settling with the reference up before a 10 us supply ramp (us) | at most 20 | 3.0 | 3.1 | 2.4 | schematic |
+| I10 at the end of that run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| I10 at the end of the late-reference run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| Settling after a 10 ms supply ramp (us) | at most 20 | 0 | 0 | 0 | schematic |
+| I10 at the end of a 10 ms supply ramp (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.015 | 0.014 | extracted core, schematic bias |
-| Quiescent current, outputs excluded (uA) | at most 50 | 22.2 | | | extracted core, schematic bias |
+| I10 and I1 with the pin shorted by 1 Ohm, over their regulated values | at most 2.5 | 1.58 | 1.20 | 2.26 | schematic |
+| Settling with the pin shorted (us) | at most 20 | 9.9 | 10.3 | 7.7 | schematic |
+| Quiescent current, outputs excluded (uA) | at most 50 | 22.5 | | | schematic |
 | I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | extracted core, schematic bias |
 | Model I10 against the transistors (%) | at most 0.3 | 0.000022 | 0.000004 | 0.000031 | model and extracted core |
 | Model I1 against the transistors (%) | at most 0.3 | 0.000003 | 0.000003 | 0.000020 | model and extracted core |
+| The same two model rows, held tighter (%) | at most 0.002 | as above | as above | as above | model and extracted core |
+| Fitted model against the transistors at -10 C and 90 C, 3.0 V, I10 and I1 (%) | at most 0.01 | 0.0027 | | | model fit and extracted core |
 | OTA DC gain (dB) | at least 63.5 | 105.3 | 105.7 | 84.2 | OTA schematic |
 | OTA cascode gm over pair gm | at least 3 | 5.6 | 5.9 | 5.5 | OTA schematic |
 | OTA output range above the gate-bank level (V) | at least 0.3 | 0.51 | 0.68 | 0.36 | OTA schematic |
 
-The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre; `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
+The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre (`make layout` fails above 0.05 um); `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
 
-The yield estimate from 5000 draws of the measured offset and ratio sigmas at each corner is in `runs/yield.md` (`make yield`). `signoff run signoff/amris.toml` ends in SIGNOFF PASS: every row at every corner and the seven planted faults, among them the third I1 unit (`i1_three_units`), which moves both the transistors' I1 and the model's. The gate-bank clamp for a shorted resistor pin is not built. It has no row, so it stands as the project's own item in `signoff/pending`, which `make test` prints.
+The yield estimate from 5000 draws of the measured offset and ratio sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS: every row at every corner and the seventeen planted faults, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature terms, and the limiter's sink on the wrong bias line. The shorted-pin limiter is built, and `signoff/pending`, which `make test` prints, is empty.
 
 ## Use
 
