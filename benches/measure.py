@@ -421,12 +421,10 @@ def post_headroom(folder):
     for direction in ("falling", "rising"):
         if figures[f"vdd_min_{direction}_clipped"]:
             print(f"the {direction} supply regulates down to the bottom step, so its figure is an upper bound")
+    figures["vdd_min_v"] = max(figures["vdd_min_falling_v"], figures["vdd_min_rising_v"])
     print(f"i10_reference_ua = {levels[0][1] * 1e6:.5f}")
-    print(f"vdd_min_falling_v = {figures['vdd_min_falling_v']:.3f}")
-    print(f"vdd_min_rising_v = {figures['vdd_min_rising_v']:.3f}")
-    print(f"vdd_min_v = {max(figures['vdd_min_falling_v'], figures['vdd_min_rising_v']):.3f}")
-    print(f"vdd_min_falling_clipped = {figures['vdd_min_falling_clipped']}")
-    print(f"vdd_min_rising_clipped = {figures['vdd_min_rising_clipped']}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if name.endswith("_v") else f"{name} = {value}")
 
 
 POSTS = {

@@ -48,9 +48,9 @@ def limits():
             for row in tomllib.load(handle).get("spec", []):
                 if "samples" in row or row.get("stretch"):
                     continue
-                low, high = bounds.get(row["figure"], (None, None))
                 if row["figure"] in bounds and "corners" in row:
                     continue
+                low, high = bounds.get(row["figure"], (None, None))
                 # a later row at every corner fills a side that the first row leaves open
                 bounds[row["figure"]] = (low if low is not None else row.get("min"),
                                          high if high is not None else row.get("max"))
