@@ -17,13 +17,15 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# type out the unit arrays
+# type out the unit arrays and the trim string
 units: setup
 	$(PYTHON) circuits/make_units.py
+	$(PYTHON) circuits/make_rtrim.py
 
-# the same arrays in build/, which signoff compares with the committed ones
+# the same netlists in build/, which signoff compares with the committed ones
 units-build: setup
 	$(PYTHON) circuits/make_units.py --out build/units
+	$(PYTHON) circuits/make_rtrim.py --out build/units
 
 # draw the core, then hold each unit group's centroid to the array's centre
 layout: setup
@@ -38,11 +40,13 @@ rules: layout
 sim:
 	@$(MAKE) --no-print-directory bench BENCH=dc CORNER=typical
 
-# one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold
+# one bench at one corner, for example make bench BENCH=loop CORNER=slow_cold,
+# or make bench CONFIG=signoff/amris_trim.toml BENCH=trim for the trim variant
+CONFIG ?= signoff/amris.toml
 BENCH ?= dc
 CORNER ?= typical
 bench: setup
-	signoff sim signoff/amris.toml $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -31,3 +31,9 @@ XM1 in in mid vssa sg13_hv_nmos w=2u l=1u
 XM2 mid mid vssa vssa sg13_hv_nmos w=2u l=1u
 C1 in vssa 5p
 .ends env_column1
+
+* code pin driven by a tester channel
+.subckt env_driver source pin vssa
+R1 source pin 1k
+C1 pin vssa 1p
+.ends env_driver

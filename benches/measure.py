@@ -260,6 +260,16 @@ def fail_on(problems):
 
 # Bench post-processing
 
+def tian_margins(voltage_path, current_path):
+    """Phase margin, gain margin and crossover of a loop from its voltage and current injection runs."""
+    voltage_run = read_table(voltage_path)
+    current_run = read_table(current_path)
+    freq = [value.real for value in column(voltage_run, "frequency")]
+    gains = loop_gain_tian(column(voltage_run, "v(ret)"), column(voltage_run, "v(fwd)"),
+                           [-value for value in column(current_run, "i(vinj)")])
+    return margins(freq, gains)
+
+
 def post_loop(folder):
     problems = operating_point_problems(folder)
     if problems:
@@ -268,15 +278,42 @@ def post_loop(folder):
         print("pm_deg = 0")
         print("gm_db = 0")
         return
-    voltage_run = read_table(Path(folder) / "loop_voltage.txt")
-    current_run = read_table(Path(folder) / "loop_current.txt")
-    freq = [value.real for value in column(voltage_run, "frequency")]
-    gains = loop_gain_tian(column(voltage_run, "v(ret)"), column(voltage_run, "v(fwd)"),
-                           [-value for value in column(current_run, "i(vinj)")])
-    phase_margin, gain_margin, crossover = margins(freq, gains)
+    phase_margin, gain_margin, crossover = tian_margins(Path(folder) / "loop_voltage.txt",
+                                                       Path(folder) / "loop_current.txt")
     print(f"pm_deg = {phase_margin:.4f}")
     print(f"gm_db = {gain_margin:.4f}")
     print(f"crossover_khz = {crossover / 1e3:.4f}")
+
+
+TRIM_LOOP_CODES = (0, 64, 127)
+
+
+def trim_loop_problems(point, vref, process, temp):
+    """Reasons why the trim variant's operating point does not regulate, empty when it does."""
+    problems = []
+    if abs(point["fb_v"] / vref - 1) > RESISTOR_TOLERANCE:
+        problems.append(f"fb at {point['fb_v']:.4g} V is more than 1% from vref")
+    return problems + check_bias_current(point["ibias_ua"], process, temp)
+
+
+def post_trim_loop(folder):
+    """Margins of the trim variant's loop at the lowest, middle and highest codes, and the worst of them."""
+    folder = Path(folder)
+    vref = float(environment("SIGNOFF_VREF"))
+    margins_by_code = []
+    for code in TRIM_LOOP_CODES:
+        table = read_table(folder / f"op_{code}.txt")
+        point = {name: table[name][0] for name in ("ires_ua", "fb_v", "ibias_ua") if name in table}
+        if len(point) != 3:
+            raise MeasurementError(f"op_{code}.txt lacks a figure")
+        fail_on(trim_loop_problems(point, vref, environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_TEMP"))))
+        phase_margin, gain_margin, crossover = tian_margins(folder / f"loop_voltage_{code}.txt",
+                                                           folder / f"loop_current_{code}.txt")
+        print(f"code {code}: ires {point['ires_ua']:.4f} uA, pm_deg_{code} = {phase_margin:.4f}, "
+              f"gm_db_{code} = {gain_margin:.4f}, crossover_khz_{code} = {crossover / 1e3:.4f}")
+        margins_by_code.append((phase_margin, gain_margin))
+    print(f"pm_deg = {min(pm for pm, _ in margins_by_code):.4f}")
+    print(f"gm_db = {min(gm for _, gm in margins_by_code):.4f}")
 
 
 def post_ota(folder):
@@ -430,6 +467,7 @@ def post_headroom(folder):
 POSTS = {
     "headroom": post_headroom,
     "loop": post_loop,
+    "trim_loop": post_trim_loop,
     "noise": post_noise,
     "startup": post_startup,
     "slowramp": post_slowramp,

@@ -33,6 +33,20 @@ CROSSING_FIGURES = [
 # the held outputs are judged against the rows of the loaded ones
 SAME_LIMITS = {"compliance.i10_held_ua": "dc.i10_ua", "compliance.i1_held_ua": "dc.i1_ua"}
 
+# the trim variant at the same crossings, and at the level shifters' binding supplies
+TRIM_CONFIG = "benches/crossings_trim.toml"
+TRIM_LIMITS = ("signoff/amris_trim.toml",)
+TRIM_CROSSINGS = CROSSINGS + ["ss_cold_high", "sf_cold_high"]
+TRIM_BENCHES = ["rstring", "trimloop", "trim", "trimsettle"]
+TRIM_FIGURES = [
+    ("rstring", "tc_box_ppm"), ("rstring", "rtap64_kohm"),
+    ("trimloop", "pm_deg"), ("trimloop", "gm_db"),
+    ("trim", "trim_code"), ("trim", "i10_trimmed_ua"), ("trim", "i1_trimmed_ua"), ("trim", "i10_trim_error_pct"),
+    ("trim", "trim_step_pct"), ("trim", "trim_nonmonotonic"),
+    ("trimsettle", "settle_us"), ("trimsettle", "i10_final_ua"), ("trimsettle", "codestep_settle_us"),
+    ("trimsettle", "codestep_pct"),
+]
+
 MISMATCH_CORNERS = ["typical", "slow_cold", "fast_hot"]
 PIN_CORNERS = ["typical", "slow_cold", "fast_hot"]
 # case, parameter that --at sets, value, unit
@@ -40,10 +54,10 @@ PIN_CASES = [("shorted to vssa", "rext", "1", "Ohm"), ("open", "rext", "1e12", "
              ("no reference", "vref", "0", "V")]
 
 
-def limits():
+def limits(files=("signoff/amris.limits.toml", "signoff/amris.toml")):
     """Bounds of each figure from the locked rows and the project's rows."""
     bounds = {}
-    for name in ("signoff/amris.limits.toml", "signoff/amris.toml"):
+    for name in files:
         with open(ROOT / name, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
                 if "samples" in row or row.get("stretch"):
@@ -54,12 +68,14 @@ def limits():
                 # a later row at every corner fills a side that the first row leaves open
                 bounds[row["figure"]] = (low if low is not None else row.get("min"),
                                          high if high is not None else row.get("max"))
+    # the twins are rows of the external-resistor macro, which the trim variant's files do not hold
     for figure, twin in SAME_LIMITS.items():
-        bounds[figure] = bounds[twin]
+        if twin in bounds:
+            bounds[figure] = bounds[twin]
     return bounds
 
 
-def simulate(benches, corners, out, extra=()):
+def simulate(benches, corners, out, extra=(), config=CONFIG):
     """Run signoff sim, echo its output and return its command, source line and failed runs.
 
     With TABLE_ONLY=1 in the environment, nothing runs and all three are read back from the last run.
@@ -73,7 +89,7 @@ def simulate(benches, corners, out, extra=()):
         return lines[0], lines[1], read_failures(lines[2:])
     jobs = os.environ.get("JOBS", "4")
     command, code, output, source = signoff_sim(
-        [CONFIG, *benches, "--corner", ",".join(corners), "--out", str(out), "-j", jobs, *extra])
+        [config, *benches, "--corner", ",".join(corners), "--out", str(out), "-j", jobs, *extra])
     print(output, end="", flush=True)
     if "SIGNOFF ERROR" in output:
         raise SystemExit(f"signoff sim stopped: {command}")
@@ -167,9 +183,12 @@ def figures(folder):
 def run_folders(out, bench, corner, samples=False):
     """The run folder of one bench at one corner, or its mismatch samples' folders."""
     base = ROOT / out / "spec" / bench
+    # a deck leaves run.log, a command bench command.log
+    def ran(folder):
+        return any((folder / log).is_file() for log in ("run.log", "command.log"))
     if samples:
-        return sorted(path.parent for path in base.glob(f"{corner}_sample_*/run.log"))
-    return [base / corner] if (base / corner / "run.log").is_file() else []
+        return sorted(path for path in base.glob(f"{corner}_sample_*") if ran(path))
+    return [base / corner] if ran(base / corner) else []
 
 
 def judged(value, bounds):
@@ -200,27 +219,55 @@ def write(path, lines):
 
 # crossings
 
+def figure_table(out, crossings, figures, bounds, failed):
+    """Rows of one figure a line over the crossings, with the misses they show."""
+    lines = ["| Figure | Limit | " + " | ".join(crossings) + " |", "|" + "---|" * (len(crossings) + 2)]
+    misses = []
+    for bench, name in figures:
+        key = f"{bench}.{name}"
+        limit = bounds.get(key, (None, None))
+        cells = []
+        for corner in crossings:
+            folders = run_folders(out, bench, corner)
+            values = run_figures(folders[0], bench, failed) if folders else None
+            value = values.get(name) if values else None
+            verdict = judged(value, limit) if any(limit) or value is None else ""
+            if verdict:
+                misses.append(f"{key} at {corner}: {verdict}" + ("" if value is None else f" ({value:.4g})"))
+            cells.append(("-" if value is None else f"{value:.5g}") + (f" {verdict}" if verdict else ""))
+        lines.append(f"| {key} | {bound_text(limit)} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
+def corner_table(config, names, column):
+    with open(ROOT / config, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    title, key, unit_format = column
+    lines = [f"| Crossing | Process | Temperature (C) | Supply (V) | Passives | {title} |", "|---|---|---|---|---|---|"]
+    for name in names:
+        corner = corners[name]
+        lines.append(f"| {name} | {corner['process']} | {corner['temp']} | {corner['vdd']} | "
+                     f"{corner.get('res', 'typical')} | {corner['params'][key]:{unit_format}} |")
+    return lines
+
+
 def crossings():
     out = "build/runs/crossings"
     command, source, failed = simulate(CROSSING_BENCHES, CROSSINGS, out, ["--samples", "0"])
-    bounds = limits()
-    with open(ROOT / CONFIG, "rb") as handle:
-        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    header = "| Figure | Limit | " + " | ".join(CROSSINGS) + " |"
+    trim_out = "build/runs/crossings_trim"
+    trim_command, trim_source, trim_failed = simulate(TRIM_BENCHES, TRIM_CROSSINGS, trim_out, ["--samples", "0"],
+                                                      config=TRIM_CONFIG)
     lines = [
         "# Crossings",
         "",
-        f"Written by `make crossings`, which ran `{command}`.",
+        f"Written by `make crossings`, which ran `{command}`",
+        f"and `{trim_command}`.",
         f"signoff printed: {source}",
+        f"and for the trim variant: {trim_source}",
         "",
-        "| Crossing | Process | Temperature (C) | Supply (V) | Passives | Board resistor (Ohm) |",
-        "|---|---|---|---|---|---|",
-    ]
-    for name in CROSSINGS:
-        corner = corners[name]
-        lines.append(f"| {name} | {corner['process']} | {corner['temp']} | {corner['vdd']} | "
-                     f"{corner.get('res', 'typical')} | {corner['params']['rext']:g} |")
-    lines += [
+        "## External-resistor macro",
+        "",
+        *corner_table(CONFIG, CROSSINGS, ("Board resistor (Ohm)", "rext", "g")),
         "",
         "The signoff line at the top names the cells that ran on their schematics, and the core ran extracted where it",
         "is not named. The bias bench holds the bias block alone, and the ota bench includes the OTA's schematic itself,",
@@ -234,23 +281,25 @@ def crossings():
         "shorts the resistor pin with 1 Ohm once the macro regulates and again before power-up, and gives the",
         "larger ratio of the shorted to the regulated current and the longer settling time of the two runs.",
         "",
-        header,
-        "|" + "---|" * (len(CROSSINGS) + 2),
     ]
-    misses = []
-    for bench, name in CROSSING_FIGURES:
-        key = f"{bench}.{name}"
-        limit = bounds.get(key, (None, None))
-        cells = []
-        for corner in CROSSINGS:
-            folders = run_folders(out, bench, corner)
-            values = run_figures(folders[0], bench, failed) if folders else None
-            value = values.get(name) if values else None
-            verdict = judged(value, limit) if any(limit) or value is None else ""
-            if verdict:
-                misses.append(f"{key} at {corner}: {verdict}" + ("" if value is None else f" ({value:.4g})"))
-            cells.append(("-" if value is None else f"{value:.5g}") + (f" {verdict}" if verdict else ""))
-        lines.append(f"| {key} | {bound_text(limit)} | " + " | ".join(cells) + " |")
+    table, misses = figure_table(out, CROSSINGS, CROSSING_FIGURES, limits(), failed)
+    lines += table
+    lines += [
+        "",
+        "## Trim variant",
+        "",
+        *corner_table(TRIM_CONFIG, TRIM_CROSSINGS, ("vddd (V)", "vddd", "g")),
+        "",
+        "The trim bench searches the code at 27 C and 3.3 V with the crossing's process and passives, then holds it",
+        "at the crossing's own supply and temperature and at the other end of -40 C to 125 C. The trimsettle bench",
+        "searches again, powers the variant up with that code at the crossing's supply and temperature, and steps",
+        "the code by 16 and back. The last two crossings pair the lowest vddd with the highest vdda when cold,",
+        "where the level shifters' pull-downs have the least drive against their cross-coupled loads.",
+        "",
+    ]
+    table, trim_misses = figure_table(trim_out, TRIM_CROSSINGS, TRIM_FIGURES, limits(TRIM_LIMITS), trim_failed)
+    lines += table
+    misses += trim_misses
     lines += ["", "## Misses", ""] + ([f"- {miss}" for miss in misses] or ["None."])
     write("runs/crossings.md", lines)
     return misses

@@ -8,7 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
-BLOCKS = ["amris_bias", "amris_ota", "amris_output", "amris_mirror", "amris_core", "amris_limit", "amris"]
+BLOCKS = ["amris_bias", "amris_ota", "amris_output", "amris_mirror", "amris_core", "amris_limit", "amris",
+          "amris_shift", "amris_rtrim", "amris_trim"]
 PORTS = {
     "amris_bias": "vdda vssa vbn vbnc vbp vbpc vbpo",
     "amris_ota": "vdda vssa inp inn out fold vbn vbnc vbp vbpc",
@@ -17,8 +18,11 @@ PORTS = {
     "amris_core": "vdda vssa vref fb res i10 i1 gate vbn vbnc vbp vbpc vbpo",
     "amris_limit": "vdda vssa gate vbn",
     "amris": "vdda vssa vref rext i10 i1",
+    "amris_shift": "vdda vssa vddd in sel selb",
+    "amris_rtrim": "vdda vssa vddd res fb trim0 trim1 trim2 trim3 trim4 trim5 trim6",
+    "amris_trim": "vdda vssa vddd vref i10 i1 trim0 trim1 trim2 trim3 trim4 trim5 trim6",
 }
-KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim", "cparasitic"}
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic"}
 KIT_MAX_LENGTH_UM = 10.0
 KIT_MAX_FINGER_WIDTH_UM = 10.0
 
@@ -146,6 +150,69 @@ def test_fault_patch_is_marked_and_applies(patch, tmp_path):
     shutil.copytree(CIRCUITS, tmp_path / "circuits")
     shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "model", tmp_path / "model", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "benches", tmp_path / "benches", ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# trim string and tap tree
+
+def tap_index(net):
+    if net == "res":
+        return 127
+    match = re.fullmatch(r"tap(\d+)", net)
+    return int(match.group(1)) if match else None
+
+
+def selected_tap(body, code):
+    """Tap that the NMOS switches of the tree join to fb for a code, following the shifters' select lines."""
+    high = set()
+    for line in body:
+        words = line.split()
+        if words[-1] == "amris_shift":
+            bit = int(re.fullmatch(r"trim(\d)", words[4]).group(1))
+            high.add(words[5] if code >> bit & 1 else words[6])
+    switches = [line.split() for line in body if re.match(r"XN\d+_\d+[eo] ", line)]
+    net = "fb"
+    for _ in range(8):
+        if tap_index(net) is not None:
+            return tap_index(net)
+        passing = [words[3] for words in switches if words[1] == net and words[2] in high]
+        if len(passing) != 1:
+            return None
+        net = passing[0]
+    return None
+
+
+def string_problems(lines):
+    body = lines[1:-1]
+    return [code for code in range(128) if selected_tap(body, code) != code]
+
+
+def test_string_counts():
+    _, body = subcircuit("amris_rtrim")
+    assert sum(1 for line in body if line.startswith("XT")) == 127
+    assert sum(1 for line in body if re.match(r"X[NP]\d+_\d+[eo] ", line)) == 2 * 254
+    assert sum(1 for line in body if line.split()[-1] == "amris_shift") == 7
+
+
+def test_every_code_reaches_its_own_tap():
+    assert string_problems(logical_lines(CIRCUITS / "amris_rtrim.spice")) == []
+
+
+def test_tree_check_catches_exchanged_select_lines(tmp_path):
+    shutil.copytree(CIRCUITS, tmp_path / "circuits")
+    patch = ROOT / "tests" / "faults" / "tree_select_swap.patch"
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    problems = string_problems(logical_lines(tmp_path / "circuits" / "amris_rtrim.spice"))
+    # codes whose two lowest bits differ reach each other's taps
+    assert problems == [code for code in range(128) if (code & 1) != (code >> 1 & 1)]
+
+
+def test_trim_macro_senses_the_tap_and_drives_the_string_top():
+    _, body = subcircuit("amris_trim")
+    core = instance_ports(body, "amris_core")
+    string = instance_ports(body, "amris_rtrim")
+    assert core["fb"] == string["fb"] != core["res"] == string["res"]

@@ -33,6 +33,15 @@ def test_limits_come_from_the_rows():
     assert bounds["compliance.i1_held_ua"] == bounds["dc.i1_ua"]
 
 
+def test_limits_of_the_trim_variant():
+    bounds = runs.limits(runs.TRIM_LIMITS)
+    assert bounds["trim.trim_step_pct"] == (None, 0.3)
+    assert bounds["trimsettle.codestep_pct"] == (2.5, 4.5)
+    assert "compliance.i1_held_ua" not in bounds
+    # the sampled sigma row shares its figure with trim_i10, whose window holds
+    assert bounds["trim.i10_trimmed_ua"] == (9.78, 10.13)
+
+
 def test_sample_folders_are_found(tmp_path, monkeypatch):
     monkeypatch.setattr(runs, "ROOT", tmp_path)
     for name in ("typical", "typical_sample_1", "typical_sample_2", "fast_hot_sample_1"):
@@ -43,6 +52,19 @@ def test_sample_folders_are_found(tmp_path, monkeypatch):
         ["typical_sample_1", "typical_sample_2"]
     assert [path.name for path in runs.run_folders("out", "dc", "typical")] == ["typical"]
     assert runs.run_folders("out", "dc", "slow_cold") == []
+
+
+def test_command_bench_folders_are_found(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    for name in ("sf_cold", "typical_sample_1"):
+        folder = tmp_path / "out" / "spec" / "trim" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("trim_code = 60\n")
+    (tmp_path / "out" / "spec" / "trim" / "fs_cold").mkdir()
+    assert [path.name for path in runs.run_folders("out", "trim", "sf_cold")] == ["sf_cold"]
+    assert [path.name for path in runs.run_folders("out", "trim", "typical", samples=True)] == ["typical_sample_1"]
+    assert runs.run_folders("out", "trim", "fs_cold") == []
+    assert runs.figures(tmp_path / "out" / "spec" / "trim" / "sf_cold") == {"trim_code": 60.0}
 
 
 # exit code and status lines of signoff sim
