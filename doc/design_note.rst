@@ -124,3 +124,154 @@ The limiter costs the outputs nothing in regulation. The dc bench (``make bench 
      - 27.491 / 27.749
 
 I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). Mismatch does not bring the limiter in either. At slow_cold, where the threshold is lowest, the dc bench's 30 mismatch samples with the limiter (``signoff sim signoff/amris.toml dc --corner slow_cold --samples 30``) give a sigma of 0.272% for I10 and 0.358% for I1, the figures of the macro without it in the Results section of the Amris README. At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp, 4.9 us after a late reference and 3.0 us with the reference up before the supply, against 2.6 us, 4.9 us and 3.2 us without. The limiter lowers the start-up peak of I10 from 20.5 uA to 18.4 uA, and from 22.9 uA to 20.8 uA with the reference up first.
+
+On-chip resistor variant
+------------------------
+
+``amris_trim`` replaces the board resistor with an on-chip string, ``amris_rtrim``, and keeps ``amris_bias`` and the drawn ``amris_core`` as they are. The reference device drives the top of the string (``res``), and a 7-bit code selects the tap that the OTA senses (``fb``), so I10 = vref / R_tap, where R_tap is the string below the selected tap. The current path has no switch: the tap tree carries only the OTA's gate current, so the switches' on-resistance and its temperature coefficient do not enter the current. The variant's figures below come from ``signoff run signoff/amris_trim.toml`` (run T of the datasheet), in which the core is extracted and the bias block and the string are schematics.
+
+The variant has no resistor pin, so a pin cannot be shorted, and it holds no limiter. The core's ``gate`` port is left unconnected in ``circuits/amris_trim.spice``.
+
+String
+~~~~~~
+
+From the top, the string is a trim part of 127 equal rppd segments, 1.7 um wide and 1.39 um long, with 128 taps, then a fixed part of ten rppd segments, 2 um by 75 um, in series with one rhigh, 2 um by 10.8 um, to vssa. At typical the string's own bench (``benches/rstring.spice``, 10 uA forced into the top) reads R_tap of 105.00 kOhm at code 0, 121.14 kOhm at code 64 and 137.04 kOhm at code 127, so a step is about 252 Ohm, 0.208% at code 64. The fixed rppd is about 97.3 kOhm and the rhigh about 7.73 kOhm.
+
+The segment width sets the trim part's TC. An rppd body has a tc1 of about +170 ppm/K and each contact head, 35 Ohm um / w, about -950 ppm/K. At 1.7 um a segment holds about 213 Ohm of body and 41 Ohm of heads, so its tc1 is about -12 ppm/K, close to the -15 ppm/K chosen for the whole string, and the string's TC hardly moves with the code. The 75 um segments of the fixed part have a head share of 0.4%.
+
+The rhigh share tilts the string's first-order TC. rhigh has a tc1 of about -2300 ppm/K, so 7.73 kOhm of it, 7.4% of R_tap at code 0, 6.4% at code 64 and 5.6% at code 127, brings tc1 from the rppd's +166 ppm/K to -15 ppm/K. Both tc2 are positive (rppd 0.4 ppm/K2, rhigh 2.1 ppm/K2), and the string's tc2 reads 0.50 ppm/K2 at code 64. With tc1 at -15 ppm/K and tc2 at 0.5 ppm/K2, R_tap rises by about 0.33% both at -40 C and at 125 C against 27 C, so the two ends of the range sit at the same height and a trim at 27 C leaves I10 about 0.3% low at both. The bench gives, over 14 temperatures from -40 C to 125 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (passives)
+     - Code
+     - R_tap at 27 C (kOhm)
+     - tc1 (ppm/K)
+     - R_tap change at -40 C / 125 C (%)
+     - Box over -40 C to 125 C (ppm/K)
+   * - typical (typ)
+     - 0 / 64 / 127
+     - 105.00 / 121.14 / 137.04
+     - -15.6 / -15.2 / -14.9
+     - +0.34 / +0.38, +0.33 / +0.35, +0.32 / +0.34
+     - 23.4 / 22.1 / 21.0
+   * - slow_cold (wcs)
+     - 0 / 64 / 127
+     - 116.60 / 134.10 / 151.32
+     - -37.6 / -32.5 / -28.7
+     - +0.49 / +0.17, +0.45 / +0.19, +0.41 / +0.21
+     - 33.7 / 30.1 / 27.5
+   * - fast_hot (bcs)
+     - 0 / 64 / 127
+     - 93.40 / 108.19 / 122.75
+     - +12.2 / +6.5 / +2.2
+     - +0.15 / +0.64, +0.17 / +0.56, +0.19 / +0.50
+     - 39.2 / 34.0 / 30.1
+
+tc1 is taken from 17 C and 37 C, tc2 (0.50, 0.51 and 0.48 ppm/K2 at code 64 at the three corners) from 17 C, 27 C and 37 C, and the box is the span of R_tap over the 14 temperatures divided by R_tap at 27 C and by 165 K. The rhigh share spreads with rhigh's corner spread, which moves tc1 by about -20 ppm/K at wcs and +20 ppm/K at bcs. The row ``string_tc`` holds the worst box of the three codes to 60 ppm/K at each corner; the largest is 39.2 ppm/K at fast_hot, code 0. The box counts the string alone; the core's own drift adds to it in the trim rows below.
+
+The range covers the passives' spread: at wcs code 0 gives 116.6 kOhm, below the 120 kOhm needed, and at bcs code 127 gives 122.8 kOhm, above it. The search finds code 60 at typical, 12 at slow_cold and 115 at fast_hot, so at least 12 codes (about 2.4%) remain at each end for mismatch. The top of the string sits at 1.2 V x 151.3 / 116.6 = 1.56 V at wcs and code 0, which leaves the reference device and its cascode 1.14 V at 2.7 V.
+
+The noise bench (``benches/rnoise.spice``) runs .noise on one rppd and one rhigh of the string's widths, each alone on a source of no current, and divides the noise density at 1 MHz by sqrt(4kTR) at the resistance and temperature of its own operating point. Both ratios read 1.000 at the three corners, so both resistor types make their thermal noise in .noise, and the rows ``rppd_noise`` and ``rhigh_noise`` hold them between 0.9 and 1.1. KLU returned no noise from the kit's resistors, so the bench sets ``.option sparse``.
+
+Tap tree
+~~~~~~~~
+
+Seven levels of transmission gates join the 128 taps to ``fb``; level k is switched by bit k - 1, with 64 gates at the first level and one at the last. In regulation the selected tap sits at vref, 1.2 V, so the NMOS of each gate on the path passes it with 1.5 V or more of gate drive at 2.7 V; at 2 um by 0.5 um an NMOS has 1.3 kOhm to 1.8 kOhm over the process corners. The PMOS serves only taps near vdda during power-up. It is 1 um wide, because the junctions of its well on vdda leak into the string when hot; at 4 um that leak was 15 nA at fast_hot (the failure note "Tap tree well leakage into the string"), and at 1 um the string bench reads at most 2.5 nA at typical, 1.6 nA at slow_cold and 3.9 nA at fast_hot (``ileak_na``). A code step moves the tap, and ``fb`` floats for the few nanoseconds while the selects change; the settle bench shows that (below).
+
+Level shifters
+~~~~~~~~~~~~~~
+
+Each code bit enters through ``amris_shift``, a cross-coupled latch of sg13_hv devices on vdda with two pull-downs driven from the bit on vddd and its complement from an inverter on vddd. The binding case is a low vddd against a high vdda, cold, with slow NMOS: the pull-down must overcome the cross-coupled PMOS. The pull-downs are 10 um by 0.5 um in two fingers against cross-coupled PMOS of 0.5 um by 5 um, so the PMOS has a fortieth of the pull-down's width over length before the mobility ratio. Two cross-coupled NMOS keepers, 0.5 um by 5 um, close the latch on vdda alone, so without vddd the outputs are full rail and draw no current (the failure note "Level shifter latch open without vddd"); the state they hold until vddd and the code arrive depends on the corner. The trim bench runs at the crossings ss_cold_high and sf_cold_high (ss and sf, -40 C, vdda 3.6 V, vddd 1.08 V) in ``runs/crossings.md``, where the shifters must flip for the search to find a code; it finds codes 12 and 60 there and holds I10 at 9.963 uA and 9.957 uA. The quiescent row at typical (``trimsettle.iq_ua``) includes the shifters and the tree; it reads 22.23 uA, against 22.24 uA for the external-resistor macro without its limiter.
+
+Power-up order
+~~~~~~~~~~~~~~
+
+The benches raise vddd and the code in 100 ns before the vdda ramp starts, as a chip's digital supply and register would be up first. With vdda first, the shifters hold an undefined code until vddd arrives, and the macro regulates to that code meanwhile. The settle bench starts with the trimmed code applied and a 10 us vdda ramp, then steps the code by 16 and back.
+
+Loop and settling
+~~~~~~~~~~~~~~~~~
+
+The resistor node no longer sees the 5 pF of the pin, only Cc and the string's own capacitance, so the variant's loop is measured again at codes 0, 64 and 127 (``benches/trim_loop.spice``). Code 127, the worst of the three at each corner, gives a phase margin of 81.3 deg and a gain margin of 19.4 dB at typical, 83.2 deg and 19.8 dB at slow_cold, and 78.4 deg and 19.1 dB at fast_hot. After a 10 us supply ramp with the trimmed code, I10 stays within 1% of its final value from 0.85 us, 1.77 us and 0.20 us after the ramp at typical, slow_cold and fast_hot; after a step of 16 codes and the step back it settles in 0.26 us, 0.29 us and 0.27 us, and the step changes I10 by 3.25%, 3.51% and 3.17%.
+
+Trim search
+~~~~~~~~~~~
+
+The bench ``trim`` (``benches/trim.py``) runs the search as a production test would, at the corner's process and passives, 27 C and 3.3 V. It powers the macro up with vddd and the code first, then sets each trial code for 10 us and reads I10 at its end, from the most significant bit down: a bit stays set while I10 stays above 10 uA. It then checks the four codes around the result and keeps the one whose I10 is nearest 10 uA, and holds that code through power-ups at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The search is one ngspice run whose control block runs the whole procedure, so a mismatch sample keeps its draw through every trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Step beside the code (%)
+     - I10 at the corner (uA)
+     - I10 at the other ends (uA)
+     - Largest error (%)
+   * - typical
+     - 60
+     - 0.210
+     - 9.9897
+     - 9.9570 at -40 C, 9.9552 at 125 C
+     - 0.448
+   * - slow_cold
+     - 12
+     - 0.228
+     - 9.9612
+     - 9.9932 at 125 C
+     - 0.388
+   * - fast_hot
+     - 115
+     - 0.193
+     - 9.9533
+     - 9.9839 at -40 C
+     - 0.467
+
+The error stays under the 0.6% target at the three corners. Half a step (0.1%) comes from the code's resolution and the rest from the string's curvature and the core's drift, which leave I10 low at both ends of the range.
+
+At slow_cold the 30 fixed-seed mismatch samples, each trimmed on its own (row ``trim_sigma``), found codes 9 to 13 and gave a trimmed I10 of 9.937 uA to 9.963 uA, a mean of 9.950 uA and a sigma of 0.069% of the mean, against the 0.2% of the row. Their mean lies 0.11% under the 9.961 uA of the run without mismatch. Sample 12 stopped on the time step at 50 ns and came through at 20 ns (the failure note "Trim variant power-up stopped on the time step").
+
+Planted faults
+~~~~~~~~~~~~~~
+
+``signoff/amris_trim.toml`` plants each fault below in a copy and runs the row that must catch it. Thirteen run in every ``signoff run``; four, whose runs take 10 minutes to two hours, run only with ``--release``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - tree_select_swap
+     - The select lines of the tree's first two levels exchanged at their level shifters
+     - rows trim_step and trim_monotonic
+   * - string_fixed_long
+     - The fixed part drawn too long, so the range misses 120 kOhm
+     - rows trim_i10, trim_i1 and trim_code
+   * - string_rhigh_as_rppd
+     - The rhigh of the fixed part drawn as rppd
+     - rows string_tc and trim_error
+   * - shifter_input_vdda
+     - A level shifter's input inverter on vdda instead of vddd
+     - row trim_quiescent
+   * - shifter_weak_pulldown
+     - A level shifter's pull-downs drawn at the keepers' size, so a bit cannot flip the latch at the full supply
+     - row trim_codestep
+   * - trim_startup_dead
+     - The gate of the bias block's start-up kick on vdda, so the bias can rest at zero current
+     - rows trim_final and trim_settle
+   * - rnoise_noiseless
+     - The rppd and rhigh of the noise bench replaced by ideal resistors without noise
+     - rows rppd_noise and rhigh_noise
+   * - code_low_bits_grounded (release)
+     - The three lowest code inputs of the string wired to vssa in the macro
+     - row trim_sigma
+   * - trim_cc_wrong_fold (release)
+     - Cc's top plate on the OTA's diode-side folding node, in the schematic and the layout of the core
+     - rows trim_codestep_settle and trim_phase_margin
+   * - trim_tail_dead (release)
+     - The gate of the OTA's tail tied to vssa, in the schematic and the layout of the core
+     - row trim_gain_margin
+
+The four release faults were each seen to fail their rows once, in runs made for the purpose. With ``code_low_bits_grounded.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trim --corner slow_cold --samples 30`` gave a trimmed I10 sigma of 0.68% of the mean, against the 0.2% of row trim_sigma. In the fault phase of a whole ``signoff run signoff/amris_trim.toml``, made before these faults were marked for release and stopped before its end, the core with Cc on the wrong folding node gave a phase margin of -76 deg to -65 deg at the three corners and a settling of 40 us after the code step at slow_cold, and the core with the tail dead failed the loop bench's operating-point check at typical (fb at 2.43 V) and slow_cold (fb at 0 V), so no margin was measured there; that fault's fast_hot run and its verdict were cut off when the run was stopped. ``signoff run --release`` on the configuration, which would run all four again, has not been run.

@@ -22,6 +22,8 @@ import measure  # noqa: E402
 import runs  # noqa: E402
 
 CONFIG = "signoff/amris.toml"
+TRIM_CONFIG = "signoff/amris_trim.toml"
+TRIM_CODE = 60
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 TEMPERATURES = [-40, -10, 27, 60, 90, 125]
@@ -38,6 +40,7 @@ DPI = 100
 CAPTION_WIDTH = 115
 SOURCE_LINE = re.compile(r"^Not a sign-off\. Schematic of (.+?); runs in ")
 CELLS = {"amris_core": "core", "amris_bias": "bias", "amris_limit": "limiter"}
+TRIM_CELLS = {"amris_core": "core", "amris_bias": "bias", "amris_rtrim": "string"}
 
 
 class PlotError(Exception):
@@ -46,10 +49,10 @@ class PlotError(Exception):
 
 # Runs
 
-def simulate(bench, folder, corners, at=None, jobs=3):
+def simulate(bench, folder, corners, at=None, jobs=3, config=CONFIG):
     """Run one bench into its own folder and keep the line that names its netlists."""
     out = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    arguments = [CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", "--out", out, "-j", jobs]
+    arguments = [config, bench, "--corner", ",".join(corners), "--samples", "0", "--out", out, "-j", jobs]
     _, code, output, source = runs.signoff_sim(arguments + (["--at", at] if at else []))
     if code != 0 or "SIGNOFF ERROR" in output:
         print(output, end="", file=sys.stderr)
@@ -60,7 +63,7 @@ def simulate(bench, folder, corners, at=None, jobs=3):
     (folder / "source.txt").write_text(source + "\n")
 
 
-def source_caption(folder, bench):
+def source_caption(folder, bench, cells=CELLS):
     """Short line naming the bench and the netlists it ran on."""
     record = folder / "source.txt"
     if not record.is_file():
@@ -69,7 +72,7 @@ def source_caption(folder, bench):
     if not match:
         raise PlotError(f"{record} does not name the netlists of the run")
     schematic = {name.strip() for name in match.group(1).split(",")}
-    parts = [f"{'schematic' if cell in schematic else 'extracted'} {label}" for cell, label in CELLS.items()]
+    parts = [f"{'schematic' if cell in schematic else 'extracted'} {label}" for cell, label in cells.items()]
     return f"signoff sim, {bench} bench, " + ", ".join(parts)
 
 
@@ -331,6 +334,29 @@ def supply_plot(folder, target):
     save(figure, target, bottom=0.09)
 
 
+def trim_temperature_plot(folder, target):
+    sweep_folder = folder / "trim_temperature"
+    points = sweep(sweep_folder, "trimheld", "typical", "temp", temperature, TEMPERATURES, ["i10_ua", "i1_ua"])
+    for _, _, path in points:
+        if not math.isclose(supply(path), TYPICAL_SUPPLY):
+            raise PlotError(f"{path} ran at vdd = {supply(path):g}, not {TYPICAL_SUPPLY:g}")
+    caption = (source_caption(sweep_folder, "trimheld", TRIM_CELLS) + f", code {TRIM_CODE} held, the code that the "
+               "trim bench finds at typical (27 C, 3.3 V). Points are the transistor runs, joined by straight lines.")
+    figure, axes = new_figure(2, "Trim variant: I10 over temperature at a fixed code", caption)
+    temps = [value for value, _, _ in points]
+    i10 = [values["i10_ua"] for _, values, _ in points]
+    axes[0].plot(temps, i10, "o-", color="tab:blue", markersize=4, linewidth=1)
+    axes[0].set_ylabel("I10 (uA)", fontsize=8)
+    axes[1].plot(temps, [(value / 10 - 1) * 100 for value in i10], "o-", color="tab:blue", markersize=4, linewidth=1)
+    axes[1].axhline(0, color="0.6", linewidth=0.6)
+    axes[1].set_ylabel("from 10 uA (%)", fontsize=8)
+    axes[-1].set_xlabel(f"temperature (C), at {TYPICAL_SUPPLY:g} V", fontsize=8)
+    for row in axes:
+        row.tick_params(labelsize=7)
+        row.grid(True, linewidth=0.4)
+    save(figure, target, bottom=0.07)
+
+
 # Runs of each plot, by folder. signoff sim empties the folder it writes to, so each run has its own.
 # The transistor points come from the model bench's macro deck, which prints I10 to 1 ppm, where the
 # dc bench's echo lines print it to 10 ppm.
@@ -340,12 +366,14 @@ RUNS = {
     "predict": ("predict", ["typical"], None),
     "model_temperature": ("model", ["typical"], "temp=" + ",".join(map(str, TEMPERATURES))),
     "model_supply": ("model", ["typical"], "vdd=" + ",".join(map(str, SUPPLIES))),
+    "trim_temperature": ("trimheld", ["typical"], "temp=" + ",".join(map(str, TEMPERATURES)), TRIM_CONFIG),
 }
 PLOTS = {
     "loop": (["loop"], lambda folder, target: loop_plot(folder / "loop", target)),
     "startup": (["startup"], lambda folder, target: startup_plot(folder / "startup", target)),
     "temperature": (["predict", "model_temperature"], temperature_plot),
     "supply": (["predict", "model_supply"], supply_plot),
+    "trim_temperature": (["trim_temperature"], trim_temperature_plot),
 }
 
 
@@ -369,9 +397,9 @@ def main(argv=None):
         # run each bench once, also where two plots share it
         if not args.no_run:
             for subfolder in dict.fromkeys(run for name in names for run in PLOTS[name][0]):
-                bench, corners, at = RUNS[subfolder]
+                bench, corners, at, *config = RUNS[subfolder]
                 (folder / subfolder).mkdir(parents=True, exist_ok=True)
-                simulate(bench, folder / subfolder, corners, at, args.jobs)
+                simulate(bench, folder / subfolder, corners, at, args.jobs, *config)
         for name in names:
             PLOTS[name][1](folder, args.doc.resolve() / f"plot_{name}.png")
     except (PlotError, measure.MeasurementError, fit.FitError, amris_model.ModelError) as error:

@@ -1,0 +1,8 @@
+Loop bench of the variant timed out at two cold crossings
+=========================================================
+
+In the trim part of ``make crossings``, run beside CI with 12 or more ngspice processes on 8 cores, the loop bench (``benches/trim_loop.spice``) did not finish within signoff's 30 minutes at ff_cold_low and sf_cold, so ``runs/crossings.md`` lists their phase and gain margins as misses with no figure. The other ten crossings gave 78.1 deg to 83.2 deg and 18.9 dB to 19.9 dB.
+
+The logs show where the time goes. Each ``ac`` analysis computes its own operating point, and at the cold crossings that solution does not start from the operating point just found after the power-up: ngspice falls back to dynamic gmin stepping six to nine times in one run (``grep "gmin stepping completed"`` in the run logs), and during the stepping the rppd models warn that their terminal voltages pass vmax. The run at ss_cold_high stepped nine times too and finished, so the time of a run hangs on how hard each search is and on the load of the machine. At the three corners of ``signoff run signoff/amris_trim.toml`` the same bench finishes (slow_cold included), so the rows are measured; the crossings are runs outside CI.
+
+Not fixed yet. A fix must give the ``ac`` analyses the powered operating point without a fresh search, for example by breaking the loop with an ideal inductor so that one operating point serves both injections, and by holding the tree's unselected nodes with nodesets from the transient. The two crossings stay listed as misses until then.

@@ -90,6 +90,8 @@ The largest start-up peak of I10 comes with the reference up before the supply r
 | Y | `make yield`, which also runs the model bench without mismatch at the three corners | `runs/yield.md` |
 | D | `make plots` | the plots below, and `build/plots/` |
 | L | `make layout`, and the area row of `signoff run signoff/amris_core.toml` | `build/gds/amris_core.gds` |
+| T | `signoff run signoff/amris_trim.toml`, made by `make test` and CI, for the on-chip resistor variant | `build/signoff/amris_trim/spec/values.csv` |
+| CT | `make crossings`, its trim variant table | `runs/crossings.md` |
 
 ## The model
 
@@ -156,9 +158,65 @@ I10 after a 10 us supply ramp at the three corners. The lower panel shows the 1%
 
 The drawn core (`layout/plot.py`). The unit array lies along the bottom, and the OTA with the compensation capacitor along the top.
 
+## On-chip resistor variant, amris_trim
+
+`amris_trim` is a second macro from the same bias block and drawn core, in which an on-chip string of rppd and rhigh (`amris_rtrim`) takes the place of the board resistor, and a 7-bit code selects the tap that the loop senses. It needs no board resistor and no limiter, and it is trimmed once in test. The current is I10 = vref / R_tap, so the variant keeps the bandgap's tolerance and drift; the code takes out the string's process spread and the macro's offset at 27 C, and the string's residual temperature coefficient stays.
+
+### Pins
+
+| Pin | Kind | Range | Function |
+| --- | --- | --- | --- |
+| vdda | supply | 2.7 V to 3.6 V | Analog supply |
+| vssa | ground | 0 V | Analog ground and substrate |
+| vddd | supply | 1.08 V to 1.32 V | Supply of the code inputs, up before vdda |
+| vref | input | 1.2 V | Bandgap voltage, gate load only |
+| i10 | output | 0.5 V to vdda - 0.75 V | 10 uA into a column mirror |
+| i1 | output | 0.5 V to vdda - 0.75 V | 1 uA into a column mirror |
+| trim0 to trim6 | input | 0 V or vddd | Trim code, trim6 the most significant bit; a higher code gives less current |
+
+The code pins take static levels from a 1.2 V register. Each bit enters through a level shifter on vdda, which draws no current once its input has settled. Bring up vddd and the code before vdda: with vdda first, the shifters hold an undefined code until vddd arrives, and the macro regulates to it meanwhile.
+
+### Trim procedure
+
+The trim bench (`benches/trim.py`) runs the procedure that a production test would:
+
+1. At 27 C, with vref at 1.2 V and I10 into a mirror load, raise vddd and apply the code 64 (trim6 alone), then ramp vdda to 3.3 V in 10 us. Read I10, averaged over 2 us, 30 us after the ramp starts, and keep trim6 if I10 is above 10 uA.
+2. From trim5 down to trim0, set the bit on top of the bits kept so far, wait 10 us, and read I10 in the same way. Keep the bit if I10 is above 10 uA.
+3. Read I10 at four codes, from one below the result to two above it, and keep the code whose I10 is nearest 10 uA.
+4. Store that code in the register that drives the pins.
+
+A step is 0.19% to 0.23% of I10 at the code found, and a step of 16 codes settles within 1% in under 0.3 us (run T), so the 10 us per trial leaves ample margin. The whole procedure is 11 readings.
+
+### After trim
+
+Trimmed at 27 C and 3.3 V, then held at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The corners are those of the external-resistor macro, with the string's passives at typ, wcs and bcs and vddd at 1.2 V, 1.08 V and 1.32 V. Figures are from run T unless the row names another run.
+
+| Figure | Limit (p) | typical | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- |
+| Code found | 4 to 123 | 60 | 12 | 115 |
+| I10 at the corner (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 |
+| I1 at the corner (uA) | 0.97 to 1.02 | 0.9990 | 0.9961 | 0.9953 |
+| Largest error of I10 from 10 uA over the temperatures held (%) | at most 1.0 | 0.448 | 0.388 | 0.467 |
+| Trim step beside the code found (%) | at most 0.3 | 0.210 | 0.228 | 0.193 |
+| Trimmed I10 sigma over 30 samples, each trimmed on its own (%) | at most 0.2 | | 0.069 | |
+| Residual TC of R_tap, box over -40 C to 125 C, worst of codes 0, 64, 127 (ppm/K) | at most 60 | 23.4 | 33.7 | 39.2 |
+| Phase margin, worst of codes 0, 64, 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 |
+| Gain margin, worst of codes 0, 64, 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 |
+| Settling after a 10 us supply ramp (us) | at most 20 | 0.85 | 1.77 | 0.20 |
+| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 |
+| Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | |
+
+(p) marks the project's own limits for the variant; the specification's limits are those of the external-resistor macro. The twelve crossings of the trim table in `runs/crossings.md` (run CT) repeat the search, the settling, the loop and the string at other pairs of process, temperature, supply, vddd and passives, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, where the level shifters flip hardest. Every figure there holds the bounds above except the loop margins at ff_cold_low and sf_cold, whose runs did not finish (the other ten give 78.1 deg to 83.2 deg and 18.9 dB to 19.9 dB); over the twelve, trimmed I10 lies between 9.953 uA and 9.994 uA and the error between 0.373% and 0.469%.
+
+![Trim variant: I10 over temperature](plot_trim_temperature.png)
+
+I10 over temperature at typical process and 3.3 V with code 60 held, the code that the search finds at typical (run D). The string's TC is tilted so that both ends of the range sit about equally high, and I10 falls by about 0.3% at -40 C and at 125 C.
+
 ## Limitations
 
 - With the resistor pin shorted, I10 and I1 peak at 4 to 7 times their values for a few microseconds while the limiter's node slews, before they settle at the ratios above. No row holds that peak.
 - The bias block and the limiter are simulated on their schematics in every run, and the wire from the limiter to the core's gate port is not extracted.
 - The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
 - The crossings, mismatch at typical and fast_hot, pin, yield and plot runs are make targets outside CI, and their records are committed under `runs/` and `doc/`.
+- The trim variant runs its string, tap tree and level shifters on their schematics; the string is not drawn, and its wiring resistance, which adds to R_tap, is not in any run. The variant has no limiter, since it has no resistor pin.
+- The variant's step and monotonicity are checked at the four codes around the code found and, in the string bench, at codes 63 to 65; a sweep of every code is not run.

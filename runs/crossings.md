@@ -1,7 +1,11 @@
 # Crossings
 
-Written by `make crossings`, which ran `signoff sim benches/crossings.toml bias ota dc compliance loop startup slowramp line headroom shorted --corner ss_hot_low,ff_hot_low,ff_cold_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_bcs,ff_passives_wcs --out build/runs/crossings -j 6 --samples 0`.
+Written by `make crossings`, which ran `signoff sim benches/crossings.toml bias ota dc compliance loop startup slowramp line headroom shorted --corner ss_hot_low,ff_hot_low,ff_cold_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_bcs,ff_passives_wcs --out build/runs/crossings -j 4 --samples 0`
+and `signoff sim benches/crossings_trim.toml rstring trimloop trim trimsettle --corner ss_hot_low,ff_hot_low,ff_cold_low,ff_cold_high,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_bcs,ff_passives_wcs,ss_cold_high,sf_cold_high --out build/runs/crossings_trim_pre -j 4 --samples 0`.
 signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/crossings/spec
+and for the trim variant: Not a sign-off. Schematic of amris_rtrim, amris_bias; runs in build/runs/crossings_trim_pre/spec
+
+## External-resistor macro
 
 | Crossing | Process | Temperature (C) | Supply (V) | Passives | Board resistor (Ohm) |
 |---|---|---|---|---|---|
@@ -58,6 +62,49 @@ larger ratio of the shorted to the regulated current and the longer settling tim
 | shorted.i1_short_ratio | <= 2.5 | 1.745 | 2.2552 | 1.5582 | 1.6329 | 1.3763 | 1.9911 | 1.3413 | 1.9482 | 1.6378 | 1.6866 |
 | shorted.settle_short_us | <= 20 | 11.393 | 7.4062 | 6.157 | 7.7192 | 7.4815 | 9.1725 | 8.1352 | 9.402 | 8.2469 | 12.745 |
 
+## Trim variant
+
+| Crossing | Process | Temperature (C) | Supply (V) | Passives | vddd (V) |
+|---|---|---|---|---|---|
+| ss_hot_low | ss | 125 | 2.7 | wcs | 1.08 |
+| ff_hot_low | ff | 125 | 2.7 | bcs | 1.32 |
+| ff_cold_low | ff | -40 | 2.7 | bcs | 1.08 |
+| ff_cold_high | ff | -40 | 3.6 | bcs | 1.32 |
+| sf_cold | sf | -40 | 2.7 | typical | 1.08 |
+| sf_hot | sf | 125 | 2.7 | typical | 1.32 |
+| fs_cold | fs | -40 | 2.7 | typical | 1.08 |
+| fs_hot | fs | 125 | 2.7 | typical | 1.32 |
+| ss_passives_bcs | ss | -40 | 2.7 | bcs | 1.08 |
+| ff_passives_wcs | ff | 125 | 3.6 | wcs | 1.32 |
+| ss_cold_high | ss | -40 | 3.6 | wcs | 1.08 |
+| sf_cold_high | sf | -40 | 3.6 | typical | 1.08 |
+
+The trim bench searches the code at 27 C and 3.3 V with the crossing's process and passives, then holds it
+at the crossing's own supply and temperature and at the other end of -40 C to 125 C. The trimsettle bench
+searches again, powers the variant up with that code at the crossing's supply and temperature, and steps
+the code by 16 and back. The last two crossings pair the lowest vddd with the highest vdda when cold,
+where the level shifters' pull-downs have the least drive against their cross-coupled loads.
+
+| Figure | Limit | ss_hot_low | ff_hot_low | ff_cold_low | ff_cold_high | sf_cold | sf_hot | fs_cold | fs_hot | ss_passives_bcs | ff_passives_wcs | ss_cold_high | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rstring.tc_box_ppm | <= 60 | 33.701 | 38.235 | 38.235 | 39.173 | 23.062 | 23.061 | 22.973 | 22.973 | 38.017 | 33.612 | 33.696 | 23.698 |
+| rstring.rtap64_kohm |  | 134.1 | 108.19 | 108.19 | 108.19 | 121.14 | 121.14 | 121.14 | 121.14 | 108.19 | 134.1 | 134.1 | 121.14 |
+| trimloop.pm_deg | >= 55 | 81.655 | 78.102 | - no figure | 79.987 | - no figure | 80.023 | 81.716 | 80.085 | 80.168 | 81.63 | 83.18 | 81.758 |
+| trimloop.gm_db | >= 10 | 19.769 | 18.931 | - no figure | 18.997 | - no figure | 19.468 | 19.34 | 19.307 | 19.212 | 19.672 | 19.86 | 19.566 |
+| trim.trim_code | 4 to 123 | 12 | 115 | 115 | 115 | 60 | 60 | 60 | 60 | 115 | 12 | 12 | 60 |
+| trim.i10_trimmed_ua | 9.78 to 10.13 | 9.9932 | 9.9534 | 9.983 | 9.9839 | 9.9562 | 9.9546 | 9.9563 | 9.9548 | 9.9825 | 9.9939 | 9.9626 | 9.9574 |
+| trim.i1_trimmed_ua | 0.97 to 1.02 | 0.99932 | 0.99534 | 0.9983 | 0.99839 | 0.99562 | 0.99546 | 0.99563 | 0.99548 | 0.99825 | 0.99939 | 0.99626 | 0.99574 |
+| trim.i10_trim_error_pct | <= 1 | 0.3882 | 0.4656 | 0.4656 | 0.4666 | 0.4541 | 0.4541 | 0.4521 | 0.4521 | 0.4691 | 0.3727 | 0.3742 | 0.4477 |
+| trim.trim_step_pct | <= 0.3 | 0.22823 | 0.19258 | 0.19258 | 0.19258 | 0.21047 | 0.21047 | 0.20978 | 0.20978 | 0.19258 | 0.22823 | 0.22823 | 0.21047 |
+| trim.trim_nonmonotonic | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| trimsettle.settle_us | <= 20 | 1.6075 | 0.26238 | 0.93374 | 1.1831 | 1.6656 | 1.2732 | 2.1443 | 1.6362 | 2.4298 | 2.7309 | 2.2131 | 0.99942 |
+| trimsettle.i10_final_ua | 9.78 to 10.13 | 9.9932 | 9.9534 | 9.983 | 9.9839 | 9.9562 | 9.9546 | 9.9563 | 9.9548 | 9.9825 | 9.9939 | 9.9626 | 9.9574 |
+| trimsettle.codestep_settle_us | <= 20 | 0.35547 | 0.26607 | 0.17598 | 0.21213 | 0.22793 | 0.29899 | 0.23064 | 0.30348 | 0.21284 | 0.36574 | 0.26633 | 0.237 |
+| trimsettle.codestep_pct | 2.5 to 4.5 | 3.5274 | 3.1667 | 3.1859 | 3.1859 | 3.2478 | 3.2471 | 3.2478 | 3.247 | 3.1859 | 3.5284 | 3.5087 | 3.2478 |
+
 ## Misses
 
-None.
+- trimloop.pm_deg at ff_cold_low: no figure
+- trimloop.pm_deg at sf_cold: no figure
+- trimloop.gm_db at ff_cold_low: no figure
+- trimloop.gm_db at sf_cold: no figure
