@@ -7,6 +7,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all setup sim bench test pytest signoff units units-build layout rules crossings mismatch pins yield plots clean
 
+# drawn core, which every simulation of the macro extracts
+GDS := build/gds/amris_core.gds
+LAYOUT_SOURCES := $(filter-out layout/rules.py layout/plot.py,$(wildcard layout/*.py))
+
 all: test
 
 # set up the Python environment
@@ -27,14 +31,17 @@ units-build: setup
 	$(PYTHON) circuits/make_units.py --out build/units
 	$(PYTHON) circuits/make_rtrim.py --out build/units
 
-# draw the core, then hold each unit group's centroid to the array's centre
-layout: setup
+# draw the core when it is missing or older than its scripts
+$(GDS): $(LAYOUT_SOURCES) $(VENV)/.done
 	$(PYTHON) layout/amris_core.py
+
+# hold each unit group's centroid to the array's centre
+layout: $(GDS)
 	$(PYTHON) layout/amris_core.py --check
 
 # latch-up and wide-metal spacing on the drawn core
 rules: layout
-	$(PYTHON) layout/rules.py build/gds/amris_core.gds --cell amris_core
+	$(PYTHON) layout/rules.py $(GDS) --cell amris_core
 
 # dc bench at the typical corner
 sim:
@@ -45,7 +52,7 @@ sim:
 CONFIG ?= signoff/amris.toml
 BENCH ?= dc
 CORNER ?= typical
-bench: setup
+bench: setup $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 pytest: setup
@@ -65,20 +72,20 @@ signoff: setup units-build layout
 test: pytest rules signoff
 
 # runs outside CI, each writing its table under runs/
-crossings: setup
+crossings: setup $(GDS)
 	$(PYTHON) benches/runs.py crossings
 
-mismatch: setup
+mismatch: setup $(GDS)
 	$(PYTHON) benches/runs.py mismatch
 
-pins: setup
+pins: setup $(GDS)
 	$(PYTHON) benches/runs.py pins
 
-yield: setup
+yield: setup $(GDS)
 	$(PYTHON) model/yield_estimate.py
 
 # datasheet plots in doc/, from their own bench runs under build/plots
-plots: setup
+plots: setup $(GDS)
 	$(PYTHON) doc/plots.py
 
 clean:

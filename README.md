@@ -88,7 +88,7 @@ The same run ends in SIGNOFF PASS with thirteen planted faults caught, among the
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the kit's OSDI models, Python 3 with venv, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make sim        # dc bench at the typical corner: I10, I1 and the quiescent current
+make sim        # dc bench at the typical corner: I10, I1 and the quiescent current (draws the core first)
 make layout     # draw the core into build/gds/amris_core.gds, print its area, fail on a centroid off the centre
 make test       # pytest, the rule script on the core, signoff run on every configuration in signoff/, then signoff/pending
 make crossings  # every block bench at ten crossings, and the trim benches at twelve (runs/crossings.md)
@@ -98,7 +98,7 @@ make yield      # 30 mismatch runs of the model bench at the three corners, then
 make plots      # the datasheet's plots in doc/, from their own bench runs
 ```
 
-Every target first sets up a Python environment in `build/venv` from `requirements.txt`. `.ci/run` installs what they need and calls `make test`. The last five targets take several minutes each on up to 7 cores and are not part of CI (set `JOBS` for the first three). To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners. For the variant add `CONFIG=signoff/amris_trim.toml`, for example `make bench CONFIG=signoff/amris_trim.toml BENCH=trim CORNER=typical`.
+Every target first sets up a Python environment in `build/venv` from `requirements.txt`, and every target that simulates the macro first draws the core into `build/gds/amris_core.gds` when it is missing or older than the layout scripts. `.ci/run` installs what they need and calls `make sim` on its fresh clone, then `make test`. The last five targets take several minutes each on up to 7 cores and are not part of CI (set `JOBS` for the first three). To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners. For the variant add `CONFIG=signoff/amris_trim.toml`, for example `make bench CONFIG=signoff/amris_trim.toml BENCH=trim CORNER=typical`.
 
 ## Contents
 
