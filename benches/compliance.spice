@@ -18,7 +18,7 @@ Vhold1 vdda i1 0.75
 .option method=gear reltol=1e-4
 .control
 save vdda i(vhold10) i(vhold1)
-tran 20n 200u
+tran 100n 200u
 
 * average the last 10 us
 meas tran i10 avg i(vhold10) from=190u to=200u

@@ -20,7 +20,7 @@ Xcolumn1 column1 0 env_column1
 .option method=gear reltol=1e-4
 .control
 save vdda i(vm10) i(vm1)
-tran 20n 300u
+tran 100n 300u
 
 * settled currents at each supply
 meas tran i10_low avg i(vm10) from=140u to=150u

@@ -24,9 +24,9 @@ LOGIC_RISE = 100e-9
 # Longest time steps, tried in turn. The bias starts up during the supply ramp, and steps of 200 ns
 # there stopped with 'timestep too small' at -40 C, so a run that stops so is repeated with shorter ones.
 MAX_STEPS = (50e-9, 20e-9, 10e-9)
-POWER_UP = 30e-6
-TRIAL = 10e-6
-WINDOW = 2e-6
+POWER_UP = 20e-6
+TRIAL = 5e-6
+WINDOW = 1e-6
 EDGE = 2e-9
 EDGE_DELAY = 10e-9
 CHECKED = 4
@@ -34,8 +34,8 @@ CHECKED = 4
 # held code after a power-up, and the code step
 HELD_RUN = 30e-6
 STEP_CODES = 16
-STEP_AT = (60e-6, 100e-6)
-SETTLE_RUN = 140e-6
+STEP_AT = (40e-6, 70e-6)
+SETTLE_RUN = 100e-6
 SETTLE_TOLERANCE = 0.01
 
 NUMBER = r"([-+0-9.eE]+)"

@@ -198,7 +198,7 @@ The resistor node no longer sees the 5 pF of the pin, only Cc and the string's o
 Trim search
 ~~~~~~~~~~~
 
-The bench ``trim`` (``benches/trim.py``) runs the search as a production test would, at the corner's process and passives, 27 C and 3.3 V. It powers the macro up with vddd and the code first, then sets each trial code for 10 us and reads I10 at its end, from the most significant bit down: a bit stays set while I10 stays above 10 uA. It then checks the four codes around the result and keeps the one whose I10 is nearest 10 uA, and holds that code through power-ups at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The search is one ngspice run whose control block runs the whole procedure, so a mismatch sample keeps its draw through every trial.
+The bench ``trim`` (``benches/trim.py``) runs the search as a production test would, at the corner's process and passives, 27 C and 3.3 V. It powers the macro up with vddd and the code first, then sets each trial code for 5 us and reads I10, averaged over its last 1 us, from the most significant bit down: a bit stays set while I10 stays above 10 uA. It then checks the four codes around the result and keeps the one whose I10 is nearest 10 uA, and holds that code through power-ups at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The search is one ngspice run whose control block runs the whole procedure, so a mismatch sample keeps its draw through every trial.
 
 .. list-table::
    :header-rows: 1

@@ -180,12 +180,12 @@ The code pins take static levels from a 1.2 V register. Each bit enters through 
 
 The trim bench (`benches/trim.py`) runs the procedure that a production test would:
 
-1. At 27 C, with vref at 1.2 V and I10 into a mirror load, raise vddd and apply the code 64 (trim6 alone), then ramp vdda to 3.3 V in 10 us. Read I10, averaged over 2 us, 30 us after the ramp starts, and keep trim6 if I10 is above 10 uA.
-2. From trim5 down to trim0, set the bit on top of the bits kept so far, wait 10 us, and read I10 in the same way. Keep the bit if I10 is above 10 uA.
+1. At 27 C, with vref at 1.2 V and I10 into a mirror load, raise vddd and apply the code 64 (trim6 alone), then ramp vdda to 3.3 V in 10 us. Read I10, averaged over 1 us, 20 us after the ramp starts, and keep trim6 if I10 is above 10 uA.
+2. From trim5 down to trim0, set the bit on top of the bits kept so far, wait 5 us, and read I10 in the same way. Keep the bit if I10 is above 10 uA.
 3. Read I10 at four codes, from one below the result to two above it, and keep the code whose I10 is nearest 10 uA.
 4. Store that code in the register that drives the pins.
 
-A step is 0.19% to 0.23% of I10 at the code found, and a step of 16 codes settles within 1% in under 0.3 us (run T), so the 10 us per trial leaves ample margin. The whole procedure is 11 readings.
+A step is 0.19% to 0.23% of I10 at the code found, and a step of 16 codes settles within 1% in under 0.3 us (run T), so the 5 us per trial leaves ample margin. The whole procedure is 11 readings.
 
 ### After trim
 
