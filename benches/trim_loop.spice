@@ -43,7 +43,8 @@ Iinj 0 ret dc 0 ac 0
 Xcolumn10 i10 0 env_column10
 Xcolumn1 i1 0 env_column1
 
-.option method=gear reltol=1e-4
+* keep the operating point that each ac analysis solves, so that no separate op is needed
+.option method=gear reltol=1e-4 keepopinfo
 .control
 set num_threads=1
 set wr_singlescale
@@ -51,22 +52,24 @@ set wr_vecnames
 save all
 
 foreach code 0 64 127
-  * power up, then the operating point of the closed loop from the powered state
+  * power up, then the closed loop's operating point, solved by the first ac analysis
   alterparam code = $code
   reset
   tran 50n 25u 0 50n uic
-  op
-  let ires_ua = i(vmr) * 1e6
-  let fb_v = v(fwd)
-  let ibias_ua = @n.xbias.xmn1.nsg13_hv_nmos[ids] * 1e6
-  echo "code $code: ires_ua = $&ires_ua, fb_v = $&fb_v, ibias_ua = $&ibias_ua"
-  wrdata op_{$code}.txt ires_ua fb_v ibias_ua
 
   * voltage injection
   alter @vinj[acmag]=1
   alter @iinj[acmag]=0
   ac dec 50 1 1g
   wrdata loop_voltage_{$code}.txt v(ret) v(fwd)
+
+  * operating point under that analysis
+  setplot previous
+  let ires_ua = i(vmr) * 1e6
+  let fb_v = v(fwd)
+  let ibias_ua = @n.xbias.xmn1.nsg13_hv_nmos[ids] * 1e6
+  echo "code $code: ires_ua = $&ires_ua, fb_v = $&fb_v, ibias_ua = $&ibias_ua"
+  wrdata op_{$code}.txt ires_ua fb_v ibias_ua
 
   * current injection
   alter @vinj[acmag]=0

@@ -5,4 +5,6 @@ In the trim part of ``make crossings``, run beside CI with 12 or more ngspice pr
 
 The logs show where the time goes. Each ``ac`` analysis computes its own operating point, and at the cold crossings that solution does not start from the operating point just found after the power-up: ngspice falls back to dynamic gmin stepping six to nine times in one run (``grep "gmin stepping completed"`` in the run logs), and during the stepping the rppd models warn that their terminal voltages pass vmax. The run at ss_cold_high stepped nine times too and finished, so the time of a run hangs on how hard each search is and on the load of the machine. At the three corners of ``signoff run signoff/amris_trim.toml`` the same bench finishes (slow_cold included), so the rows are measured; the crossings are runs outside CI.
 
-Not fixed yet. A fix must give the ``ac`` analyses the powered operating point without a fresh search, for example by breaking the loop with an ideal inductor so that one operating point serves both injections, and by holding the tree's unselected nodes with nodesets from the transient. The two crossings stay listed as misses until then.
+The separate ``op`` before the two ``ac`` analyses searched a third time for the same point. It is gone: the bench sets ``keepopinfo`` and reads the operating point check from the point that the first ``ac`` solves, so each code costs two searches instead of three. At slow_cold the bench took 529 s instead of 690 s (``signoff sim signoff/amris_trim.toml trimloop --corner slow_cold --samples 0``, with the other workers' runs on the machine) and gave the same 83.153 deg and 19.833 dB.
+
+Not fixed yet otherwise. A full fix must give the ``ac`` analyses the powered operating point without a fresh search, for example by breaking the loop with an ideal inductor so that one operating point serves both injections, and by holding the tree's unselected nodes with nodesets from the transient. The two crossings stay listed as misses until then.
