@@ -71,8 +71,9 @@ crossings: setup
 mismatch: setup
 	$(PYTHON) benches/runs.py mismatch
 
+# at most two runs at once, as the sweep holds two dozen shorted-bench runs
 pins: setup
-	$(PYTHON) benches/runs.py pins
+	JOBS=$${JOBS:-2} $(PYTHON) benches/runs.py pins
 
 yield: setup
 	$(PYTHON) model/yield_estimate.py

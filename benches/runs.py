@@ -52,6 +52,11 @@ PIN_CORNERS = ["typical", "slow_cold", "fast_hot"]
 # case, parameter that --at sets, value, unit
 PIN_CASES = [("shorted to vssa", "rext", "1", "Ohm"), ("open", "rext", "1e12", "Ohm"),
              ("no reference", "vref", "0", "V")]
+# partial shorts on the shorted bench, in Ohm and as fractions of R_th, two to a run
+PIN_SWEEP = [("ohm", value) for value in (10e3, 20e3, 30e3, 40e3, 50e3, 60e3, 70e3, 80e3, 100e3, 120e3)] + \
+            [("rth", value) for value in (0.5, 0.8, 0.9, 0.95, 1.05)]
+PIN_SLOTS = ("half", "near")
+PIN_WINDOW_US = 400
 
 
 def limits(files=("signoff/amris.limits.toml", "signoff/amris.toml")):
@@ -341,6 +346,81 @@ def mismatch():
 
 # resistor pin
 
+def sweep_runs(cases=PIN_SWEEP, slots=PIN_SLOTS):
+    """The sweep's cases placed on the bench's partial-short slots, a list of (slot, case) lists, one per run."""
+    return [list(zip(slots, cases[start:start + len(slots)])) for start in range(0, len(cases), len(slots))]
+
+
+def sweep_settings(run, window_us=PIN_WINDOW_US):
+    """The --at settings of one run: each slot's resistance in Ohm or as a fraction of R_th, and the window."""
+    settings = [f"{slot}_ohm={value:g}" if kind == "ohm" else f"{slot}={value:g}" for slot, (kind, value) in run]
+    return settings + [f"window={window_us * 1e-6:g}"]
+
+
+def sweep_folder(corner, settings):
+    """Folder of a sweep run, which signoff names after the corner and each setting as a float."""
+    return run_name(corner, " ".join(f"{name}={float(value)}" for name, value in
+                                     (setting.split("=", 1) for setting in settings)))
+
+
+def case_label(case):
+    kind, value = case
+    return f"{value:g} R_th" if kind == "rth" else f"{value / 1e3:g} kOhm"
+
+
+def sweep_results(out_of_run, corner, runs, failed_of_run):
+    """Figures of the 1 Ohm short and of each swept case at one corner, sorted by pin resistance.
+
+    Each entry holds label, pin (kOhm), R_th (kOhm), final I10 over regulated, settling (us) and time above
+    2.5x (us), with None where a run printed no figure. The 1 Ohm short comes from the first run.
+    """
+    entries = []
+    for index, run in enumerate(runs):
+        folders = run_folders(out_of_run[index], "shorted", sweep_folder(corner, sweep_settings(run)))
+        values = (run_figures(folders[0], "shorted", failed_of_run[index]) if folders else None) or {}
+        rth = values.get("rth_kohm")
+        if index == 0:
+            entries.append(("1 Ohm", 1e-3, rth, values.get("i10_late_ratio"), values.get("settle_late_us"),
+                            values.get("above_late_us")))
+        for slot, case in run:
+            entries.append((case_label(case), values.get(f"pin_{slot}_kohm"), rth, values.get(f"i10_{slot}_ratio"),
+                            values.get(f"settle_{slot}_us"), values.get(f"above_{slot}_us")))
+    return sorted(entries, key=lambda entry: math.inf if entry[1] is None else entry[1])
+
+
+def sweep_cell(value, digits, window_us=PIN_WINDOW_US, settling=False):
+    if value is None:
+        return "no figure"
+    if settling and value >= window_us:
+        return f"not settled in {window_us:g}"
+    return f"{value:.{digits}f}"
+
+
+def sweep_table(entries, window_us=PIN_WINDOW_US):
+    lines = ["| Case | Pin (kOhm) | Pin / R_th | Final I10 / regulated | Settling (us) | Above 2.5x (us) |",
+             "|---|---|---|---|---|---|"]
+    for label, pin, rth, ratio, settle, above in entries:
+        fraction = "no figure" if pin is None or not rth else f"{pin / rth:.3f}"
+        pin_text = "no figure" if pin is None else ("0.001" if pin < 0.01 else f"{pin:.2f}")
+        lines.append(f"| {label} | {pin_text} | {fraction} | {sweep_cell(ratio, 3)} | "
+                     f"{sweep_cell(settle, 1, window_us, settling=True)} | {sweep_cell(above, 1)} |")
+    return lines
+
+
+def sweep_misses(corner, entries, settle_max=50, above_max=10):
+    """Cases of one corner outside the partial-short rows' bounds, or with no figure."""
+    misses = []
+    for label, pin, rth, ratio, settle, above in entries:
+        if None in (pin, ratio, settle, above):
+            misses.append(f"{label} at {corner}: no figure")
+            continue
+        if settle > settle_max:
+            misses.append(f"{label} at {corner}: settling {settle:.1f} us")
+        if above > above_max:
+            misses.append(f"{label} at {corner}: {above:.1f} us above 2.5x")
+    return misses
+
+
 def pins():
     rows, commands = [], []
     for case, parameter, value, unit in PIN_CASES:
@@ -354,6 +434,28 @@ def pins():
             values = (run_figures(folders[0], "dc", failed) if folders else None) or {}
             cells = [f"{values[name]:.4g}" if name in values else "no figure" for name in ("i10_ua", "i1_ua", "idd_ua")]
             rows.append(f"| {case} ({parameter} = {value} {unit}) | {corner} | " + " | ".join(cells) + " |")
+
+    # step the pin on the shorted bench, two cases to a run
+    runs = sweep_runs()
+    sweep_commands, out_of_run, failed_of_run = [], [], []
+    for index, run in enumerate(runs):
+        out = f"build/runs/pins_sweep_{index}"
+        extra = ["--samples", "0"]
+        for setting in sweep_settings(run):
+            extra += ["--at", setting]
+        command, source, failed = simulate(["shorted"], PIN_CORNERS, out, extra)
+        sweep_commands += [f"- {', '.join(case_label(case) for _, case in run)}: `{command}`",
+                           f"  (signoff printed: {source})"]
+        out_of_run.append(out)
+        failed_of_run.append(failed)
+    sweep, misses = [], []
+    for corner in PIN_CORNERS:
+        entries = sweep_results(out_of_run, corner, runs, failed_of_run)
+        rth = next((entry[2] for entry in entries if entry[2]), None)
+        sweep += ["", f"### {corner}, R_th = " + ("no figure" if rth is None else f"{rth:.2f} kOhm"), "",
+                  *sweep_table(entries)]
+        misses += sweep_misses(corner, entries)
+
     lines = [
         "# Resistor pin shorted and open, no reference",
         "",
@@ -371,9 +473,32 @@ def pins():
         "With the pin shorted the OTA pulls the gate bank down until the limiter (amris_limit) holds the outputs.",
         "With the pin open the outputs turn off. With no reference the outputs are neither off nor regulated,",
         "and the rows above give their values.",
+        "",
+        "## Partial shorts",
+        "",
+        "The same target ran the shorted bench with its two partial-short cases set to the pin resistances below,",
+        f"each with a window of {PIN_WINDOW_US} us after the step in place of the bench's 100 us:",
+        "",
+        *sweep_commands,
+        "",
+        "Each run shorts the pin by 1 Ohm once the macro regulates and takes R_th as the board resistor over the",
+        "I10 ratio that it holds, then regulates again and steps the pin 30 us after power-up from the board",
+        "resistor to the case's resistance, set by a switched resistor in parallel. A case at or above the board",
+        "resistor takes no step and keeps the board resistor. The final I10 is the mean of the last 10 us over",
+        "the regulated I10 of the 1 Ohm run. The settling is the time after the step until I10 stays within 1% of",
+        "that mean, and a case in which I10 still moves by 0.1%, or lim by 2 mV, over the last 10 us is marked",
+        "not settled. The 1 Ohm case is the bench's short after regulation, judged over 100 us.",
+        *sweep,
+        "",
+        "## Outside the partial-short rows",
+        "",
+        "Cases with a settling time above 50 us or more than 10 us above 2.5 times the regulated I10, the bounds",
+        "of the rows shorted_partial_settle and shorted_above:",
+        "",
+        *([f"- {miss}" for miss in misses] or ["None."]),
     ]
     write("runs/pins.md", lines)
-    return []
+    return misses
 
 
 RUNS = {"crossings": crossings, "mismatch": mismatch, "pins": pins}

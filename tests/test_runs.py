@@ -115,3 +115,45 @@ def test_a_later_row_fills_the_open_side():
     bounds = runs.limits()
     assert bounds["startup.i10_final_ua"] == (9.78, 10.13)
     assert bounds["shorted.i10_short_ratio"] == (None, 2.5)
+
+
+# pin sweep on the shorted bench
+
+def test_sweep_cases_fill_both_slots():
+    cases = [("ohm", 10e3), ("rth", 0.5), ("ohm", 120e3)]
+    runs_of_sweep = runs.sweep_runs(cases)
+    assert runs_of_sweep == [[("half", ("ohm", 10e3)), ("near", ("rth", 0.5))], [("half", ("ohm", 120e3))]]
+    assert runs.sweep_settings(runs_of_sweep[0]) == ["half_ohm=10000", "near=0.5", "window=0.0004"]
+    assert runs.sweep_folder("slow_cold", runs.sweep_settings(runs_of_sweep[1])) == \
+        "slow_cold_half_ohm_120000.0_window_0.0004"
+    assert len(runs.sweep_runs()) == 8
+    assert sum(len(run) for run in runs.sweep_runs()) == len(runs.PIN_SWEEP) == 15
+
+
+def write_sweep_run(root, out, folder, text):
+    path = root / out / "spec" / "shorted" / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_sweep_table_of_known_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    sweep = runs.sweep_runs([("rth", 0.5), ("ohm", 60e3), ("ohm", 20e3)])
+    first = runs.sweep_folder("typical", runs.sweep_settings(sweep[0]))
+    second = runs.sweep_folder("typical", runs.sweep_settings(sweep[1]))
+    write_sweep_run(tmp_path, "a", first,
+                    "rth_kohm = 75.79\ni10_late_ratio = 1.5833\nsettle_late_us = 9.1\nabove_late_us = 4.7\n"
+                    "pin_half_kohm = 37.895\ni10_half_ratio = 1.5833\nsettle_half_us = 18.0\nabove_half_us = 11.3\n"
+                    "pin_near_kohm = 60\ni10_near_ratio = 1.999\nsettle_near_us = 400\nabove_near_us = 0\n")
+    write_sweep_run(tmp_path, "b", second, "rth_kohm = 75.79\npin_half_kohm = 20\n")
+    entries = runs.sweep_results(["a", "b"], "typical", sweep, [set(), {("shorted", second)}])
+    assert [entry[0] for entry in entries] == ["1 Ohm", "0.5 R_th", "60 kOhm", "20 kOhm"]
+    lines = runs.sweep_table(entries)
+    assert lines[2] == "| 1 Ohm | 0.001 | 0.000 | 1.583 | 9.1 | 4.7 |"
+    assert lines[3] == "| 0.5 R_th | 37.90 | 0.500 | 1.583 | 18.0 | 11.3 |"
+    assert lines[4] == "| 60 kOhm | 60.00 | 0.792 | 1.999 | not settled in 400 | 0.0 |"
+    # a run that signoff sim reported as failed gives no figure, whatever its log holds
+    assert lines[5] == "| 20 kOhm | no figure | no figure | no figure | no figure | no figure |"
+    assert runs.sweep_misses("typical", entries) == [
+        "0.5 R_th at typical: 11.3 us above 2.5x", "60 kOhm at typical: settling 400.0 us",
+        "20 kOhm at typical: no figure"]
