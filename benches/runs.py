@@ -457,7 +457,7 @@ def pins():
         misses += sweep_misses(corner, entries)
 
     lines = [
-        "# Resistor pin shorted and open, no reference",
+        "# Resistor pin shorted, partly shorted and open, no reference",
         "",
         "Written by `make pins`, which ran the dc bench with the board resistor or the reference replaced by the value shown:",
         "",
@@ -483,11 +483,11 @@ def pins():
         "",
         "Each run shorts the pin by 1 Ohm once the macro regulates and takes R_th as the board resistor over the",
         "I10 ratio that it holds, then regulates again and steps the pin 30 us after power-up from the board",
-        "resistor to the case's resistance, set by a switched resistor in parallel. A case at or above the board",
-        "resistor takes no step and keeps the board resistor. The final I10 is the mean of the last 10 us over",
-        "the regulated I10 of the 1 Ohm run. The settling is the time after the step until I10 stays within 1% of",
-        "that mean, and a case in which I10 still moves by 0.1%, or lim by 2 mV, over the last 10 us is marked",
-        "not settled. The 1 Ohm case is the bench's short after regulation, judged over 100 us.",
+        "resistor to the case's resistance, set by a switched resistor in parallel. A case above the board",
+        "resistor, or within 0.1% under it, takes no step and keeps the board resistor. The final I10 is the mean",
+        "of the last 10 us over the regulated I10 of the 1 Ohm run. The settling is the time after the step until",
+        "I10 stays within 1% of that mean, and a case in which I10 still moves by 0.1%, or lim by 2 mV, over the",
+        "last 10 us is marked not settled. The 1 Ohm case is the bench's short after regulation, judged over 100 us.",
         *sweep,
         "",
         "## Outside the partial-short rows",

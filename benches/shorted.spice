@@ -111,7 +111,8 @@ set i1_early_ratio = $&i1_early_ratio
 set settle_early_us = $&settle_early_us
 
 * step the pin to each partial short
-* The pin steps only where the target lies under the board resistor, because a parallel resistor cannot raise it.
+* The pin steps only where the target lies 0.1% or more under the board resistor, because a parallel resistor
+* cannot raise it.
 let step_stop = 30u + window_s
 let final_from = step_stop - 10u
 let before_from = step_stop - 20u
