@@ -125,6 +125,139 @@ The limiter costs the outputs nothing in regulation. The dc bench (``make bench 
 
 I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). Mismatch does not bring the limiter in either. At slow_cold, where the threshold is lowest, the dc bench's 30 mismatch samples with the limiter (``signoff sim signoff/amris.toml dc --corner slow_cold --samples 30``) give a sigma of 0.272% for I10 and 0.358% for I1, the figures of the macro without it in the Results section of the Amris README. At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp, 4.9 us after a late reference and 3.0 us with the reference up before the supply, against 2.6 us, 4.9 us and 3.2 us without. The limiter lowers the start-up peak of I10 from 20.5 uA to 18.4 uA, and from 22.9 uA to 20.8 uA with the reference up first.
 
+Partial shorts
+~~~~~~~~~~~~~~
+
+A cracked or contaminated board resistor leaves the pin at some resistance between 1 Ohm and the board value. Above the threshold resistance R_th, the board resistor over the I10 ratio that the limiter holds with the pin shorted, the loop regulates I10 to vref over the pin. Under R_th the limiter must take over. R_th follows the threshold, so it moves with the corner (75.79 kOhm at typical, 100.00 kOhm at slow_cold and 53.12 kOhm at fast_hot), and a fixed test resistance misses the slowest case, which lies just under it.
+
+After its two 1 Ohm runs, the shorted bench takes R_th from the I10 ratio of the short in regulation and powers the macro up twice more. 30 us after power-up it closes a switch that puts a resistor in parallel with the board resistor, computed in the same ngspice run so that the pin steps to 0.5 R_th and to 0.9 R_th. Each case runs for 100 us after the step. The bench prints these figures beside those of the 1 Ohm runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``rth_kohm``
+     - R_th (kOhm)
+   * - ``pin_half_kohm``, ``pin_near_kohm``
+     - Pin resistance of the two cases, 0.5 R_th and 0.9 R_th (kOhm)
+   * - ``i10_half_ratio``, ``i10_near_ratio``
+     - Mean I10 over the last 10 us over the regulated I10
+   * - ``settle_half_us``, ``settle_near_us``
+     - Time after the step until I10 stays within 1% of that mean (us)
+   * - ``above_late_us``, ``above_half_us``, ``above_near_us``
+     - Time that I10 spends above 2.5 times the regulated I10 after the 1 Ohm short in regulation and after each step (us)
+   * - ``settle_partial_us``
+     - The longer of the two settling times, read by row ``shorted_partial_settle`` (at most 50 us)
+   * - ``above_us``
+     - The longest of the three times above 2.5x, read by row ``shorted_above`` (at most 10 us)
+
+Note that the last 10 us are taken as the final value only if I10 moves by less than 0.1% and ``lim`` by less than 2 mV between the last two 10 us stretches, and if I10 ends within 1% of that mean. Just under R_th, I10 can sit flat at the loop's value for more than 100 us while ``lim`` creeps up toward the level at which the follower turns on (the failure note "Shorted bench read a creeping limiter as settled"). A case that fails the test reads the whole window, 100 us, as its settling time. Both rows apply at every corner. The 1 Ohm settling needs no row of its own, because row ``shorted_settle`` holds it to 20 us. The bench steps only where the case lies 0.1% or more under the board resistor, because a parallel resistor cannot raise the pin.
+
+With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --samples 0`` at each corner reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R_th (kOhm)
+     - Settling at 0.5 R_th / 0.9 R_th (us)
+     - Above 2.5x at 1 Ohm / 0.5 R_th / 0.9 R_th (us)
+     - Settling after a short / a power-up into it (us)
+   * - typical
+     - 75.79
+     - 18.0 / not settled in 100
+     - 4.7 / 11.3 / 0.0
+     - 9.0 / 10.0
+   * - slow_cold
+     - 100.00
+     - 21.0 / not settled in 100
+     - 3.8 / 0.0 / 0.0
+     - 10.5 / 11.2
+   * - fast_hot
+     - 53.12
+     - 13.6 / not settled in 100
+     - 5.3 / 9.7 / 72.8
+     - 7.5 / 6.4
+
+Row ``shorted_partial_settle`` misses at every corner and row ``shorted_above`` at typical and fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The limiter's drive is small just under R_th, and the failure note "Limiter creep on partial shorts" gives the cause. The bench now holds a largest step of 0.2 us in its 1 Ohm runs and 0.5 us in the partial shorts in place of a forced 20 ns, and runs in 31.6 s at slow_cold against 85.7 s before. The 1 Ohm settling times in the table above therefore differ from those under "Threshold" by up to 1.4 us (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner slow_cold --samples 0`` reads 100 us for ``settle_partial_us`` and 98.6 us for ``above_us``, where the unpatched limiter meets ``shorted_above`` with 3.8 us.
+
+You can sweep the pin with ``make pins``, which runs the shorted bench at typical, slow_cold and fast_hot with its two cases set to 10 kOhm to 120 kOhm and to 0.5, 0.8, 0.9, 0.95 and 1.05 R_th, with a 400 us window, and writes ``runs/pins.md``. Each cell below gives the final I10 over the regulated I10 and the settling time after the step. The 1 Ohm row is the bench's short in regulation. At 120 kOhm the pin stays on the board resistor at typical and fast_hot, where the board resistor lies within 0.1% of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 1 Ohm
+     - 1.583, 9.0 us
+     - 1.201, 10.5 us
+     - 2.257, 7.5 us
+   * - 10 kOhm
+     - 1.583, 8.3 us
+     - 1.201, 8.9 us
+     - 2.257, 7.3 us
+   * - 20 kOhm
+     - 1.583, 11.1 us
+     - 1.201, 11.3 us
+     - 2.257, 10.6 us
+   * - 30 kOhm
+     - 1.583, 13.7 us
+     - 1.201, 13.8 us
+     - 2.257, 16.3 us
+   * - 40 kOhm
+     - 1.583, 19.7 us
+     - 1.201, 16.3 us
+     - 2.256, 32.5 us
+   * - 50 kOhm
+     - 1.583, 29.6 us
+     - 1.201, 21.0 us
+     - 2.251, 132.2 us
+   * - 60 kOhm
+     - 1.583, 58.3 us
+     - 1.201, 29.6 us
+     - 1.997, 1.5 us
+   * - 70 kOhm
+     - 1.581, 159.7 us
+     - 1.201, 41.8 us
+     - 1.712, 0.7 us
+   * - 80 kOhm
+     - 1.500, 1.0 us
+     - 1.201, 72.6 us
+     - 1.498, 1.2 us
+   * - 100 kOhm
+     - 1.200, 1.1 us
+     - 1.201, not settled in 400 us
+     - 1.199, 1.5 us
+   * - 120 kOhm
+     - 1.000, 0.0 us
+     - 1.000, 0.0 us
+     - 1.000, 0.0 us
+   * - 0.5 R_th
+     - 1.583, 18.0 us
+     - 1.201, 21.0 us
+     - 2.257, 13.6 us
+   * - 0.8 R_th
+     - 1.583, 61.2 us
+     - 1.201, 72.6 us
+     - 2.255, 41.7 us
+   * - 0.9 R_th
+     - 1.581, 125.7 us
+     - 1.201, 154.3 us
+     - 2.253, 84.4 us
+   * - 0.95 R_th
+     - 1.580, 224.4 us
+     - 1.200, 289.9 us
+     - 2.250, 149.1 us
+   * - 1.05 R_th
+     - 1.508, 1.0 us
+     - 1.144, 0.9 us
+     - 2.148, 1.8 us
+
+Above R_th the loop regulates and settles within 2 us, and at 1.05 R_th I10 stays at the loop's value. Under R_th every case ends at the limited value, but the settling grows as the pin nears R_th: a pin at exactly R_th at slow_cold (100 kOhm) has not settled after 400 us. The cases outside the two rows' bounds are listed at the end of ``runs/pins.md``.
+
 On-chip resistor variant
 ------------------------
 
