@@ -407,7 +407,7 @@ def sweep_table(entries, window_us=PIN_WINDOW_US):
     return lines
 
 
-def sweep_misses(corner, entries, settle_max=50, above_max=10):
+def sweep_misses(corner, entries, settle_max, above_max):
     """Cases of one corner outside the partial-short rows' bounds, or with no figure."""
     misses = []
     for label, pin, rth, ratio, settle, above in entries:
@@ -448,13 +448,17 @@ def pins():
                            f"  (signoff printed: {source})"]
         out_of_run.append(out)
         failed_of_run.append(failed)
+    # judge each case by the bounds of the partial-short rows
+    bounds = limits()
+    settle_max = bounds["shorted.settle_partial_us"][1]
+    above_max = bounds["shorted.above_us"][1]
     sweep, misses = [], []
     for corner in PIN_CORNERS:
         entries = sweep_results(out_of_run, corner, runs, failed_of_run)
         rth = next((entry[2] for entry in entries if entry[2]), None)
         sweep += ["", f"### {corner}, R_th = " + ("no figure" if rth is None else f"{rth:.2f} kOhm"), "",
                   *sweep_table(entries)]
-        misses += sweep_misses(corner, entries)
+        misses += sweep_misses(corner, entries, settle_max, above_max)
 
     lines = [
         "# Resistor pin shorted, partly shorted and open, no reference",
@@ -492,8 +496,8 @@ def pins():
         "",
         "## Outside the partial-short rows",
         "",
-        "Cases with a settling time above 50 us or more than 10 us above 2.5 times the regulated I10, the bounds",
-        "of the rows shorted_partial_settle and shorted_above:",
+        f"Cases with a settling time above {settle_max:g} us or more than {above_max:g} us above 2.5 times the",
+        "regulated I10, the bounds of the rows shorted_partial_settle and shorted_above:",
         "",
         *([f"- {miss}" for miss in misses] or ["None."]),
     ]

@@ -115,6 +115,8 @@ def test_a_later_row_fills_the_open_side():
     bounds = runs.limits()
     assert bounds["startup.i10_final_ua"] == (9.78, 10.13)
     assert bounds["shorted.i10_short_ratio"] == (None, 2.5)
+    assert bounds["shorted.settle_partial_us"] == (None, 50)
+    assert bounds["shorted.above_us"] == (None, 10)
 
 
 # pin sweep on the shorted bench
@@ -154,6 +156,6 @@ def test_sweep_table_of_known_runs(tmp_path, monkeypatch):
     assert lines[4] == "| 60 kOhm | 60.00 | 0.792 | 1.999 | not settled in 400 | 0.0 |"
     # a run that signoff sim reported as failed gives no figure, whatever its log holds
     assert lines[5] == "| 20 kOhm | no figure | no figure | no figure | no figure | no figure |"
-    assert runs.sweep_misses("typical", entries) == [
+    assert runs.sweep_misses("typical", entries, 50, 10) == [
         "0.5 R_th at typical: 11.3 us above 2.5x", "60 kOhm at typical: settling 400.0 us",
         "20 kOhm at typical: no figure"]

@@ -123,8 +123,8 @@ last 10 us is marked not settled. The 1 Ohm case is the bench's short after regu
 
 ## Outside the partial-short rows
 
-Cases with a settling time above 50 us or more than 10 us above 2.5 times the regulated I10, the bounds
-of the rows shorted_partial_settle and shorted_above:
+Cases with a settling time above 50 us or more than 10 us above 2.5 times the
+regulated I10, the bounds of the rows shorted_partial_settle and shorted_above:
 
 - 0.5 R_th at typical: 11.3 us above 2.5x
 - 40 kOhm at typical: 12.7 us above 2.5x
