@@ -58,12 +58,24 @@ bench: setup $(GDS)
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, then the open items
+# every configuration side by side, then their reports and the open items
+# Each run does its fault reruns one at a time, so the runs overlap to share the cores.
 signoff: setup units-build layout
-	@status=0; \
+	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/logs/$$name.log build/logs/$$name.status; \
+		echo "== signoff run $$config started, log in build/logs/$$name.log"; \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+		  echo "== signoff run $$config ended: $$(tail -n 1 build/logs/$$name.log)" ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

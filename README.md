@@ -90,7 +90,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the kit's OSDI model
 ```
 make sim        # dc bench at the typical corner: I10, I1 and the quiescent current (draws the core first)
 make layout     # draw the core into build/gds/amris_core.gds, print its area, fail on a centroid off the centre
-make test       # pytest, the rule script on the core, signoff run on every configuration in signoff/, then signoff/pending
+make test       # pytest, the rule script on the core, signoff run on every configuration in signoff/ side by side
+                # (logs in build/logs), then signoff/pending
 make crossings  # every block bench at ten crossings, and the trim benches at twelve (runs/crossings.md)
 make mismatch   # 30 mismatch samples of the dc bench at the three corners (runs/mismatch.md)
 make pins       # the resistor pin shorted and open, and no reference, at the three corners (runs/pins.md)
