@@ -112,6 +112,16 @@ def predict(blocks):
     return result
 
 
+def threshold_ratio(threshold, current):
+    """Limiter threshold over the regulated output current."""
+    return threshold / current
+
+
+def limiter_acts(threshold, current):
+    """The limiter acts on a regulating part when its threshold lies at or below the part's output current."""
+    return threshold <= current
+
+
 def error_pct(model, transistors):
     """Absolute error of the model against the transistors, in %."""
     return abs(model - transistors) / abs(transistors) * 100

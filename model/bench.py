@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import amris_model  # noqa: E402
 import measure  # noqa: E402
 
-DECKS = ["ota", "mirror", "load", "macro"]
+DECKS = ["ota", "mirror", "load", "limit", "macro"]
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|Unable to open|failed!|Undefined parameter")
@@ -24,6 +24,7 @@ REQUIRED = {
     "mirror": ["mirror_gate_v", "mirror_gm_bank_us", "mirror_target_ua", "mirror_ratio10_ppm", "mirror_ratio1_ppm",
                "mirror_ibias_ua"],
     "load": ["load_rext_kohm"],
+    "limit": ["limit_threshold_ua", "limit_gate_v"],
     "macro": ["macro_i10_ua", "macro_i1_ua", "macro_res_v", "macro_gate_v"],
 }
 # largest ratio of the OTA's gains above and below the level, for a smooth transfer
@@ -99,6 +100,12 @@ def check_ota(figures):
         raise BenchError(f"ota deck: gains of {upper:.4g} above and {lower:.4g} below the level disagree")
 
 
+def check_supply(figures, vdd, where):
+    """The OTA deck's servo level sits 1 V under the supply, which shows that the deck ran at vdd."""
+    if abs(figures["ota_level_v"] - (vdd - 1)) > 1e-6:
+        raise BenchError(f"ota deck in {where} held its level at {figures['ota_level_v']:g} V, not {vdd - 1:g} V")
+
+
 def check_bias(figures, name, process, temp):
     problems = measure.check_bias_current(figures[f"{name}_ibias_ua"], process, temp)
     if problems:
@@ -149,6 +156,8 @@ def report(blocks, result, figures):
         "load1_v": result["i1_load_v"],
         "rout10_gohm": result["i10_rout"] / 1e9,
         "rout1_gohm": result["i1_rout"] / 1e9,
+        "limit_threshold_ua": figures["limit_threshold_ua"],
+        "limit_ratio": amris_model.threshold_ratio(figures["limit_threshold_ua"], figures["macro_i10_ua"]),
     }
     for output in amris_model.NOMINAL_RATIO:
         for term, value in result[f"{output}_terms_ppm"].items():

@@ -15,8 +15,11 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 
 FIT_DECKS = ["ota", "mirror", "load"]
-# held-out points, between the fit points in both temperature and supply
-HELD_OUT = [(-10.0, 3.0), (90.0, 3.0)]
+# held-out points, at both supply ends and at temperatures between the fit points
+HELD_OUT = [(90.0, 2.7), (90.0, 3.6), (-10.0, 3.6)]
+# The change over supply is read between the two 90 C points, because the fit's error in the offset
+# at 90 C is common to both and cancels there.
+SUPPLY_CHANGE = (90.0, 2.7, 3.6)
 ANALYSIS_TEMP = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 SUPPLY_LINE = re.compile(r"^\.param vdd=\S+$", re.MULTILINE)
 
@@ -78,9 +81,7 @@ def fit_point(base, netlist, vref, process, temp, vdd):
         figures.update(simulate(name, folder, header, netlist, temp))
 
     # the servo level follows the supply, which shows that the edited header was read
-    if abs(figures["ota_level_v"] - (vdd - 1)) > 1e-6:
-        raise bench.BenchError(f"ota deck in {folder.name} held its level at {figures['ota_level_v']:g} V, "
-                               f"not {vdd - 1:g} V")
+    bench.check_supply(figures, vdd, folder.name)
     bench.check_ota(figures)
     for name in ("ota", "mirror"):
         bench.check_bias(figures, name, process, temp)
@@ -110,6 +111,27 @@ def compare(fitted, temp, vdd, figures):
     return lines
 
 
+def worst_errors(compared):
+    """Largest error of each output over the held-out points, in %."""
+    if not compared:
+        raise bench.BenchError("no held-out point was compared")
+    return {output: max(lines[f"{output}_error_pct"] for lines in compared) for output in amris_model.NOMINAL_RATIO}
+
+
+def supply_change(low, high):
+    """Change of each output from the low to the high supply, model and transistors, in ppm of the
+    transistors' output at the low supply, and the error of the model's change in %."""
+    lines = {}
+    for output in amris_model.NOMINAL_RATIO:
+        base = low[f"{output}_ua"]
+        model = (high[f"{output}_model_ua"] - low[f"{output}_model_ua"]) / base
+        transistors = (high[f"{output}_ua"] - base) / base
+        lines[f"predict_{output}_supply_model_ppm"] = model * 1e6
+        lines[f"predict_{output}_supply_ppm"] = transistors * 1e6
+        lines[f"predict_{output}_supply_error_pct"] = abs(model - transistors) * 100
+    return lines
+
+
 def main():
     try:
         base = Path(measure.environment("SIGNOFF_DIR"))
@@ -125,15 +147,20 @@ def main():
         fitted = fit.fit_blocks(points)
 
         # predict at the held-out points and compare with the macro there
-        worst = {output: 0.0 for output in amris_model.NOMINAL_RATIO}
+        compared = {}
         for temp, vdd in HELD_OUT:
             lines = compare(fitted, temp, vdd, macro_point(base, netlist, temp, vdd))
             for name, value in lines.items():
                 print(f"{name}_{point_name(temp, vdd)} = {value:.7g}")
-            for output in worst:
-                worst[output] = max(worst[output], lines[f"{output}_error_pct"])
-        for output, value in worst.items():
+            compared[fit.point_key(temp, vdd)] = lines
+        for output, value in worst_errors(list(compared.values())).items():
             print(f"predict_{output}_error_pct = {value:.7g}")
+
+        # compare the change over supply at one temperature
+        temp, low, high = SUPPLY_CHANGE
+        for name, value in supply_change(compared[fit.point_key(temp, low)],
+                                         compared[fit.point_key(temp, high)]).items():
+            print(f"{name} = {value:.7g}")
     except (bench.BenchError, amris_model.ModelError, fit.FitError, measure.MeasurementError) as error:
         print(f"predict bench failed: {error}")
         return 1

@@ -22,8 +22,9 @@ MISMATCH_SAMPLES = 30
 DRAWS = 5000
 SEED = 1
 # block figures that mismatch moves, drawn together with their measured covariance
-DRAWN = ["ota_offset_uv", "ratio10_ppm", "ratio1_ppm"]
+DRAWN = ["ota_offset_uv", "ratio10_ppm", "ratio1_ppm", "limit_threshold_ua"]
 MODEL_ERROR_PPM = 50
+NOMINAL_REXT = 120e3
 CONFIDENCE = 0.95
 
 
@@ -53,22 +54,26 @@ def command_figures(folder):
     return bench.parse_figures(log.read_text(errors="replace"))
 
 
-def reference_voltage(folder):
-    match = re.search(r"^\.param vref=(\S+)$", (folder / "header.spice").read_text(), re.MULTILINE)
+def header_parameter(folder, name):
+    """A parameter that signoff's header sets for the run."""
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise YieldError(f"no header.spice in {folder}")
+    match = re.search(rf"^\.param {name}=(\S+)$", header.read_text(), re.MULTILINE)
     if not match:
-        raise YieldError(f"{folder / 'header.spice'} sets no vref")
+        raise YieldError(f"{header} sets no {name}")
     return float(match[1])
 
 
-def nominal_blocks(folder):
-    """Block figures of the run without mismatch, as the model takes them."""
+def nominal_run(folder):
+    """Block figures of the run without mismatch, as the model takes them, and the limiter's threshold in uA."""
     figures = {}
     for name in bench.DECKS:
         log = folder / f"{name}.log"
         if not log.is_file():
             raise YieldError(f"no {name}.log in {folder}")
         figures.update(bench.block_figures(name, log.read_text(errors="replace")))
-    return bench.model_inputs(figures, folder, reference_voltage(folder))
+    return bench.model_inputs(figures, folder, header_parameter(folder, "vref")), figures["limit_threshold_ua"]
 
 
 def sample_table(base, corner):
@@ -99,28 +104,37 @@ def draw_blocks(nominal, deviation):
 
 
 def sample_covariance(samples):
-    """Covariance of the drawn figures over the mismatch runs, in uV and ppm."""
+    """Covariance of the drawn figures over the mismatch runs, in uV, ppm and uA."""
     return np.cov(np.array([samples[name] for name in DRAWN]))
 
 
-def draw(nominal, covariance, limits, rng):
-    """Currents of each draw and whether it lies inside each window."""
+def draw(nominal, threshold, covariance, limits, rng):
+    """Currents and limiter threshold of each draw, whether it lies inside each window, and whether the
+    limiter acts while the draw regulates."""
     deviations = rng.multivariate_normal(np.zeros(len(DRAWN)), covariance, size=DRAWS)
     currents = {"i10": np.empty(DRAWS), "i1": np.empty(DRAWS)}
     for k, deviation in enumerate(deviations):
         result = amris_model.predict(draw_blocks(nominal, deviation))
         currents["i10"][k] = result["i10"] * 1e6
         currents["i1"][k] = result["i1"] * 1e6
+    currents["threshold"] = threshold + deviations[:, DRAWN.index("limit_threshold_ua")]
     inside = {output: (currents[output] >= low) & (currents[output] <= high)
               for output, (low, high) in limits.items()}
-    return currents, inside
+    acting = amris_model.limiter_acts(currents["threshold"], currents["i10"])
+    return currents, inside, acting
 
 
-def estimate(nominal, samples, limits, rng):
-    """Share of draws inside both windows, with the draws' currents."""
+def passing(result):
+    """Draws inside both windows with the limiter idle."""
+    return result["inside"]["i10"] & result["inside"]["i1"] & ~result["acting"]
+
+
+def estimate(nominal, threshold, samples, limits, rng):
+    """Currents, windows and limiter of every draw, with the covariance that they were drawn from."""
     covariance = sample_covariance(samples)
-    currents, inside = draw(nominal, covariance, limits, rng)
-    return currents, inside, covariance
+    currents, inside, acting = draw(nominal, threshold, covariance, limits, rng)
+    return {"currents": currents, "inside": inside, "acting": acting, "covariance": covariance, "samples": samples,
+            "threshold": threshold}
 
 
 def model_errors_ppm(samples):
@@ -165,8 +179,10 @@ def closest_draw(results, limits, output):
     """
     low, high = limits[output]
     best = None
-    for corner, (currents, _, _, _) in results.items():
-        for edge, value, distance in (("low", low, currents[output] - low), ("high", high, high - currents[output])):
+    for corner, result in results.items():
+        currents = result["currents"]
+        for edge, value in (("low", low), ("high", high)):
+            distance = np.abs(currents[output] - value)
             index = int(np.argmin(distance))
             if best is None or distance[index] < best[0]:
                 best = (distance[index], float(currents[output][index]), edge, value, corner)
@@ -177,10 +193,24 @@ def closest_sentence(results, limits):
     parts = []
     for output, digits in (("i10", 3), ("i1", 4)):
         current, edge, value, corner = closest_draw(results, limits, output)
-        side = "above" if edge == "low" else "below"
+        side = "above" if current > value else "below"
         parts.append(f"{current:.{digits}f} uA for {output.upper()}, {abs(current - value):.{digits}f} uA {side} "
                      f"the {edge} edge of its window ({value:g} uA), at {corner}")
     return "The draws closest to a window edge are " + ", and ".join(parts) + "."
+
+
+def resistor_sentence(results):
+    """Board resistor of each corner, nominal and at the corner's temperature."""
+    parts = []
+    for corner, result in results.items():
+        nominal, at_temperature = result["rext"], result["r_ext"]
+        if math.isclose(nominal, NOMINAL_REXT, rel_tol=1e-9):
+            where = "the nominal value"
+        else:
+            where = f"{(nominal / NOMINAL_REXT - 1) * 100:+.2g}% from {NOMINAL_REXT / 1e3:g} kOhm"
+        parts.append(f"{nominal / 1e3:g} kOhm at {corner} ({where}, {at_temperature / 1e3:.4g} kOhm at its "
+                     "temperature)")
+    return "The board resistor is not drawn. Each corner uses its own value of rext: " + ", ".join(parts) + "."
 
 
 def report(results, commands, limits):
@@ -193,29 +223,43 @@ def report(results, commands, limits):
         "",
         f"and drew {DRAWS} samples at each corner with numpy's default generator, seed {SEED}.",
         "",
-        f"The {MISMATCH_SAMPLES} fixed-seed mismatch runs of the model bench give the sigma of the OTA offset and of",
-        "both mirror ratios, and their covariance, on the extracted core with the schematic bias. Each draw adds",
-        "one set of deviations to the block figures of the corner's run without mismatch, and the model turns it",
-        "into I10 and I1. A draw passes when both lie inside the windows of rows i10 and i1",
-        f"({limits['i10'][0]:g} uA to {limits['i10'][1]:g} uA and {limits['i1'][0]:g} uA to {limits['i1'][1]:g} uA).",
-        "The board resistor is at the corner's own extreme of its tolerance, so it is not drawn.",
+        f"The {MISMATCH_SAMPLES} fixed-seed mismatch runs of the model bench give the sigma of the OTA offset, of",
+        "both mirror ratios and of the limiter's threshold, and their covariance, on the extracted core with the",
+        "schematic bias and limiter. Each draw adds one set of deviations to the block figures of the corner's run",
+        "without mismatch, and the model turns it into I10 and I1. A draw passes when both lie inside the windows",
+        f"of rows i10 and i1 ({limits['i10'][0]:g} uA to {limits['i10'][1]:g} uA and {limits['i1'][0]:g} uA to "
+        f"{limits['i1'][1]:g} uA) and its limiter threshold lies above its I10.",
+        "The threshold is the I10 at which the limiter's node lim crosses mid-supply with the gate bank forced",
+        "(the limit deck of the model bench). A part whose threshold lies at or below its regulated I10 would have",
+        "the limiter acting while it regulates, and it counts as a failed part.",
         f"The yield is the one-sided {CONFIDENCE * 100:g}% lower bound (Clopper-Pearson) from the share of passing",
         "draws.",
         "",
-        "| Corner | Offset sigma (uV) | I10 ratio sigma (%) | I1 ratio sigma (%) | I10 range of draws (uA) | "
-        "I1 range of draws (uA) | Outside I10 | Outside I1 | Yield |",
-        "|---|---|---|---|---|---|---|---|---|",
+        resistor_sentence(results),
+        "The testbench resistor has a tc1 of -10 ppm/K about 27 C, and the table gives the value that the load",
+        "deck reads at the corner's temperature.",
+        "",
+        "| Corner | Board resistor (kOhm) | Offset sigma (uV) | I10 ratio sigma (%) | I1 ratio sigma (%) | "
+        "I10 range of draws (uA) | I1 range of draws (uA) | Threshold, no mismatch (uA) | Threshold sigma (%) | "
+        "Outside I10 | Outside I1 | Limiter acting | Yield |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for corner, (currents, inside, covariance, _) in results.items():
-        sigma = np.sqrt(np.diag(covariance))
-        both = inside["i10"] & inside["i1"]
+    for corner, result in results.items():
+        currents, inside, acting = result["currents"], result["inside"], result["acting"]
+        sigma = np.sqrt(np.diag(result["covariance"]))
+        passed = passing(result)
         lines.append(
-            f"| {corner} | {sigma[0]:.1f} | {sigma[1] * 1e-4:.3f} | {sigma[2] * 1e-4:.3f} | "
+            f"| {corner} | {result['r_ext'] / 1e3:.4g} | {sigma[0]:.1f} | {sigma[1] * 1e-4:.3f} | "
+            f"{sigma[2] * 1e-4:.3f} | "
             f"{currents['i10'].min():.3f} to {currents['i10'].max():.3f} | "
             f"{currents['i1'].min():.4f} to {currents['i1'].max():.4f} | "
-            f"{both.size - inside['i10'].sum()} | {both.size - inside['i1'].sum()} | "
-            f"{yield_text(int(both.sum()), both.size)} |")
+            f"{result['threshold']:.3f} | {sigma[3] / result['threshold'] * 100:.2f} | "
+            f"{passed.size - inside['i10'].sum()} | {passed.size - inside['i1'].sum()} | {acting.sum()} | "
+            f"{yield_text(int(passed.sum()), passed.size)} |")
+    acting = ", ".join(f"{result['acting'].sum()} at {corner}" for corner, result in results.items())
     lines += [
+        "",
+        f"The limiter would act while the part regulates in {acting}, of {DRAWS} draws at each corner.",
         "",
         closest_sentence(results, limits),
         "",
@@ -229,7 +273,8 @@ def report(results, commands, limits):
         "I10 sigma, transistors (%) | I1 sigma, transistors (%) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for corner, (_, _, _, samples) in results.items():
+    for corner, result in results.items():
+        samples = result["samples"]
         errors = model_errors_ppm(samples)
         spread = {output: np.std(samples[f"{output}_ua"], ddof=1) / np.mean(samples[f"{output}_ua"]) * 100
                   for output in ("i10", "i1")}
@@ -261,11 +306,14 @@ def main(argv=None):
         results = {}
         for corner in CORNERS:
             print(f"drawing {DRAWS} samples at {corner}", flush=True)
-            nominal = nominal_blocks(ROOT / nominal_out / "spec/model" / corner)
+            folder = ROOT / nominal_out / "spec/model" / corner
+            nominal, threshold = nominal_run(folder)
             samples = sample_table(ROOT / samples_out / "spec/model", corner)
-            currents, inside, covariance = estimate(nominal, samples, limits, rng)
-            results[corner] = (currents, inside, covariance, samples)
-            print(f"{corner}: {(inside['i10'] & inside['i1']).sum()} of {DRAWS} inside both windows", flush=True)
+            result = estimate(nominal, threshold, samples, limits, rng)
+            result.update(rext=header_parameter(folder, "rext"), r_ext=nominal["r_ext"])
+            results[corner] = result
+            print(f"{corner}: {passing(result).sum()} of {DRAWS} pass, the limiter acts in "
+                  f"{result['acting'].sum()}", flush=True)
     except (YieldError, bench.BenchError, bench.measure.MeasurementError, amris_model.ModelError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
@@ -275,7 +323,7 @@ def main(argv=None):
     print(f"wrote {path.relative_to(ROOT)}")
 
     # hold the model to the transistors of each mismatch run
-    problems = [problem for corner, result in results.items() for problem in model_error_problems(result[3], corner)]
+    problems = [problem for corner, result in results.items() for problem in model_error_problems(result["samples"], corner)]
     for problem in problems:
         print(f"yield: {problem}", file=sys.stderr)
     return 1 if problems else 0

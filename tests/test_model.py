@@ -194,6 +194,57 @@ def test_settled_ota_reading_passes():
     bench.check_ota(bench.block_figures("ota", (CASES / "ota_good.log").read_text()))
 
 
+@pytest.mark.parametrize("upper, lower", [(1.6e5, 1e5), (1e5, 1.6e5)])
+def test_ota_gains_apart_by_more_than_the_spread_fail(upper, lower):
+    with pytest.raises(bench.BenchError, match="disagree"):
+        bench.check_ota({"ota_gain_upper": upper, "ota_gain_lower": lower})
+
+
+@pytest.mark.parametrize("upper, lower", [(1.4e5, 1e5), (1e5, 1.4e5)])
+def test_ota_gains_within_the_spread_pass(upper, lower):
+    bench.check_ota({"ota_gain_upper": upper, "ota_gain_lower": lower})
+
+
+def test_ota_level_at_another_supply_fails():
+    bench.check_supply({"ota_level_v": 2.3}, 3.3, "fit_27c_3v3")
+    with pytest.raises(bench.BenchError, match="held its level at 2.3 V, not 1.7 V"):
+        bench.check_supply({"ota_level_v": 2.3}, 2.7, "fit_27c_2v7")
+    with pytest.raises(bench.BenchError, match="not 2.6 V"):
+        bench.check_supply({"ota_level_v": 2.3}, 3.6, "fit_27c_3v6")
+
+
+# limiter threshold
+
+def test_good_limit_log_gives_the_threshold():
+    figures = bench.block_figures("limit", (CASES / "limit_good.log").read_text())
+    assert figures["limit_threshold_ua"] == pytest.approx(11.85002)
+    assert figures["limit_gate_v"] == pytest.approx(1.521883)
+
+
+def test_limit_deck_without_a_crossing_fails():
+    with pytest.raises(bench.BenchError, match="limit deck failed"):
+        bench.block_figures("limit", (CASES / "limit_nocross.log").read_text())
+
+
+def test_limit_log_without_its_threshold_fails():
+    text = (CASES / "limit_good.log").read_text().replace("limit_threshold_ua = 1.1850020000e+01\n", "")
+    with pytest.raises(bench.BenchError, match="printed no limit_threshold_ua"):
+        bench.block_figures("limit", text)
+
+
+@pytest.mark.parametrize("threshold, current, ratio", [(12.0, 10.0, 1.2), (10.0, 12.0, 10 / 12)])
+def test_threshold_ratio_in_both_orders(threshold, current, ratio):
+    assert amris_model.threshold_ratio(threshold, current) == pytest.approx(ratio)
+
+
+# error of the model against the transistors
+
+@pytest.mark.parametrize("model, transistors, error", [
+    (9.99, 10.0, 0.1), (10.01, 10.0, 0.1), (8.0, 10.0, 20.0), (10.0, 8.0, 25.0), (12.0, 10.0, 20.0)])
+def test_error_is_absolute_and_relative_to_the_transistors(model, transistors, error):
+    assert amris_model.error_pct(model, transistors) == pytest.approx(error)
+
+
 # mapping of deck figures into the model's units
 
 MAPPING = CASES / "mapping"
@@ -359,6 +410,87 @@ def test_point_deck_sets_the_temperature_first():
     assert ".control\noption temp=-40\nset wr_singlescale" in text
 
 
+def lines_with(i10_error, i1_error):
+    return {"i10_error_pct": i10_error, "i1_error_pct": i1_error}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_is_the_largest_of_each_output(order):
+    compared = [lines_with(0.002, 0.009), lines_with(0.007, 0.001), lines_with(0.0, 0.0)][::order]
+    assert predict.worst_errors(compared) == {"i10": 0.007, "i1": 0.009}
+
+
+def test_worst_error_without_a_point_fails():
+    with pytest.raises(bench.BenchError, match="no held-out point"):
+        predict.worst_errors([])
+
+
+def fitted_known():
+    return fit.fit_blocks({point: blocks_at_point(*point) for point in fit.FIT_POINTS})
+
+
+@pytest.mark.parametrize("factor", [1 + 1e-3, 1 - 1e-3])
+def test_compare_reads_each_output_against_its_own_transistors(factor):
+    temp, vdd = predict.HELD_OUT[0]
+    direct = amris_model.predict(blocks_at_point(temp, vdd))
+    figures = {"macro_i10_ua": direct["i10"] * 1e6 * factor, "macro_i1_ua": direct["i1"] * 1e6 * factor ** 3,
+               "macro_res_v": 1.2}
+    lines = predict.compare(fitted_known(), temp, vdd, figures)
+    assert lines["i10_model_ua"] == pytest.approx(direct["i10"] * 1e6, rel=1e-7)
+    assert lines["i10_ua"] == figures["macro_i10_ua"]
+    for output, transistors in (("i10", figures["macro_i10_ua"]), ("i1", figures["macro_i1_ua"])):
+        expected = abs(lines[f"{output}_model_ua"] / transistors - 1) * 100
+        assert lines[f"{output}_error_pct"] == pytest.approx(expected, rel=1e-9)
+    assert lines["i10_error_pct"] == pytest.approx(abs(1 / factor - 1) * 100, rel=1e-4)
+    assert lines["i1_error_pct"] == pytest.approx(abs(1 / factor ** 3 - 1) * 100, rel=1e-4)
+
+
+def test_held_out_points_reach_both_supply_ends_outside_the_fit():
+    supplies = {vdd for _, vdd in predict.HELD_OUT}
+    assert {2.7, 3.6} <= supplies
+    fit_temperatures = {temp for temp, _ in fit.FIT_POINTS}
+    assert all(temp not in fit_temperatures for temp, _ in predict.HELD_OUT)
+    temp, low, high = predict.SUPPLY_CHANGE
+    assert (temp, low) in predict.HELD_OUT and (temp, high) in predict.HELD_OUT
+
+
+def held_out_lines(fitted, temp, vdd):
+    """Lines of compare() with the transistors given by blocks_at_point, which the fit follows exactly."""
+    direct = amris_model.predict(blocks_at_point(temp, vdd))
+    figures = {"macro_i10_ua": direct["i10"] * 1e6, "macro_i1_ua": direct["i1"] * 1e6, "macro_res_v": 1.2}
+    return predict.compare(fitted, temp, vdd, figures)
+
+
+def test_supply_change_of_a_full_fit_agrees():
+    fitted = fitted_known()
+    temp, low, high = predict.SUPPLY_CHANGE
+    lines = predict.supply_change(held_out_lines(fitted, temp, low), held_out_lines(fitted, temp, high))
+    for output in ("i10", "i1"):
+        # 150 uV/V of offset over 0.9 V is 112.5 ppm of 1.2 V
+        assert lines[f"predict_{output}_supply_ppm"] == pytest.approx(112.5, rel=0.02)
+        assert lines[f"predict_{output}_supply_error_pct"] < 1e-5
+
+
+def test_supply_change_of_a_fit_without_supply_terms_fails():
+    flat = {point: blocks_at_point(point[0], fit.VNOM) for point in fit.FIT_POINTS}
+    fitted = fit.fit_blocks(flat)
+    temp, low, high = predict.SUPPLY_CHANGE
+    lines = predict.supply_change(held_out_lines(fitted, temp, low), held_out_lines(fitted, temp, high))
+    for output in ("i10", "i1"):
+        assert lines[f"predict_{output}_supply_model_ppm"] == pytest.approx(0.0, abs=1e-6)
+        assert lines[f"predict_{output}_supply_error_pct"] == pytest.approx(0.01125, rel=0.02)
+
+
+@pytest.mark.parametrize("model_ua, error", [(10.0012, 0.0), (10.0, 0.012), (10.0024, 0.012)])
+def test_supply_change_error_is_absolute(model_ua, error):
+    low = {"i10_ua": 10.0, "i10_model_ua": 10.0, "i1_ua": 1.0, "i1_model_ua": 1.0}
+    high = {"i10_ua": 10.0012, "i10_model_ua": model_ua, "i1_ua": 1.0, "i1_model_ua": 1.0}
+    lines = predict.supply_change(low, high)
+    assert lines["predict_i10_supply_ppm"] == pytest.approx(120.0)
+    assert lines["predict_i10_supply_error_pct"] == pytest.approx(error, abs=1e-9)
+    assert lines["predict_i1_supply_error_pct"] == 0
+
+
 def test_log_at_another_temperature_fails():
     log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
     predict.check_temperature("ota", log, 27)
@@ -375,6 +507,7 @@ SLIPS = [
     ("model_draw_scale", "test_yield.py", "one_sigma_window_of_the_offset"),
     ("model_no_offset", "test_model.py", "test_predict_terms_have_known_values or mapped_blocks"),
     ("model_fit_no_temperature", "test_model.py", "fit_recovers or board_resistor or between_the_fit_points"),
+    ("model_fit_no_supply", "test_model.py", "fit_recovers or supply_change_of_a_full_fit"),
 ]
 
 
