@@ -125,6 +125,160 @@ The limiter costs the outputs nothing in regulation. The dc bench (``make bench 
 
 I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). Mismatch does not bring the limiter in either. At slow_cold, where the threshold is lowest, the dc bench's 30 mismatch samples with the limiter (``signoff sim signoff/amris.toml dc --corner slow_cold --samples 30``) give a sigma of 0.272% for I10 and 0.358% for I1, the figures of the macro without it in the Results section of the Amris README. At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp, 4.9 us after a late reference and 3.0 us with the reference up before the supply, against 2.6 us, 4.9 us and 3.2 us without. The limiter lowers the start-up peak of I10 from 20.5 uA to 18.4 uA, and from 22.9 uA to 20.8 uA with the reference up first.
 
+Model and yield
+---------------
+
+The model (``model/amris_model.py``) turns block figures into I10 and I1. The OTA's offset and the gate-bank level that its finite gain needs move the resistor voltage, the loop gain leaves 1/(1 + T) of that error, and each output mirror scales the reference current by its ratio and loses what its output resistance passes between the resistor voltage and the column load. The model bench (``signoff sim signoff/amris.toml model --corner CORNER``) runs one block deck for each group of figures and the whole macro at the corner, feeds the figures to the model and prints each term in ppm of the ideal output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figures
+   * - ``model/ota.spice``
+     - OTA offset and gain, read with a servo that holds the output 1 V under the supply
+   * - ``model/mirror.spice``
+     - Gate-bank level and transconductance at the target current, both mirror ratios, the output characteristics
+   * - ``model/load.spice``
+     - Board resistor at temperature, load lines of both column mirrors
+   * - ``model/limit.spice``
+     - Limiter threshold, the I10 at which node ``lim`` crosses mid-supply
+   * - ``model/macro.spice``
+     - I10, I1, resistor voltage and gate level of the whole macro after a 10 us supply ramp
+
+The macro deck caps its time step at 0.1 us. Only the last 10 us of the 200 us run are read, and a 20 ns step gives the same seven digits in four times the time (the failure note "Model macro deck on a coarse time step"). The model bench takes 22 s at typical, 37 s at slow_cold and 20 s at fast_hot (wall time of ``signoff sim`` with one job on the shared machine).
+
+Limiter threshold
+~~~~~~~~~~~~~~~~~
+
+The limit deck places the bias block, the core and ``amris_limit`` with the gate bank driven by a source and every drain held at vref, as in the mirror deck. It lowers the gate bank from 0.7 V under the supply in 4 mV steps until ``lim`` passes mid-supply, then steps 50 uV across 5 mV either side of that crossing and reads I10 where ``lim`` crosses. The deck uses only the limiter's ports (vdda, vssa, gate and vbn) and the node name ``lim``, so it serves any limiter built on them. A deck in which ``lim`` never crosses prints no threshold and fails the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold (uA)
+     - Over regulated I10
+     - Shorted bench, I10 shorted over regulated
+   * - typical
+     - 15.513
+     - 1.551
+     - 1.583
+   * - slow_cold
+     - 11.850
+     - 1.187
+     - 1.201
+   * - fast_hot
+     - 22.143
+     - 2.209
+     - 2.257
+
+The thresholds come from ``signoff sim signoff/amris.toml model --corner CORNER --samples 0`` and the last column from the shorted bench in the limiter's section above. The shorted pin holds the outputs 1% to 2% above the deck's threshold. There ``lim`` settles within 0.3 V of vdda, where the follower carries the OTA's pull-down, and not at mid-supply.
+
+Fit over temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The predict bench (``signoff sim signoff/amris.toml predict --corner typical``) runs the OTA, mirror and load decks at five fit points: -40 C, 27 C and 125 C at 3.3 V, and 2.7 V and 3.6 V at 27 C. It fits every figure as a quadratic in temperature and in supply, without a cross term, and compares the model from the fit with the macro at three held-out points. Two of them sit at 90 C at both supply ends and the third at -10 C and 3.6 V. The change of each output from 2.7 V to 3.6 V at 90 C is compared as well, because the fit's error in the offset at 90 C cancels in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held-out point
+     - I10 error (ppm)
+     - I1 error (ppm)
+   * - 90 C, 2.7 V
+     - 31.0
+     - 31.3
+   * - 90 C, 3.6 V
+     - 23.5
+     - 22.8
+   * - -10 C, 3.6 V
+     - 2.3
+     - 2.3
+   * - Change from 2.7 V to 3.6 V at 90 C
+     - 7.5 (117.4 predicted, 124.9 simulated)
+     - 8.6 (117.3 predicted, 125.9 simulated)
+
+Rows predict_i10 and predict_i1 hold the largest error to 100 ppm, and rows predict_i10_supply and predict_i1_supply hold the error of the change to 30 ppm. The bench takes 71 s at typical, and 79 s at slow_cold, where no row runs it. With the fit's supply terms removed (``tests/faults/model_fit_no_supply.patch`` in a copy, same command), the change is missed by 125 ppm and 126 ppm, and the largest errors read 100.7 ppm and 101.1 ppm, so only the rows on the change catch that fault with a margin.
+
+Which check covers each term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A row sees a term only where the term is larger than the row's limit. The sizes below are the terms of I10 in the model bench's runs without mismatch (typical, slow_cold and fast_hot). The pytest cases in ``tests/test_model.py`` hold every term to a known value, whatever its size, and the offset, gain, ratio and output-resistance terms to their sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Size in I10 (ppm)
+     - Rows and faults
+     - Other checks
+   * - Offset
+     - 98, -12.8, 220
+     - model_i10_close and model_i1_close (20 ppm) at typical and fast_hot, model_i10_offset with fault model_no_offset
+     - pytest, planted slips model_offset_sign and model_no_offset, the 50 ppm check of ``make yield``
+   * - Gain
+     - -0.31, -0.64, 2.0
+     - None, the term is under every row's limit
+     - pytest only
+   * - Loop gain
+     - -0.0001, 0.00001, -0.003
+     - None
+     - pytest only
+   * - Mirror ratios
+     - 0 without mismatch
+     - None
+     - pytest, and the 50 ppm check of ``make yield`` on each of the 30 mismatch runs, where the ratios move by tenths of a percent
+   * - Output resistance
+     - -3.0, -25.3, -0.63
+     - model_i10_close at slow_cold only, with 5 ppm to spare
+     - pytest
+   * - Fit in temperature
+     - Largest fit error 31 at the held-out points
+     - predict_i10 and predict_i1 with fault predict_no_temperature
+     - planted slip model_fit_no_temperature
+   * - Fit in supply
+     - I10 changes by 125 from 2.7 V to 3.6 V at 90 C
+     - predict_i10_supply and predict_i1_supply with fault predict_no_supply
+     - planted slip model_fit_no_supply
+   * - Limiter threshold
+     - Threshold at 1.19 to 2.21 times I10
+     - None
+     - pytest cases of known answer for the share of draws with the limiter acting, and a limit log without a crossing
+
+Yield
+~~~~~
+
+``make yield`` runs the model bench at the three corners without mismatch and with 30 fixed-seed mismatch samples, takes the covariance of the OTA offset, both mirror ratios and the limiter's threshold over the samples, and draws 5000 parts at each corner around the run without mismatch. A part fails when I10 or I1 leaves its window, or when its threshold lies at or below its I10, where the limiter would act while the part regulates. The board resistor is not drawn. Typical uses 120 kOhm, slow_cold 120.12 kOhm and fast_hot 119.88 kOhm, the end of the resistor's 0.1% tolerance that moves the currents toward each corner's own extreme, and the testbench's tc1 of -10 ppm/K takes them to 120.2 kOhm at -40 C and 119.76 kOhm at 125 C. The record ``runs/yield.md`` lists the commands, the sigmas, the number of parts outside each window and with the limiter acting, and the yield as a 95% lower bound.
+
+``make yield`` (run as ``model/yield_estimate.py --jobs 2``, which ran the two ``signoff sim`` commands listed in the record in 22 min) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold sigma (% of its mean)
+     - Parts outside a window
+     - Parts with the limiter acting
+     - Yield, 95% lower bound
+   * - typical
+     - 4.99
+     - 0
+     - 0
+     - 99.94%
+   * - slow_cold
+     - 6.10
+     - 0
+     - 20
+     - 99.41%
+   * - fast_hot
+     - 3.71
+     - 0
+     - 0
+     - 99.94%
+
+At slow_cold every failed part fails on the limiter alone. Its threshold sits at 1.187 times I10 with a sigma of 6.1% of its mean, about 2.6 sigma above I10, so 0.4% of the parts would be limited while they regulate. The limiter's threshold has to move further from I10 at slow_cold or lose spread before that corner's yield reaches the others.
+
 On-chip resistor variant
 ------------------------
 

@@ -109,8 +109,7 @@ def sample_covariance(samples):
 
 
 def draw(nominal, threshold, covariance, limits, rng):
-    """Currents and limiter threshold of each draw, whether it lies inside each window, and whether the
-    limiter acts while the draw regulates."""
+    """Currents and threshold of each draw, whether it lies inside each window, and whether its limiter acts."""
     deviations = rng.multivariate_normal(np.zeros(len(DRAWN)), covariance, size=DRAWS)
     currents = {"i10": np.empty(DRAWS), "i1": np.empty(DRAWS)}
     for k, deviation in enumerate(deviations):
@@ -217,7 +216,7 @@ def report(results, commands, limits):
     lines = [
         "# Yield",
         "",
-        "Written by `make yield`, which ran",
+        "Written by `model/yield_estimate.py` (`make yield`), which ran",
         "",
         *[f"- `{command}`" for command in commands],
         "",
