@@ -45,63 +45,120 @@ With the rext pin shorted to vssa the feedback input sits at ground, so the OTA 
    * - vbn
      - NMOS bias line of ``amris_bias``
 
-A replica of a quarter of one output unit (eight 3 um / 7 um devices in series, the unit's own width at four times its length) drains into two NMOS diodes. A third NMOS device takes half of that current into a PMOS mirror, which sources it onto node ``lim``. Against it, ten vbn units in series sink a tenth of the bias current. In regulation the sink is the stronger, so ``lim`` sits 50 mV to 80 mV above vssa. The NMOS follower (drain on vdda, gate on ``lim``, source on the gate bank) then sees a Vgs of -1.5 V at slow_cold to -2.6 V at fast_hot and adds no current to the gate bank. Once the outputs pass the threshold, the mirror wins, ``lim`` swings to within 0.16 V to 0.27 V of vdda, and the follower sources the OTA's pull-down current into the gate bank until the outputs hold. These levels are read from the shorted bench's waveforms (``shorted_late.txt``) at the three corners. A 0.5 pF cap_cmim on ``lim`` makes it the dominant pole of the limiter loop.
+A replica of a quarter of one output unit (eight 3 um / 7 um devices in series, the unit's own width at four times its length) drains into two NMOS diodes. A third NMOS device takes half of that current into a PMOS mirror, which sources it onto node ``lim``. Against it, ten vbn-length units in series sink a tenth of the bias current, less 3%. In regulation the sink is the stronger, and an NMOS clamp from vdda (gate on vdda, source on ``lim``) supplies the difference, about 0.04 uA, so ``lim`` sits one Vgs under vdda (1.04 V to 1.09 V). The NMOS follower (drain on vdda, gate on ``lim``, source on the gate bank) then sees a Vgs of -0.1 V to 0.1 V, far under its threshold of about 1 V with body effect, and adds no current to the gate bank. Once the outputs pass the threshold, the mirror wins, ``lim`` rises by 0.8 V to 0.94 V to within 0.15 V to 0.26 V of vdda, and the follower sources the OTA's pull-down current into the gate bank until the outputs hold. A 0.2 pF cap_cmim behind about 1 MOhm of rhigh on ``lim`` makes ``lim`` the dominant pole of the limiter loop, and the resistor's zero offsets the pole that the follower's source and the gate bank's 6 pF form. These levels are read from design decks of the macro at the three corners, built from the shorted bench's netlist with a 1 Ohm short across the pin.
 
-The replica does not drive ``lim`` directly. The follower's source sits about 2 V above the substrate, so its Vgs is about 1 V, and ``lim`` must rise to within 0.2 V of vdda, where a replica drain would leave the unit's saturation. The NMOS diode holds the replica's drain at 0.4 V to 0.7 V in both states, and the PMOS output stays in saturation up to 0.15 V under vdda because it runs in weak inversion. The failure notes "Limiter replica in triode", "Limiter narrow replica" and "Limiter ringing" give the measurements behind these choices.
+The replica does not drive ``lim`` directly. The follower's source sits about 2 V above the substrate, so its Vgs is about 1 V, and ``lim`` must rise to within 0.2 V of vdda, where a replica drain would leave the unit's saturation. The NMOS diode holds the replica's drain at 0.4 V to 0.7 V in both states, and the PMOS output stays in saturation up to 0.15 V under vdda because it runs in weak inversion. The failure notes "Limiter replica in triode", "Limiter narrow replica", "Limiter ringing", "Limiter creep on partial shorts" and "Limiter with a current output" give the measurements behind these choices.
 
-The limiter is placed beside the bias block, outside the drawn core. The core's layout, extraction and centroids stay as they were signed off, and the core gains only the port ``gate``, whose Metal4 track now runs to the left edge with a label (``signoff extract signoff/amris_core.toml amris_core`` matches the schematic). The threshold tolerates an error of several percent, so the replica needs no place in the array's common centroid, and the sink takes its bias from ``vbn`` next to it. Until the bias block is drawn, the limiter is simulated on its schematic, and the wire that joins it to the core's gate track is not in any extraction.
+The limiter is placed beside the bias block, outside the drawn core. The core's layout, extraction and centroids stay as they were signed off, and the core gains only the port ``gate``, whose Metal4 track runs to the left edge with a label. Until the bias block is drawn, the limiter is simulated on its schematic, and the wire that joins it to the core's gate track is not in any extraction. Its devices, not yet drawn, cover about 850 um2, mostly the replica (168 um2), the sink (155 um2), the rhigh resistor (185 um2) and the capacitor (132 um2).
 
 Threshold
 ~~~~~~~~~
 
-The threshold is the output current at which the halved replica current equals the sink, so it follows the bias current. The shorted bench (``make bench BENCH=shorted CORNER=typical``) closes a 1 Ohm switch across the pin 60 us after power-up, once the macro regulates, and then powers the macro up into the closed switch. Each ratio is the larger of the two runs over the first run's regulated current, and the settling is the time after the short, or after the end of the supply ramp, until I10 stays within 1% of its final value. Every run below held the outputs at 1.55 to 1.57 times their values per uA of bias current. Over the corners the bias current spreads from 0.775 uA to 1.442 uA (``make bench BENCH=bias`` at slow_cold and fast_hot, and the loop bench's operating point at typical), and the shorted bench reads:
+The threshold is the output current at which the halved replica current equals the sink, so it follows the bias current, which spreads from 0.775 uA at slow_cold to 1.442 uA at fast_hot (1.86:1). Both margins of the threshold must be at least 4.5 sigma of its sampled spread: above the regulated outputs at slow_cold, so that mismatch never brings the limiter into a regulating part, and under 2.5 times them at fast_hot. With S the largest relative sigma that the design allows, the rows hold, over 30 mismatch samples, the sigma over the mean to at most S at slow_cold and fast_hot, the mean to at least 1 / (1 - 4.5 S) at slow_cold and the mean to at most 2.5 / (1 + 4.5 S) at fast_hot.
+
+A threshold that follows the bias current fits this window only if the window is at least as wide as the corner spread, 2.5 (1 - 4.5 S) / (1 + 4.5 S) >= 1.88 (the ratio of the shorted bench's figures at fast_hot and slow_cold), so S is at most 0.031, and at that value the threshold must be centred to within 0.2%. The design takes S = 0.025, which gives the window 1.127 to 2.247 and leaves 3% on each side for centring. The sink runs 3% under a tenth of the bias current to centre it.
+
+The sampled spread of today's threshold is far above S, and the limiter cannot bring it down by itself. With every limiter device simulated without mismatch, 28 samples at slow_cold still gave a sigma of 4.2%, and with the vbn branch of the bias block also without mismatch, 19 samples gave 3.5%. The bias core's own current mismatch therefore exceeds S before the limiter adds its weak-inversion mirrors, so the first route (a bias-derived sink with strong-inversion mirrors of more area) cannot meet the rows. The failure note "Limiter threshold spread set by the bias block" gives these runs.
+
+The second route takes the threshold from vref over an on-chip rppd resistor, compared with the voltage that a replica's current drops across it. Its spread is that of rppd over the corners and temperature, about +-12% (1.27:1), which allows S up to about 0.07. At 1.6 times the replica's regulated current the resistor is vref / (1.6 x 0.125 uA) = 6 MOhm for a quarter-unit replica, about 23000 squares or 0.010 mm2 at 0.5 um width with its spacing, and 3 MOhm (0.005 mm2) for a half-unit replica, which costs 0.125 uA more supply current. Against the core's 0.022 mm2 that is 24% to 47% more area. The route needs vref at the limiter, which the macro does not bring to it today, and a comparator loop whose stability with the resistor's distributed capacitance to the substrate is still to be shown. It is not built in this revision.
+
+The sampled bench (``benches/shortsample.spice``) powers the macro up over 10 us, averages I10 and I1 from 16 us to 20 us, closes a 1 Ohm switch across the pin at 20 us, and averages them again from 34 us to 38 us. It prints both ratios, shorted over regulated. The runs were ``signoff sim signoff/amris.toml shortsample --corner CORNER --samples 30 -j 2`` at each corner, and each takes about 11 s a sample at slow_cold (2 min 46 s on two threads for the 30).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bias current (uA)
+     - Nominal I10 ratio
+     - Mean of 30
+     - Sigma / mean
+     - Lowest, highest
+     - Margin above 1 (sigma)
+     - Margin under 2.5 (sigma)
+   * - typical
+     - 1.537
+     - 1.573
+     - 4.81%
+     - 1.409, 1.750
+     - 7.6
+     - 12.2
+   * - slow_cold
+     - 1.165
+     - 1.200
+     - 5.96%
+     - 1.045, 1.369
+     - 2.8
+     - 18.2
+   * - fast_hot
+     - 2.190
+     - 2.228
+     - 3.63%
+     - 2.049, 2.412
+     - 15.2
+     - 3.4
+
+For I1 the same runs give means of 1.574, 1.204 and 2.229, with a sigma over mean of 4.84%, 5.98% and 3.66% (typical, slow_cold, fast_hot), so its margins are 2.8 sigma at slow_cold and 3.3 sigma at fast_hot. The nominal ratios come from the shorted bench. The sampled means sit 1.7% to 3% above them, which the upward skew of weak-inversion currents would explain; this was not traced further. The mean rows (``short_i10_low``, ``short_i1_low``, ``short_i10_high``, ``short_i1_high``) are met. The sigma rows (``short_i10_sigma_cold``, ``short_i10_sigma_hot`` and their I1 rows) are missed by a factor of 1.5 to 2.4, and both margins stay under the 4.5 sigma that the rows stand for.
+
+With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.toml shorted --corner CORNER --samples 0``) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - I10 and I1 shorted over regulated
      - Settling after the short (us)
      - Settling after a power-up into the short (us)
      - Peak I10 after the short over regulated
    * - typical
-     - 1.012
-     - 1.583
-     - 9.1
-     - 9.9
-     - 5.3
-   * - slow_cold
-     - 0.775
-     - 1.201
-     - 10.3
-     - 9.9
-     - 4.2
-   * - fast_hot
-     - 1.442
-     - 2.257
-     - 7.7
-     - 6.3
-     - 6.9
-   * - fs_cold (crossing)
-     - 0.866
-     - 1.341
-     - 7.5
-     - 8.1
-     - 4.5
-   * - ff_hot_low (crossing)
-     - 1.44
-     - 2.255
+     - 1.537
      - 7.4
-     - 6.5
-     - 6.2
+     - 8.9
+     - 3.6
+   * - slow_cold
+     - 1.165
+     - 10.1
+     - 11.0
+     - 2.9
+   * - fast_hot
+     - 2.190
+     - 5.2
+     - 5.5
+     - 4.4
 
-The first three rows come from ``make bench BENCH=shorted`` at each corner, the crossings from ``signoff sim benches/crossings.toml shorted --corner ff_hot_low,fs_cold --samples 0``, and the crossings' bias currents from ``runs/crossings.md``. The ratios are the same for I10 and I1 to four digits, and the short after regulation and the power-up into the short end at the same value. The peak comes about 4 us after the short, while ``lim`` slews up, and it does not enter the rows. The rows ``shorted_i10`` and ``shorted_i1`` hold the ratio to 2.5 and ``shorted_settle`` the settling to 20 us at every corner. The slow_cold threshold of 1.20 leaves the sink 20% above the halved replica current in regulation, and the lowest bias current sets that margin, so a sink scaled up for slow_cold would take fast_hot over 2.5.
+Partial shorts
+~~~~~~~~~~~~~~
+
+A pin resistance between 1 Ohm and the threshold resistance R_th = 120 kOhm / ratio is the common failure of a cracked or contaminated board resistor. Near the threshold the halved replica exceeds the sink by only a few nA, so the limiter's speed is set by the swing of ``lim`` and the capacitance that it charges. The clamp cuts the swing from about 2.4 V to 0.9 V, and the rhigh zero lets the capacitor shrink from 0.5 pF to 0.2 pF without ringing (failure note "Limiter creep on partial shorts"). The table gives the pin stepped from 120 kOhm to 1 Ohm, 0.5 R_th and 0.9 R_th 20 us after power-up, with R_th taken from the shorted bench's ratio at each corner (78.1 kOhm at typical, 103.1 kOhm at slow_cold, 54.7 kOhm at fast_hot). Settling is the time after the step until I10 stays within 1% of its final value, and the peak is given over the regulated I10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pin after the step
+     - Settling (us)
+     - Time above 2.5 times (us)
+     - Peak I10 over regulated
+   * - typical
+     - 1 Ohm, 39.1 kOhm, 70.3 kOhm
+     - 7.5, 7.2, 23.3
+     - 1.4, 1.9, 0
+     - 3.55, 2.91, 1.75
+   * - slow_cold
+     - 1 Ohm, 51.6 kOhm, 92.8 kOhm
+     - 10.1, 9.0, 32.8
+     - 0.6, 0, 0
+     - 2.84, 2.28, 1.32
+   * - fast_hot
+     - 1 Ohm, 27.4 kOhm, 49.3 kOhm
+     - 5.2, 5.5, 13.1
+     - 1.8, 2.2, 0
+     - 4.40, 3.79, 2.43
+
+Every case settles within 50 us and spends at most 2.2 us above 2.5 times the regulated I10. After the peak, I10 dips once by 2% to 5% and then overshoots by at most 0.4% before it settles. The loop does not ring. The slowest case, 0.9 R_th at slow_cold, misses the 20 us target, because the replica then exceeds the sink by about 0.007 uA. With the previous limiter the same step at typical (68.2 kOhm, 0.9 of its R_th) had not moved I10 55 us after it. These figures come from design decks of the macro, built from the shorted bench's netlist with the pin stepped by a switch in parallel with the board resistor. They are not rows of this configuration.
 
 In regulation
 ~~~~~~~~~~~~~
 
-The limiter costs the outputs nothing in regulation. The dc bench (``make bench BENCH=dc``) gives, on the macro as it was before the limiter and with the limiter:
+The limiter costs the outputs nothing in regulation. The dc bench gives, on the macro as it was before the limiter (``make bench BENCH=dc`` on that revision) and with this limiter (``signoff sim signoff/amris.toml dc --corner CORNER --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -111,19 +168,45 @@ The limiter costs the outputs nothing in regulation. The dc bench (``make bench 
      - I1 without / with (uA)
      - Quiescent current without / with (uA)
    * - typical
-     - 10.00095 / 10.00095
-     - 1.000095 / 1.000095
-     - 22.246 / 22.502
+     - 10.00095 / 10.001
+     - 1.000095 / 1.00009
+     - 22.246 / 22.535
    * - slow_cold
-     - 9.982935 / 9.982935
-     - 0.9982955 / 0.9982955
-     - 19.354 / 19.609
+     - 9.982935 / 9.98293
+     - 0.9982955 / 0.998296
+     - 19.354 / 19.619
    * - fast_hot
-     - 10.02205 / 10.02205
-     - 1.002205 / 1.002205
-     - 27.491 / 27.749
+     - 10.02205 / 10.0221
+     - 1.002205 / 1.00221
+     - 27.491 / 27.825
 
-I10 and I1 agree to the seven digits that the bench's averages print, and the limiter adds 0.26 uA of supply current at each corner (the replica and the two mirror branches). Mismatch does not bring the limiter in either. At slow_cold, where the threshold is lowest, the dc bench's 30 mismatch samples with the limiter (``signoff sim signoff/amris.toml dc --corner slow_cold --samples 30``) give a sigma of 0.272% for I10 and 0.358% for I1, the figures of the macro without it in the Results section of the Amris README. At typical the loop bench gives 76.7 deg of phase margin and 18.8 dB of gain margin with the limiter, against 77.4 deg and 18.4 dB without. The crossover falls from 159 kHz to 156 kHz, as the replica's gates and the follower's source load the gate bank. The startup bench at typical settles 2.4 us after the ramp, 4.9 us after a late reference and 3.0 us with the reference up before the supply, against 2.6 us, 4.9 us and 3.2 us without. The limiter lowers the start-up peak of I10 from 20.5 uA to 18.4 uA, and from 22.9 uA to 20.8 uA with the reference up first.
+I10 and I1 agree to the six digits that the bench prints, so the change is under 0.001%. The limiter adds 0.29 uA of supply current at typical, 0.27 uA at slow_cold and 0.33 uA at fast_hot (the replica, the two mirror branches and the clamp). The loop bench gives 76.7 deg and 18.8 dB at typical, 80.1 deg and 19.3 dB at slow_cold, and 71.8 deg and 18.4 dB at fast_hot, the figures of the previous limiter, with crossovers of 156 kHz, 137 kHz and 174 kHz. The startup bench settles 2.4 us, 3.1 us and 2.1 us after the ramp (typical, slow_cold, fast_hot), 5.0 us, 5.1 us and 4.7 us after a late reference, and 3.0 us, 3.1 us and 2.4 us with the reference up before the supply. Its peak of I10 is 18.4 uA, 15.5 uA and 17.1 uA, and 20.8 uA, 15.5 uA and 23.8 uA with the reference up first. The slowramp bench settles at once at every corner. Every start-up, slowramp, loop, dc and shorted row is met at the three corners in these runs. The dc bench's 30 mismatch samples with this limiter were not run.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each limiter row that is met has a planted fault, a patch under ``tests/faults/``. The figures below come from ``signoff sim`` of the row's bench on a copy of the project with the patch applied:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - One unit left out of the sink stack, the threshold a ninth higher
+     - ``limit_sink_nine.patch``
+     - ``short_i10_high`` and ``short_i1_high`` (sampled means 2.461 and 2.461 at fast_hot, 54 s for the 30 samples on two threads)
+   * - Sink units drawn 3 um wide, the threshold a quarter lower
+     - ``limit_sink_narrow.patch``
+     - ``short_i10_low`` and ``short_i1_low`` (sampled means 0.923 and 0.926 at slow_cold, 151 s for the 30 samples on two threads)
+   * - Compensation capacitor left out
+     - ``limit_no_cap.patch``
+     - ``shorted_settle`` (99.8 us, 99.4 us and 99.2 us at typical, slow_cold and fast_hot)
+   * - Sink on vbnc in place of vbn
+     - ``limit_sink_vbnc.patch``
+     - ``shorted_i10`` and ``shorted_i1`` (5.70 at fast_hot)
+
+The faults on the slow_cold means run 30 samples at slow_cold, about 5 minutes of CPU each, so they carry ``release = true`` and run only with ``signoff run --release``. The sigma rows are missed by the design itself, so no fault can show them catching a change until the threshold's own spread is under S.
 
 On-chip resistor variant
 ------------------------
