@@ -180,7 +180,7 @@ The limiter costs the outputs nothing in regulation. The dc bench gives, on the 
      - 1.002205 / 1.00221
      - 27.491 / 27.825
 
-I10 and I1 agree to the six digits that the bench prints, so the change is under 0.001%. The limiter adds 0.29 uA of supply current at typical, 0.27 uA at slow_cold and 0.33 uA at fast_hot (the replica, the two mirror branches and the clamp). The loop bench gives 76.7 deg and 18.8 dB at typical, 80.1 deg and 19.3 dB at slow_cold, and 71.8 deg and 18.4 dB at fast_hot, the figures of the previous limiter, with crossovers of 156 kHz, 137 kHz and 174 kHz. The startup bench settles 2.4 us, 3.1 us and 2.1 us after the ramp (typical, slow_cold, fast_hot), 5.0 us, 5.1 us and 4.7 us after a late reference, and 3.0 us, 3.1 us and 2.4 us with the reference up before the supply. Its peak of I10 is 18.4 uA, 15.5 uA and 17.1 uA, and 20.8 uA, 15.5 uA and 23.8 uA with the reference up first. The slowramp bench settles at once at every corner. Every start-up, slowramp, loop, dc and shorted row is met at the three corners in these runs. The dc bench's 30 mismatch samples with this limiter were not run.
+I10 and I1 agree to the six digits that the bench prints, so the change is under 0.001%. The limiter adds 0.29 uA of supply current at typical, 0.27 uA at slow_cold and 0.33 uA at fast_hot (the replica, the two mirror branches and the clamp). The loop bench gives 76.7 deg and 18.8 dB at typical, 80.1 deg and 19.3 dB at slow_cold, and 71.8 deg and 18.4 dB at fast_hot, the figures of the previous limiter, with crossovers of 156 kHz, 137 kHz and 174 kHz. The startup bench settles 2.4 us, 3.1 us and 2.1 us after the ramp (typical, slow_cold, fast_hot), 5.0 us, 5.1 us and 4.7 us after a late reference, and 3.0 us, 3.1 us and 2.4 us with the reference up before the supply. Its peak of I10 is 18.4 uA, 15.5 uA and 17.1 uA, and 20.8 uA, 15.5 uA and 23.8 uA with the reference up first. The slowramp bench settles at once at every corner. Every start-up, slowramp, loop, dc and shorted row is met at the three corners in these runs. Mismatch does not bring the limiter in either. The dc bench's 30 samples at slow_cold (``signoff sim signoff/amris.toml dc --corner slow_cold --samples 30 -j 2``), where the threshold is lowest, give a sigma of 0.272% for I10 and 0.358% for I1, the figures of the macro without the limiter in the Results section of the Amris README, and the lowest sampled threshold (1.045 at slow_cold) stays above the regulated outputs.
 
 Planted faults
 ~~~~~~~~~~~~~~
