@@ -24,13 +24,18 @@ Vm1 i1 0 {vref}
 .option reltol=1e-5 vntol=1e-9
 
 .control
-* lower the gate bank from regulation until lim passes mid-supply
-* The sweep runs downward so that the first crossing is the one nearest regulation.
+* lower the gate bank from regulation until lim passes halfway from its held level to vdda
+* The sweep runs downward so that the first crossing is the one nearest regulation. lim is held
+* about 1 V under vdda until the replica wins, so mid-supply would never be crossed.
 op
 let high = v(vdda) - 0.7
 let low = v(vdda) - 1.9
 dc vgate $&high $&low -4m
-let excess = v(xlim.lim) - v(vdda) / 2
+let lim = v(xlim.lim)
+let supply = v(vdda)
+let level = (lim[0] + supply[0]) / 2
+set level = "$&level"
+let excess = v(xlim.lim) - $level
 meas dc vcoarse find v(bank) when excess=0
 
 * find the crossing finely, then I10 there
@@ -38,7 +43,7 @@ meas dc vcoarse find v(bank) when excess=0
 let high = vcoarse + 5m
 let low = vcoarse - 5m
 dc vgate $&high $&low -50u
-let excess = v(xlim.lim) - v(vdda) / 2
+let excess = v(xlim.lim) - $level
 let i10 = i(vm10) * 1e6
 meas dc gate find v(bank) when excess=0
 meas dc threshold find i10 when excess=0

@@ -228,7 +228,7 @@ def report(results, commands, limits):
         "without mismatch, and the model turns it into I10 and I1. A draw passes when both lie inside the windows",
         f"of rows i10 and i1 ({limits['i10'][0]:g} uA to {limits['i10'][1]:g} uA and {limits['i1'][0]:g} uA to "
         f"{limits['i1'][1]:g} uA) and its limiter threshold lies above its I10.",
-        "The threshold is the I10 at which the limiter's node lim crosses mid-supply with the gate bank forced",
+        "The threshold is the I10 at which the limiter's node lim leaves its held level, halfway to vdda, with the gate bank forced",
         "(the limit deck of the model bench). A part whose threshold lies at or below its regulated I10 would have",
         "the limiter acting while it regulates, and it counts as a failed part.",
         f"The yield is the one-sided {CONFIDENCE * 100:g}% lower bound (Clopper-Pearson) from the share of passing",
