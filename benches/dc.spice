@@ -23,7 +23,7 @@ Xcolumn1 column1 0 env_column1
 .option method=gear reltol=1e-4
 .control
 save vdda rext i(vsupply) i(vm10) i(vm1) i(vmr)
-tran 100n 200u
+tran 50n 200u
 
 * average the last 10 us
 meas tran i10 avg i(vm10) from=190u to=200u

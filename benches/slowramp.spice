@@ -23,7 +23,7 @@ Xcolumn1 column1 0 env_column1
 set wr_singlescale
 set wr_vecnames
 save i(vm10)
-tran 5u 10.06m
+tran 1u 10.06m
 wrdata startup_slow.txt i(vm10)
 .endc
 .end

@@ -31,20 +31,20 @@ set wr_vecnames
 save i(vm10)
 
 * ramp together
-tran 100n 80u
+tran 50n 80u
 wrdata startup_ramp.txt i(vm10)
 
 * late reference
 alterparam late=1
 reset
-tran 100n 100u
+tran 50n 100u
 wrdata startup_late.txt i(vm10)
 
 * reference up before the supply
 alterparam late=0
 alterparam early=1
 reset
-tran 100n 80u
+tran 50n 80u
 wrdata startup_early.txt i(vm10)
 .endc
 .end

@@ -23,7 +23,7 @@ save i(vm10) i(vm1) v(rext) v(xdut.gate)
 * Only the settled end is read, so a 0.1 us step serves. A 20 ns step gives the same seven
 * digits in four times the time, and 0.5 us stops on the time step in the supply ramp of
 * some mismatch samples at slow_cold.
-tran 0.1u 200u
+tran 50n 200u
 
 * average the last 10 us
 meas tran i10 avg i(vm10) from=190u to=200u
