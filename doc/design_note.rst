@@ -124,8 +124,10 @@ With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.tom
      - 5.5
      - 4.4
 
-Partial shorts
-~~~~~~~~~~~~~~
+These runs used the shorted bench as it was before its partial shorts, on a forced 20 ns step. The bench today takes steps of up to 0.2 us and reads settling times within 0.1 us of these (subsection "Partial shorts" below).
+
+Speed
+~~~~~
 
 A pin resistance between 1 Ohm and the threshold resistance R_th = 120 kOhm / ratio is the common failure of a cracked or contaminated board resistor. Near the threshold the halved replica exceeds the sink by only a few nA, so the limiter's speed is set by the swing of ``lim`` and the capacitance that it charges. The clamp cuts the swing from about 2.4 V to 0.9 V, and the rhigh zero lets the capacitor shrink from 0.5 pF to 0.2 pF without ringing (failure note "Limiter creep on partial shorts"). The table gives the pin stepped from 120 kOhm to 1 Ohm, 0.5 R_th and 0.9 R_th 20 us after power-up, with R_th taken from the shorted bench's ratio at each corner (78.1 kOhm at typical, 103.1 kOhm at slow_cold, 54.7 kOhm at fast_hot). Settling is the time after the step until I10 stays within 1% of its final value, and the peak is given over the regulated I10.
 
@@ -211,7 +213,7 @@ The faults on the slow_cold means run 30 samples at slow_cold, about 5 minutes o
 Partial shorts
 ~~~~~~~~~~~~~~
 
-A cracked or contaminated board resistor leaves the pin at some resistance between 1 Ohm and the board value. Above the threshold resistance R_th, the board resistor over the I10 ratio that the limiter holds with the pin shorted, the loop regulates I10 to vref over the pin. Under R_th the limiter must take over. R_th follows the threshold, so it moves with the corner (75.79 kOhm at typical, 100.00 kOhm at slow_cold and 53.12 kOhm at fast_hot), and a fixed test resistance misses the slowest case, which lies just under it.
+A cracked or contaminated board resistor leaves the pin at some resistance between 1 Ohm and the board value. Above the threshold resistance R_th, the board resistor over the I10 ratio that the limiter holds with the pin shorted, the loop regulates I10 to vref over the pin. Under R_th the limiter must take over. R_th follows the threshold, so it moves with the corner (78.10 kOhm at typical, 103.12 kOhm at slow_cold and 54.74 kOhm at fast_hot), and a fixed test resistance misses the slowest case, which lies just under it.
 
 After its two 1 Ohm runs, the shorted bench takes R_th from the I10 ratio of the short in regulation and powers the macro up twice more. 30 us after power-up it closes a switch that puts a resistor in parallel with the board resistor, computed in the same ngspice run so that the pin steps to 0.5 R_th and to 0.9 R_th. Each case runs for 100 us after the step. The bench prints these figures beside those of the 1 Ohm runs:
 
@@ -237,7 +239,7 @@ After its two 1 Ohm runs, the shorted bench takes R_th from the I10 ratio of the
 
 Note that the last 10 us are taken as the final value only if I10 moves by less than 0.1% and ``lim`` by less than 2 mV between the last two 10 us stretches, and if I10 ends within 1% of that mean. Just under R_th, I10 can sit flat at the loop's value for more than 100 us while ``lim`` creeps up toward the level at which the follower turns on (the failure note "Shorted bench read a creeping limiter as settled"). A case that fails the test reads the whole window, 100 us, as its settling time. Both rows apply at every corner. The 1 Ohm settling needs no row of its own, because row ``shorted_settle`` holds it to 20 us. The bench steps only where the case lies 0.1% or more under the board resistor, because a parallel resistor cannot raise the pin.
 
-With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --samples 0`` at each corner reads:
+With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --corner CORNER --samples 0`` reads:
 
 .. list-table::
    :header-rows: 1
@@ -248,22 +250,22 @@ With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --sample
      - Above 2.5x at 1 Ohm / 0.5 R_th / 0.9 R_th (us)
      - Settling after a short / a power-up into it (us)
    * - typical
-     - 75.79
-     - 18.0 / not settled in 100
-     - 4.7 / 11.3 / 0.0
-     - 9.0 / 10.0
+     - 78.10
+     - 7.4 / 23.2
+     - 1.3 / 1.9 / 0.0
+     - 7.5 / 9.0
    * - slow_cold
-     - 100.00
-     - 21.0 / not settled in 100
-     - 3.8 / 0.0 / 0.0
-     - 10.5 / 11.2
+     - 103.12
+     - 9.1 / 32.8
+     - 0.7 / 0.0 / 0.0
+     - 10.1 / 11.0
    * - fast_hot
-     - 53.12
-     - 13.6 / not settled in 100
-     - 5.3 / 9.7 / 72.8
-     - 7.5 / 6.4
+     - 54.74
+     - 5.6 / 13.0
+     - 1.8 / 2.2 / 0.0
+     - 5.2 / 5.6
 
-Row ``shorted_partial_settle`` misses at every corner and row ``shorted_above`` at typical and fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The limiter's drive is small just under R_th, and the failure note "Limiter creep on partial shorts" gives the cause. The bench now holds a largest step of 0.2 us in its 1 Ohm runs and 0.5 us in the partial shorts in place of a forced 20 ns, and runs in 31.6 s at slow_cold against 85.7 s before. The 1 Ohm settling times in the table above therefore differ from those under "Threshold" by up to 1.4 us (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner slow_cold --samples 0`` reads 100 us for ``settle_partial_us`` and 98.6 us for ``above_us``, where the unpatched limiter meets ``shorted_above`` with 3.8 us.
+Both rows are met at every corner, with 17 us of margin on settling (0.9 R_th at slow_cold) and 7.8 us on the time above 2.5x (0.5 R_th at fast_hot). With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The bench holds a largest step of 0.2 us in its 1 Ohm runs and 0.5 us in the partial shorts in place of a forced 20 ns, and runs in 34 s at slow_cold against 85.7 s before (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``, 4 pF in place of 0.2 pF). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner typical --samples 0`` reads 100 us for ``settle_partial_us`` and 22.1 us for ``above_us``, and both rows miss.
 
 You can sweep the pin with ``make pins``, which runs the shorted bench at typical, slow_cold and fast_hot with its two cases set to 10 kOhm to 120 kOhm and to 0.5, 0.8, 0.9, 0.95 and 1.05 R_th, with a 400 us window, and writes ``runs/pins.md``. Each cell below gives the final I10 over the regulated I10 and the settling time after the step. The 1 Ohm row is the bench's short in regulation. At 120 kOhm the pin stays on the board resistor at typical and fast_hot, where the board resistor lies within 0.1% of it.
 
@@ -275,71 +277,71 @@ You can sweep the pin with ``make pins``, which runs the shorted bench at typica
      - slow_cold
      - fast_hot
    * - 1 Ohm
-     - 1.583, 9.0 us
-     - 1.201, 10.5 us
-     - 2.257, 7.5 us
+     - 1.536, 7.5 us
+     - 1.165, 10.1 us
+     - 2.190, 5.2 us
    * - 10 kOhm
-     - 1.583, 8.3 us
-     - 1.201, 8.9 us
-     - 2.257, 7.3 us
+     - 1.536, 7.0 us
+     - 1.165, 9.6 us
+     - 2.190, 4.8 us
    * - 20 kOhm
-     - 1.583, 11.1 us
-     - 1.201, 11.3 us
-     - 2.257, 10.6 us
+     - 1.536, 6.4 us
+     - 1.165, 9.0 us
+     - 2.190, 5.1 us
    * - 30 kOhm
-     - 1.583, 13.7 us
-     - 1.201, 13.8 us
-     - 2.257, 16.3 us
+     - 1.536, 6.9 us
+     - 1.165, 8.2 us
+     - 2.190, 5.9 us
    * - 40 kOhm
-     - 1.583, 19.7 us
-     - 1.201, 16.3 us
-     - 2.256, 32.5 us
+     - 1.536, 7.5 us
+     - 1.165, 8.6 us
+     - 2.189, 7.5 us
    * - 50 kOhm
-     - 1.583, 29.6 us
-     - 1.201, 21.0 us
-     - 2.251, 132.2 us
+     - 1.536, 8.8 us
+     - 1.165, 9.1 us
+     - 2.185, 14.6 us
    * - 60 kOhm
-     - 1.583, 58.3 us
-     - 1.201, 29.6 us
+     - 1.536, 10.4 us
+     - 1.165, 9.9 us
      - 1.997, 1.5 us
    * - 70 kOhm
-     - 1.581, 159.7 us
-     - 1.201, 41.8 us
+     - 1.534, 22.5 us
+     - 1.165, 11.8 us
      - 1.712, 0.7 us
    * - 80 kOhm
      - 1.500, 1.0 us
-     - 1.201, 72.6 us
+     - 1.165, 14.4 us
      - 1.498, 1.2 us
    * - 100 kOhm
      - 1.200, 1.1 us
-     - 1.201, not settled in 400 us
+     - 1.164, 90.4 us
      - 1.199, 1.5 us
    * - 120 kOhm
      - 1.000, 0.0 us
      - 1.000, 0.0 us
      - 1.000, 0.0 us
    * - 0.5 R_th
-     - 1.583, 18.0 us
-     - 1.201, 21.0 us
-     - 2.257, 13.6 us
+     - 1.536, 7.4 us
+     - 1.165, 9.1 us
+     - 2.190, 5.6 us
    * - 0.8 R_th
-     - 1.583, 61.2 us
-     - 1.201, 72.6 us
-     - 2.255, 41.7 us
+     - 1.536, 12.1 us
+     - 1.165, 16.4 us
+     - 2.188, 7.3 us
    * - 0.9 R_th
-     - 1.581, 125.7 us
-     - 1.201, 154.3 us
-     - 2.253, 84.4 us
+     - 1.534, 23.2 us
+     - 1.164, 32.8 us
+     - 2.186, 13.0 us
    * - 0.95 R_th
-     - 1.580, 224.4 us
-     - 1.200, 289.9 us
-     - 2.250, 149.1 us
+     - 1.532, 40.5 us
+     - 1.164, 60.5 us
+     - 2.183, 21.6 us
    * - 1.05 R_th
-     - 1.508, 1.0 us
-     - 1.144, 0.9 us
-     - 2.148, 1.8 us
+     - 1.463, 1.0 us
+     - 1.109, 0.8 us
+     - 2.085, 1.7 us
 
-Above R_th the loop regulates and settles within 2 us, and at 1.05 R_th I10 stays at the loop's value. Under R_th every case ends at the limited value, but the settling grows as the pin nears R_th: a pin at exactly R_th at slow_cold (100 kOhm) has not settled after 400 us. The cases outside the two rows' bounds are listed at the end of ``runs/pins.md``.
+Above R_th the loop regulates and settles within 2 us. Under R_th every case ends at the limited value, but the settling grows as the pin nears R_th. The longest settling is 90.4 us at 100 kOhm at slow_cold (0.97 R_th), and 0.95 R_th there takes 60.5 us, both above the 50 us of the rows, which hold 0.5 R_th and 0.9 R_th. The longest time above 2.5x is 5.0 us (0.8 R_th at fast_hot). The table comes from ``make pins`` with ``JOBS=3``, run on the limiter with its clamp and zero. The cases outside the two rows' bounds are listed at the end of ``runs/pins.md``.
 
 Model and yield
 ---------------
@@ -358,16 +360,16 @@ The model (``model/amris_model.py``) turns block figures into I10 and I1. The OT
    * - ``model/load.spice``
      - Board resistor at temperature, load lines of both column mirrors
    * - ``model/limit.spice``
-     - Limiter threshold, the I10 at which node ``lim`` crosses mid-supply
+     - Limiter threshold, the I10 at which node ``lim`` leaves its held level
    * - ``model/macro.spice``
      - I10, I1, resistor voltage and gate level of the whole macro after a 10 us supply ramp
 
-The macro deck caps its time step at 0.1 us. Only the last 10 us of the 200 us run are read, and a 20 ns step gives the same seven digits in four times the time (the failure note "Model macro deck on a coarse time step"). The model bench takes 22 s at typical, 37 s at slow_cold and 20 s at fast_hot (wall time of ``signoff sim`` with one job on the shared machine).
+The macro deck caps its time step at 50 ns. Only the last 10 us of the 200 us run are read. A 0.1 us cap gave the same seven digits and stopped on the time step in a few slow_cold samples with the clamped limiter (the failure notes "Model macro deck on a coarse time step" and "Supply ramp stopped on the time step with longer steps"), and a 20 ns step takes about four times as long.
 
 Limiter threshold
 ~~~~~~~~~~~~~~~~~
 
-The limit deck places the bias block, the core and ``amris_limit`` with the gate bank driven by a source and every drain held at vref, as in the mirror deck. It lowers the gate bank from 0.7 V under the supply in 4 mV steps until ``lim`` passes mid-supply, then steps 50 uV across 5 mV either side of that crossing and reads I10 where ``lim`` crosses. The deck uses only the limiter's ports (vdda, vssa, gate and vbn) and the node name ``lim``, so it serves any limiter built on them. A deck in which ``lim`` never crosses prints no threshold and fails the model bench.
+The limit deck places the bias block, the core and ``amris_limit`` with the gate bank driven by a source and every drain held at vref, as in the mirror deck. It lowers the gate bank from 0.7 V under the supply in 4 mV steps until ``lim`` passes halfway between its level at the first step and vdda, then steps 50 uV across 5 mV either side of that crossing and reads I10 where ``lim`` crosses. The limiter's clamp holds ``lim`` about 1 V under vdda until the replica wins, so ``lim`` never reaches mid-supply, and a deck that looked for mid-supply found no crossing on the clamped limiter and failed the model bench at every corner (``model/yield_estimate.py --jobs 5``). The deck uses only the limiter's ports (vdda, vssa, gate and vbn) and the node name ``lim``, so it serves any limiter built on them. A deck in which ``lim`` never crosses prints no threshold and fails the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -377,19 +379,19 @@ The limit deck places the bias block, the core and ``amris_limit`` with the gate
      - Over regulated I10
      - Shorted bench, I10 shorted over regulated
    * - typical
-     - 15.513
-     - 1.551
-     - 1.583
+     - 15.173
+     - 1.517
+     - 1.537
    * - slow_cold
-     - 11.850
-     - 1.187
-     - 1.201
+     - 11.557
+     - 1.158
+     - 1.165
    * - fast_hot
-     - 22.143
-     - 2.209
-     - 2.257
+     - 21.733
+     - 2.169
+     - 2.190
 
-The thresholds come from ``signoff sim signoff/amris.toml model --corner CORNER --samples 0`` and the last column from the shorted bench in the limiter's section above. The shorted pin holds the outputs 1% to 2% above the deck's threshold. There ``lim`` settles within 0.3 V of vdda, where the follower carries the OTA's pull-down, and not at mid-supply.
+The thresholds come from the model bench without mismatch that ``make yield`` runs (``signoff sim signoff/amris.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 6``) and the last column from the shorted bench in the limiter's section above. The shorted pin holds the outputs 0.6% to 1.3% above the deck's threshold. There ``lim`` settles within 0.3 V of vdda, where the follower carries the OTA's pull-down, and not halfway.
 
 Fit over temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -467,7 +469,7 @@ Yield
 
 ``make yield`` runs the model bench at the three corners without mismatch and with 30 fixed-seed mismatch samples, takes the covariance of the OTA offset, both mirror ratios and the limiter's threshold over the samples, and draws 5000 parts at each corner around the run without mismatch. A part fails when I10 or I1 leaves its window, or when its threshold lies at or below its I10, where the limiter would act while the part regulates. The board resistor is not drawn. Typical uses 120 kOhm, slow_cold 120.12 kOhm and fast_hot 119.88 kOhm, the end of the resistor's 0.1% tolerance that moves the currents toward each corner's own extreme, and the testbench's tc1 of -10 ppm/K takes them to 120.2 kOhm at -40 C and 119.76 kOhm at 125 C. The record ``runs/yield.md`` lists the commands, the sigmas, the number of parts outside each window and with the limiter acting, and the yield as a 95% lower bound.
 
-``make yield`` (run as ``model/yield_estimate.py --jobs 2``, which ran the two ``signoff sim`` commands listed in the record in 22 min) gives:
+``make yield`` (run as ``model/yield_estimate.py --jobs 6``, which ran the two ``signoff sim`` commands listed in the record in 11 min, on the limiter with its clamp and zero) gives:
 
 .. list-table::
    :header-rows: 1
@@ -478,22 +480,22 @@ Yield
      - Parts with the limiter acting
      - Yield, 95% lower bound
    * - typical
-     - 4.99
+     - 5.03
      - 0
      - 0
      - 99.94%
    * - slow_cold
-     - 6.10
+     - 6.16
      - 0
-     - 20
-     - 99.41%
+     - 64
+     - 98.42%
    * - fast_hot
-     - 3.71
+     - 3.73
      - 0
      - 0
      - 99.94%
 
-At slow_cold every failed part fails on the limiter alone. Its threshold sits at 1.187 times I10 with a sigma of 6.1% of its mean, about 2.6 sigma above I10, so 0.4% of the parts would be limited while they regulate. The limiter's threshold has to move further from I10 at slow_cold or lose spread before that corner's yield reaches the others.
+At slow_cold every failed part fails on the limiter alone. Its threshold sits at 1.158 times I10 with a sigma of 6.2% of its mean, about 2.4 sigma above I10, so 1.3% of the parts would be limited while they regulate. Before the sink was narrowed by 3% to centre the threshold between its two bounds, the same estimate counted 20 such parts (threshold 1.187 times I10). The limiter's threshold has to move further from I10 at slow_cold or lose spread before that corner's yield reaches the others.
 
 On-chip resistor variant
 ------------------------

@@ -42,21 +42,27 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | Settling after a 10 ms supply ramp (us) | at most 20 | 0 | 0 | 0 | schematic |
 | I10 at the end of a 10 ms supply ramp (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.015 | 0.014 | extracted core, schematic bias |
-| I10 and I1 with the pin shorted by 1 Ohm, over their regulated values | at most 2.5 | 1.58 | 1.20 | 2.26 | schematic |
-| Settling with the pin shorted (us) | at most 20 | 9.9 | 10.3 | 7.7 | schematic |
+| I10 and I1 with the pin shorted by 1 Ohm, over their regulated values | at most 2.5 | 1.54 | 1.16 | 2.19 | schematic |
+| Settling with the pin shorted (us) | at most 20 | 9.0 | 11.0 | 5.6 | schematic |
+| Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 23.2 | 32.8 | 13.0 | schematic |
+| Time above 2.5 times the regulated I10 after a 1 Ohm, 0.5 R_th or 0.9 R_th short, the longest (us) | at most 10 | 1.9 | 0.7 | 2.2 | schematic |
+| Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.573 | 1.200 | 2.228 | schematic; typical from the same bench outside the rows |
+| Threshold sigma over mean, 30 samples, I10 (%) | at most 2.5, pending | 4.81 | 5.96 | 3.63 | as above |
+| Threshold sigma over mean, 30 samples, I1 (%) | at most 2.5, pending | 4.84 | 5.98 | 3.66 | as above |
 | Quiescent current, outputs excluded (uA) | at most 50 | 22.5 | | | schematic |
 | I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | extracted core, schematic bias |
 | Model I10 against the transistors (%) | at most 0.3 | 0.000022 | 0.000004 | 0.000031 | model and extracted core |
 | Model I1 against the transistors (%) | at most 0.3 | 0.000003 | 0.000003 | 0.000020 | model and extracted core |
 | The same two model rows, held tighter (%) | at most 0.002 | as above | as above | as above | model and extracted core |
-| Fitted model against the transistors at -10 C and 90 C, 3.0 V, I10 and I1 (%) | at most 0.01 | 0.0027 | | | model fit and extracted core |
+| Fitted model against the transistors at 90 C at 2.7 V and 3.6 V and at -10 C at 3.6 V, I10 and I1 (%) | at most 0.01 | 0.0031 | | | model fit and extracted core |
+| Fitted model's change from 2.7 V to 3.6 V at 90 C against the transistors' (% of the output) | at most 0.003 | 0.00075 (I10), 0.00086 (I1) | | | model fit and extracted core |
 | OTA DC gain (dB) | at least 63.5 | 105.3 | 105.7 | 84.2 | OTA schematic |
 | OTA cascode gm over pair gm | at least 3 | 5.6 | 5.9 | 5.5 | OTA schematic |
 | OTA output range above the gate-bank level (V) | at least 0.3 | 0.51 | 0.68 | 0.36 | OTA schematic |
 
 The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre (`make layout` fails above 0.05 um); `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
 
-The yield estimate from 5000 draws of the measured offset and ratio sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS: every row at every corner and the seventeen planted faults, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature terms, and the limiter's sink on the wrong bias line. The shorted-pin limiter is built, and `signoff/pending`, which `make test` prints, is empty.
+The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows, but at slow_cold 64 of the 5000 parts would have the limiter acting while they regulate, so the yield is at least 98.42% there and at least 99.94% at typical and fast_hot. `signoff run signoff/amris.toml` ends in SIGNOFF OPEN: every row at every corner is met except the four sampled rows on the limiter threshold's sigma, which stand in `signoff/pending` (printed by `make test`) because the threshold follows the bias current and its sampled sigma is 3.6% to 6.0% against the 2.5% that the rows allow. Twenty-two planted faults run with it, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, the limiter's sink on the wrong bias line and a limiter capacitor twenty times too large, which the partial-short rows catch. Two more, on the sampled threshold at slow_cold, run only with `--release`.
 
 ### On-chip resistor variant
 

@@ -56,26 +56,29 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | I10 at the end of each start-up run | 10 us ramp, reference up first, late reference, 10 ms ramp | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 (max p) | uA | extracted core, schematic bias | S, C |
 | Lowest regulating supply, falling | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
 | Lowest regulating supply, rising | as above, on a staircase rising from 1.8 V, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
-| I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.20 | 1.58 | 2.26 | 2.5 (p) | | schematic | S, C |
-| Settling with rext shorted | to 1%, the longer of the two runs | 6.2 | 9.9 | 12.7 | 20 (p) | us | schematic | S, C |
-| Peak I10 after the short, over its regulated value | corners only | 4.15 | 5.32 | 6.86 | | | schematic | S |
-| I10 with rext shorted to vssa | 1 Ohm, corners only | 12.0 | 15.8 | 22.6 | | uA | schematic | P |
-| I1 with rext shorted to vssa | 1 Ohm, corners only | 1.20 | 1.58 | 2.26 | | uA | schematic | P |
-| Supply current with rext shorted | both outputs included, corners only | 36.0 | 47.4 | 67.7 | | uA | schematic | P |
+| I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.16 | 1.54 | 2.19 | 2.5 (p) | | schematic | S, X |
+| Settling with rext shorted | to 1%, the longer of the two runs | 5.3 | 9.0 | 11.4 | 20 (p) | us | schematic | S, X |
+| Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 9.2 | 23.2 | 32.8 | 50 (p) | us | schematic | S, X |
+| Time above 2.5 times the regulated I10 | after a 1 Ohm short or a step to 0.5 R_th or 0.9 R_th, the longest | 0.7 | 1.9 | 2.2 | 10 (p) | us | schematic | S, X |
+| Threshold spread, sigma over mean of the shorted ratio | 30 samples at each corner | 3.63 | 4.81 | 5.96 | 2.5 at slow_cold and fast_hot (p), not met | % | schematic | S |
+| Peak I10 after the short, over its regulated value | corners only | 2.84 | 3.55 | 4.40 | | | schematic | S |
+| I10 with rext shorted to vssa | 1 Ohm, corners only | 11.6 | 15.4 | 22.0 | | uA | schematic | P |
+| I1 with rext shorted to vssa | 1 Ohm, corners only | 1.16 | 1.54 | 2.20 | | uA | schematic | P |
+| Supply current with rext shorted | both outputs included, corners only | 35.2 | 46.4 | 66.3 | | uA | schematic | P |
 | I10 with rext open | 1e12 Ohm, corners only | | | 0.0006 | | uA | extracted core, schematic bias | P |
 | Supply current with rext open | both outputs included, corners only | 8.3 | 10.7 | 15.3 | | uA | extracted core, schematic bias | P |
 | I10 with no reference | vref at 0 V, corners only | 1.00 | 2.74 | 3.79 | | uA | extracted core, schematic bias | P |
 | I1 with no reference | vref at 0 V, corners only | 0.100 | 0.274 | 0.379 | | uA | extracted core, schematic bias | P |
 | Model I10 against the transistors | absolute error, three corners | 0.000004 | 0.000022 | 0.000031 | 0.3, and 0.002 (p) | % | model, extracted core, schematic bias | S, Y |
 | Model I1 against the transistors | absolute error, three corners | 0.000003 | 0.000003 | 0.000020 | 0.3 (p), and 0.002 (p) | % | model, extracted core, schematic bias | S, Y |
-| Fitted model I10 against the transistors | largest error at -10 C and 90 C, 3.0 V, typical only | | 0.0027 | | 0.01 (p) | % | model fit, extracted core, schematic bias | S |
+| Fitted model I10 against the transistors | largest error at 90 C at 2.7 V and 3.6 V and at -10 C at 3.6 V, typical only | | 0.0031 | | 0.01 (p) | % | model fit, extracted core, schematic bias | S |
 | Fitted model I1 against the transistors | as above | | 0.0027 | | 0.01 (p) | % | model fit, extracted core, schematic bias | S |
 | Core area | 151.60 um by 144.90 um | | 21967 | | | um2 | layout | L |
 | OTA DC gain | output at the gate-bank level | 82.5 | 105.3 | 107.9 | 63.5 min (p) | dB | OTA schematic | S, C |
 | OTA cascode gm over pair gm | | 5.38 | 5.64 | 6.07 | 3 min (p) | | OTA schematic | S, C |
 | OTA output range above the gate bank | | 0.36 | 0.51 | 0.68 | 0.3 min (p) | V | OTA schematic | S, C |
 
-With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.2 to 2.3 times their values instead of 5 to 9 times. The limiter's threshold follows the bias current, which sets that spread. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
+With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.16 to 2.19 times their values instead of 5 to 9 times. The limiter's threshold follows the bias current, which sets that spread. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
 
 The largest start-up peak of I10 comes with the reference up before the supply ramps, 23.7 uA at fast_hot (run S), 2.4 times the final value. The lowest regulating supply is the same on the falling and the rising staircase at every crossing (run C). At ff_passives_wcs it is the bench's bottom step of 1.8 V, so that figure is an upper bound.
 
@@ -87,6 +90,7 @@ The largest start-up peak of I10 comes with the reference up before the supply r
 | C | `make crossings` | `runs/crossings.md` |
 | M | `make mismatch` | `runs/mismatch.md` |
 | P | `make pins` | `runs/pins.md` |
+| X | `signoff sim benches/crossings.toml shorted --corner` with the ten crossings of `runs/crossings.md` `--samples 0 -j 3`, made after the limiter's clamp and zero, whose shorted rows in `runs/crossings.md` predate them | `build/dev/x_shorted`, not committed |
 | Y | `make yield`, which also runs the model bench without mismatch at the three corners | `runs/yield.md` |
 | D | `make plots` | the plots below, and `build/plots/` |
 | L | `make layout`, and the area row of `signoff run signoff/amris_core.toml` | `build/gds/amris_core.gds` |
@@ -103,7 +107,7 @@ The model in `model/amris_model.py` predicts I10 and I1 at one supply, temperatu
 | `model/mirror.spice` | Gate-bank level V_gate and transconductance g_bank at which the reference delivers vref / R_ext, both mirror ratios with every drain at vref, and the output characteristics of I10 and I1 |
 | `model/load.spice` | Board resistor R_ext at temperature, and the load lines of both column mirrors |
 | `model/macro.spice` | The whole macro, as the dc bench runs it, for comparison |
-| `model/predict.py` | Bench `predict`: the OTA, mirror and load decks at five fit points of the corner's process, and the macro at two held-out points |
+| `model/predict.py` | Bench `predict`: the OTA, mirror and load decks at five fit points of the corner's process, and the macro at three held-out points |
 
 The model then evaluates
 
@@ -118,7 +122,7 @@ To predict between simulated points, `model/fit.py` gives every block figure X a
 
 - X(T, V) = X_0 + a_1 (T - 27 C) + a_2 (T - 27 C)^2 + b_1 (V - 3.3 V) + b_2 (V - 3.3 V)^2
 
-with the five coefficients set by the block decks at -40 C, 27 C and 125 C at 3.3 V and at 2.7 V and 3.6 V at 27 C. X stands for R_ext, V_os, V_gate0, V_gate, g_bank, both mirror ratios, each point of both output characteristics and load lines, and A_ota in dB. The predict bench runs the decks at these points, with the temperature set by `option temp` in each deck's control block and the supply in a copy of signoff's header, and compares the model from the fit with the macro at -10 C and 90 C, both at 3.0 V. The fit has no term in both T and V, and it is weakest near 90 C, where the OTA offset climbs faster than the quadratic.
+with the five coefficients set by the block decks at -40 C, 27 C and 125 C at 3.3 V and at 2.7 V and 3.6 V at 27 C. X stands for R_ext, V_os, V_gate0, V_gate, g_bank, both mirror ratios, each point of both output characteristics and load lines, and A_ota in dB. The predict bench runs the decks at these points, with the temperature set by `option temp` in each deck's control block and the supply in a copy of signoff's header, and compares the model from the fit with the macro at 90 C at 2.7 V and at 3.6 V and at -10 C at 3.6 V, and the change of each output from 2.7 V to 3.6 V at 90 C. The fit has no term in both T and V, and it is weakest near 90 C, where the OTA offset climbs faster than the quadratic.
 
 The model bench prints each term apart, in ppm of the ideal output M_nominal vref / R_ext. The table below comes from the runs without mismatch of run Y.
 
@@ -214,7 +218,8 @@ I10 over temperature at typical process and 3.3 V with code 60 held, the code th
 
 ## Limitations
 
-- With the resistor pin shorted, I10 and I1 peak at 4 to 7 times their values for a few microseconds while the limiter's node slews, before they settle at the ratios above. No row holds that peak.
+- With the resistor pin shorted, I10 and I1 peak at 2.8 to 4.4 times their values for a few microseconds while the limiter's node slews, before they settle at the ratios above. No row holds that peak, and the time above 2.5 times is at most 2.2 us.
+- The limiter's threshold has a sampled sigma of 3.6% to 6.0%, above the 2.5% that its rows allow, so about 2.8 sigma separate it from regulation at slow_cold and 3.4 sigma from 2.5 times at fast_hot. `runs/yield.md` counts the parts whose limiter would act while they regulate.
 - The bias block and the limiter are simulated on their schematics in every run, and the wire from the limiter to the core's gate port is not extracted.
 - The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
 - The crossings, mismatch at typical and fast_hot, pin, yield and plot runs are make targets outside CI, and their records are committed under `runs/` and `doc/`.
