@@ -57,10 +57,10 @@ set wr_vecnames
 save i(vm10) i(vm1) v(xdut.gate) v(xdut.xlim.lim)
 
 * short the regulating macro
-* A maximum step of 0.2 us keeps the quiet stretches cheap. At 0.5 us the undershoot after a power-up into the
-* short deepens by 1% and moves the settling time by up to 1 us.
+* Cap the step at 50 ns, because with 0.2 us a patched limiter stopped with "timestep too small" on vdda
+* during the supply ramp.
 echo "running the short after regulation"
-tran 0.1u 160u 0 0.2u
+tran 0.1u 160u 0 50n
 meas tran i10_reg avg i(vm10) from=50u to=60u
 meas tran i1_reg avg i(vm1) from=50u to=60u
 meas tran i10_late avg i(vm10) from=150u to=160u
@@ -97,7 +97,7 @@ echo "running power-up into the short"
 alterparam early=1
 reset
 save i(vm10) i(vm1) v(xdut.gate) v(xdut.xlim.lim)
-tran 0.1u 100u 0 0.2u
+tran 0.1u 100u 0 50n
 meas tran i10_early avg i(vm10) from=90u to=100u
 meas tran i1_early avg i(vm1) from=90u to=100u
 let early_error = abs(i(vm10) / i10_early - 1)
@@ -147,8 +147,7 @@ foreach case half near
   alterparam rpartial=$&parallel
   reset
   save i(vm10) i(vm1) v(xdut.gate) v(xdut.xlim.lim)
-  * a 0.5 us maximum step moves these settling times by at most 0.4 us against 0.05 us
-  tran 0.1u $step_stop 0 0.5u
+  tran 0.1u $step_stop 0 50n
   meas tran step_final avg i(vm10) from=$final_from to=$step_stop
   meas tran step_before avg i(vm10) from=$before_from to=$final_from
   meas tran lim_final avg v(xdut.xlim.lim) from=$final_from to=$step_stop

@@ -265,7 +265,7 @@ With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --corner
      - 1.8 / 2.2 / 0.0
      - 5.2 / 5.6
 
-Both rows are met at every corner, with 17 us of margin on settling (0.9 R_th at slow_cold) and 7.8 us on the time above 2.5x (0.5 R_th at fast_hot). With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The bench holds a largest step of 0.2 us in its 1 Ohm runs and 0.5 us in the partial shorts in place of a forced 20 ns, and runs in 34 s at slow_cold against 85.7 s before (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``, 4 pF in place of 0.2 pF). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner typical --samples 0`` reads 100 us for ``settle_partial_us`` and 22.1 us for ``above_us``, and both rows miss.
+Both rows are met at every corner, with 17 us of margin on settling (0.9 R_th at slow_cold) and 7.8 us on the time above 2.5x (0.5 R_th at fast_hot). With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``, 4 pF in place of 0.2 pF). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner typical --samples 0`` reads 100 us for ``settle_partial_us`` and 22.1 us for ``above_us``, and both rows miss.
 
 You can sweep the pin with ``make pins``, which runs the shorted bench at typical, slow_cold and fast_hot with its two cases set to 10 kOhm to 120 kOhm and to 0.5, 0.8, 0.9, 0.95 and 1.05 R_th, with a 400 us window, and writes ``runs/pins.md``. Each cell below gives the final I10 over the regulated I10 and the settling time after the step. The 1 Ohm row is the bench's short in regulation. At 120 kOhm the pin stays on the board resistor at typical and fast_hot, where the board resistor lies within 0.1% of it.
 

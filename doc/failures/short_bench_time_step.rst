@@ -34,3 +34,5 @@ The waveforms (``shorted_early.txt``) show the cause. After a power-up into the 
      - 51.4
 
 The two 1 Ohm runs now take a largest step of 0.2 us and the partial shorts 0.5 us, where the settling times stay within 0.4 us of those at 50 ns. The whole bench takes 31.6 s at slow_cold (``signoff sim signoff/amris.toml shorted --corner slow_cold --samples 0``). Every settling time stays far inside the 20 us of row shorted_settle, and the spread above is that of a figure whose undershoot touches its own 1% line. The wall times were read from single runs beside one other ngspice run of the same worktree.
+
+With the limiter's clamp and zero, three planted faults of the limiter (limit_sink_vbnc, limit_no_cap and the slow capacitor) stopped with "timestep too small" on vdda during the supply ramp at 0.2 us, so ``signoff run signoff/amris.toml`` could not show them caught, and its fault check failed. Every run of the bench now caps the step at 50 ns. On a copy of the project with each patch applied, ``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0`` then ran at all three corners, and each fault missed its rows (5.70 for limit_sink_vbnc, 99.997 us of settling for limit_no_cap, 100 us of partial settling for the slow capacitor). The unpatched bench gives its rows within 0.05 us of the 0.2 us figures, and the three corners took 95 s on three threads beside a CI run.
