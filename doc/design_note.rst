@@ -124,7 +124,7 @@ With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.tom
      - 5.5
      - 4.4
 
-These runs used the shorted bench as it was before its partial shorts, on a forced 20 ns step. The bench today takes steps of up to 0.2 us and reads settling times within 0.1 us of these (subsection "Partial shorts" below).
+These runs used the shorted bench as it was before its partial shorts, on a forced 20 ns step. The bench today caps its step at 50 ns and reads settling times within 0.1 us of these (subsection "Partial shorts" below).
 
 Speed
 ~~~~~
@@ -251,21 +251,21 @@ With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --corner
      - Settling after a short / a power-up into it (us)
    * - typical
      - 78.10
-     - 7.4 / 23.2
-     - 1.3 / 1.9 / 0.0
-     - 7.5 / 9.0
+     - 7.2 / 23.3
+     - 1.4 / 1.9 / 0.0
+     - 7.4 / 8.9
    * - slow_cold
      - 103.12
-     - 9.1 / 32.8
+     - 8.9 / 32.8
      - 0.7 / 0.0 / 0.0
      - 10.1 / 11.0
    * - fast_hot
      - 54.74
-     - 5.6 / 13.0
+     - 5.5 / 13.1
      - 1.8 / 2.2 / 0.0
-     - 5.2 / 5.6
+     - 5.2 / 5.5
 
-Both rows are met at every corner, with 17 us of margin on settling (0.9 R_th at slow_cold) and 7.8 us on the time above 2.5x (0.5 R_th at fast_hot). With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``, 4 pF in place of 0.2 pF). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner typical --samples 0`` reads 100 us for ``settle_partial_us`` and 22.1 us for ``above_us``, and both rows miss.
+Both rows are met at every corner, with 17 us of margin on settling (0.9 R_th at slow_cold) and 7.8 us on the time above 2.5x (0.5 R_th at fast_hot). At the ten crossings of ``runs/crossings.md`` (run X of the datasheet) the same rows read at most 27.6 us and 1.9 us. With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``, 4 pF in place of 0.2 pF). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner typical --samples 0`` reads 100 us for ``settle_partial_us`` and 22.1 us for ``above_us``, and both rows miss.
 
 You can sweep the pin with ``make pins``, which runs the shorted bench at typical, slow_cold and fast_hot with its two cases set to 10 kOhm to 120 kOhm and to 0.5, 0.8, 0.9, 0.95 and 1.05 R_th, with a 400 us window, and writes ``runs/pins.md``. Each cell below gives the final I10 over the regulated I10 and the settling time after the step. The 1 Ohm row is the bench's short in regulation. At 120 kOhm the pin stays on the board resistor at typical and fast_hot, where the board resistor lies within 0.1% of it.
 

@@ -43,8 +43,8 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | I10 at the end of a 10 ms supply ramp (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.015 | 0.014 | extracted core, schematic bias |
 | I10 and I1 with the pin shorted by 1 Ohm, over their regulated values | at most 2.5 | 1.54 | 1.16 | 2.19 | schematic |
-| Settling with the pin shorted (us) | at most 20 | 9.0 | 11.0 | 5.6 | schematic |
-| Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 23.2 | 32.8 | 13.0 | schematic |
+| Settling with the pin shorted (us) | at most 20 | 8.9 | 11.0 | 5.5 | schematic |
+| Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 23.3 | 32.8 | 13.1 | schematic |
 | Time above 2.5 times the regulated I10 after a 1 Ohm, 0.5 R_th or 0.9 R_th short, the longest (us) | at most 10 | 1.9 | 0.7 | 2.2 | schematic |
 | Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.573 | 1.200 | 2.228 | schematic; typical from the same bench outside the rows |
 | Threshold sigma over mean, 30 samples, I10 (%) | at most 2.5, pending | 4.81 | 5.96 | 3.63 | as above |

@@ -57,8 +57,8 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | Lowest regulating supply, falling | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
 | Lowest regulating supply, rising | as above, on a staircase rising from 1.8 V, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
 | I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.16 | 1.54 | 2.19 | 2.5 (p) | | schematic | S, X |
-| Settling with rext shorted | to 1%, the longer of the two runs | 5.3 | 9.0 | 11.4 | 20 (p) | us | schematic | S, X |
-| Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 9.2 | 23.2 | 32.8 | 50 (p) | us | schematic | S, X |
+| Settling with rext shorted | to 1%, the longer of the two runs | 5.3 | 8.9 | 11.4 | 20 (p) | us | schematic | S, X |
+| Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 9.3 | 23.3 | 32.8 | 50 (p) | us | schematic | S, X |
 | Time above 2.5 times the regulated I10 | after a 1 Ohm short or a step to 0.5 R_th or 0.9 R_th, the longest | 0.7 | 1.9 | 2.2 | 10 (p) | us | schematic | S, X |
 | Threshold spread, sigma over mean of the shorted ratio | 30 samples at each corner | 3.63 | 4.81 | 5.96 | 2.5 at slow_cold and fast_hot (p), not met | % | schematic | S |
 | Peak I10 after the short, over its regulated value | corners only | 2.84 | 3.55 | 4.40 | | | schematic | S |
@@ -90,7 +90,7 @@ The largest start-up peak of I10 comes with the reference up before the supply r
 | C | `make crossings` | `runs/crossings.md` |
 | M | `make mismatch` | `runs/mismatch.md` |
 | P | `make pins` | `runs/pins.md` |
-| X | `signoff sim benches/crossings.toml shorted --corner` with the ten crossings of `runs/crossings.md` `--samples 0 -j 3`, made after the limiter's clamp and zero, whose shorted rows in `runs/crossings.md` predate them | `build/dev/x_shorted`, not committed |
+| X | `signoff sim benches/crossings.toml shorted --corner` with the ten crossings of `runs/crossings.md` `--samples 0 -j 2`, made after the limiter's clamp and zero, whose shorted rows in `runs/crossings.md` predate them | `build/dev/x_shorted`, not committed |
 | Y | `make yield`, which also runs the model bench without mismatch at the three corners | `runs/yield.md` |
 | D | `make plots` | the plots below, and `build/plots/` |
 | L | `make layout`, and the area row of `signoff run signoff/amris_core.toml` | `build/gds/amris_core.gds` |
