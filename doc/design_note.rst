@@ -277,71 +277,71 @@ You can sweep the pin with ``make pins``, which runs the shorted bench at typica
      - slow_cold
      - fast_hot
    * - 1 Ohm
-     - 1.536, 7.5 us
+     - 1.536, 7.4 us
      - 1.165, 10.1 us
      - 2.190, 5.2 us
    * - 10 kOhm
-     - 1.536, 7.0 us
-     - 1.165, 9.6 us
-     - 2.190, 4.8 us
+     - 1.536, 6.8 us
+     - 1.165, 9.5 us
+     - 2.190, 4.7 us
    * - 20 kOhm
-     - 1.536, 6.4 us
-     - 1.165, 9.0 us
-     - 2.190, 5.1 us
+     - 1.536, 6.2 us
+     - 1.165, 8.8 us
+     - 2.190, 5.0 us
    * - 30 kOhm
-     - 1.536, 6.9 us
-     - 1.165, 8.2 us
-     - 2.190, 5.9 us
+     - 1.536, 6.7 us
+     - 1.165, 8.0 us
+     - 2.190, 5.7 us
    * - 40 kOhm
-     - 1.536, 7.5 us
-     - 1.165, 8.6 us
-     - 2.189, 7.5 us
+     - 1.536, 7.3 us
+     - 1.165, 8.4 us
+     - 2.189, 5.7 us
    * - 50 kOhm
-     - 1.536, 8.8 us
-     - 1.165, 9.1 us
+     - 1.536, 8.5 us
+     - 1.165, 8.9 us
      - 2.185, 14.6 us
    * - 60 kOhm
-     - 1.536, 10.4 us
-     - 1.165, 9.9 us
-     - 1.997, 1.5 us
+     - 1.536, 10.5 us
+     - 1.165, 9.6 us
+     - 1.997, 1.4 us
    * - 70 kOhm
-     - 1.534, 22.5 us
-     - 1.165, 11.8 us
+     - 1.534, 22.6 us
+     - 1.165, 9.4 us
      - 1.712, 0.7 us
    * - 80 kOhm
-     - 1.500, 1.0 us
-     - 1.165, 14.4 us
-     - 1.498, 1.2 us
+     - 1.500, 0.9 us
+     - 1.165, 14.5 us
+     - 1.498, 0.7 us
    * - 100 kOhm
-     - 1.200, 1.1 us
-     - 1.164, 90.4 us
-     - 1.199, 1.5 us
+     - 1.200, 0.5 us
+     - 1.164, 90.5 us
+     - 1.199, 0.6 us
    * - 120 kOhm
      - 1.000, 0.0 us
      - 1.000, 0.0 us
      - 1.000, 0.0 us
    * - 0.5 R_th
-     - 1.536, 7.4 us
-     - 1.165, 9.1 us
-     - 2.190, 5.6 us
+     - 1.536, 7.2 us
+     - 1.165, 8.9 us
+     - 2.190, 5.5 us
    * - 0.8 R_th
-     - 1.536, 12.1 us
-     - 1.165, 16.4 us
-     - 2.188, 7.3 us
+     - 1.536, 12.2 us
+     - 1.165, 16.5 us
+     - 2.188, 7.4 us
    * - 0.9 R_th
-     - 1.534, 23.2 us
+     - 1.534, 23.3 us
      - 1.164, 32.8 us
-     - 2.186, 13.0 us
+     - 2.186, 13.1 us
    * - 0.95 R_th
      - 1.532, 40.5 us
-     - 1.164, 60.5 us
-     - 2.183, 21.6 us
+     - 1.164, 60.6 us
+     - 2.183, 21.7 us
    * - 1.05 R_th
-     - 1.463, 1.0 us
-     - 1.109, 0.8 us
-     - 2.085, 1.7 us
+     - 1.463, 0.9 us
+     - 1.109, 0.5 us
+     - 2.085, 1.6 us
 
-Above R_th the loop regulates and settles within 2 us. Under R_th every case ends at the limited value, but the settling grows as the pin nears R_th. The longest settling is 90.4 us at 100 kOhm at slow_cold (0.97 R_th), and 0.95 R_th there takes 60.5 us, both above the 50 us of the rows, which hold 0.5 R_th and 0.9 R_th. The longest time above 2.5x is 5.0 us (0.8 R_th at fast_hot). The table comes from ``make pins`` with ``JOBS=3``, run on the limiter with its clamp and zero. The cases outside the two rows' bounds are listed at the end of ``runs/pins.md``.
+Above R_th the loop regulates and settles within 2 us. Under R_th every case ends at the limited value, but the settling grows as the pin nears R_th. The longest settling is 90.5 us at 100 kOhm at slow_cold (0.97 R_th), and 0.95 R_th there takes 60.6 us, both above the 50 us of the rows, which hold 0.5 R_th and 0.9 R_th. The longest time above 2.5x is 5.1 us (0.8 R_th at fast_hot). The table comes from ``make pins`` with ``JOBS=3``, run on the limiter with its clamp and zero and the bench's 50 ns step. The cases outside the two rows' bounds are listed at the end of ``runs/pins.md``.
 
 Model and yield
 ---------------
