@@ -33,9 +33,9 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | I1 mismatch sigma, 30 seeds (%) | at most 0.7 | 0.335 | 0.358 | 0.307 | as above |
 | Phase margin (deg) | at least 55 | 76.7 | 80.1 | 71.8 | extracted core, schematic bias |
 | Gain margin (dB) | at least 10 | 18.8 | 19.3 | 18.4 | extracted core, schematic bias |
-| Settling after a 10 us supply ramp (us) | at most 20 | 2.4 | 3.1 | 2.1 | schematic |
+| Settling after a 10 us supply ramp (us) | at most 20 | 2.5 | 3.1 | 2.1 | schematic |
 | I10 at the end of the 10 us ramp run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
-| Settling after a late reference (us) | at most 20 | 4.9 | 5.0 | 4.7 | extracted core, schematic bias |
+| Settling after a late reference (us) | at most 20 | 5.0 | 5.0 | 4.7 | extracted core, schematic bias |
 | Settling with the reference up before a 10 us supply ramp (us) | at most 20 | 3.0 | 3.1 | 2.4 | schematic |
 | I10 at the end of that run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I10 at the end of the late-reference run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
