@@ -129,33 +129,7 @@ These runs used the shorted bench as it was before its partial shorts, on a forc
 Speed
 ~~~~~
 
-A pin resistance between 1 Ohm and the threshold resistance R_th = 120 kOhm / ratio is the common failure of a cracked or contaminated board resistor. Near the threshold the halved replica exceeds the sink by only a few nA, so the limiter's speed is set by the swing of ``lim`` and the capacitance that it charges. The clamp cuts the swing from about 2.4 V to 0.9 V, and the rhigh zero lets the capacitor shrink from 0.5 pF to 0.2 pF without ringing (failure note "Limiter creep on partial shorts"). The table gives the pin stepped from 120 kOhm to 1 Ohm, 0.5 R_th and 0.9 R_th 20 us after power-up, with R_th taken from the shorted bench's ratio at each corner (78.1 kOhm at typical, 103.1 kOhm at slow_cold, 54.7 kOhm at fast_hot). Settling is the time after the step until I10 stays within 1% of its final value, and the peak is given over the regulated I10.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Pin after the step
-     - Settling (us)
-     - Time above 2.5 times (us)
-     - Peak I10 over regulated
-   * - typical
-     - 1 Ohm, 39.1 kOhm, 70.3 kOhm
-     - 7.5, 7.2, 23.3
-     - 1.4, 1.9, 0
-     - 3.55, 2.91, 1.75
-   * - slow_cold
-     - 1 Ohm, 51.6 kOhm, 92.8 kOhm
-     - 10.1, 9.0, 32.8
-     - 0.6, 0, 0
-     - 2.84, 2.28, 1.32
-   * - fast_hot
-     - 1 Ohm, 27.4 kOhm, 49.3 kOhm
-     - 5.2, 5.5, 13.1
-     - 1.8, 2.2, 0
-     - 4.40, 3.79, 2.43
-
-Every case settles within 50 us and spends at most 2.2 us above 2.5 times the regulated I10. After the peak, I10 dips once by 2% to 5% and then overshoots by at most 0.4% before it settles. The loop does not ring. The slowest case, 0.9 R_th at slow_cold, misses the 20 us target, because the replica then exceeds the sink by about 0.007 uA. With the previous limiter the same step at typical (68.2 kOhm, 0.9 of its R_th) had not moved I10 55 us after it. These figures come from design decks of the macro, built from the shorted bench's netlist with the pin stepped by a switch in parallel with the board resistor. They are not rows of this configuration.
+A pin resistance between 1 Ohm and the threshold resistance R_th = 120 kOhm / ratio is the common failure of a cracked or contaminated board resistor. Near the threshold the halved replica exceeds the sink by only a few nA, so the limiter's speed is set by the swing of ``lim`` and the capacitance that it charges. The clamp cuts the swing from about 2.4 V to 0.9 V, and the rhigh zero lets the capacitor shrink from 0.5 pF to 0.2 pF without ringing (failure note "Limiter creep on partial shorts"). The shorted bench measures the result at every corner (subsection "Partial shorts" below): every case settles within 50 us and spends at most 2.2 us above 2.5 times the regulated I10. Design decks of the macro, with the pin stepped by a switch in parallel with the board resistor, showed the shape behind those figures. After the peak, I10 dips once by 2% to 5% and then overshoots by at most 0.4% before it settles, so the loop does not ring. The slowest case, 0.9 R_th at slow_cold, misses the 20 us target, because the replica then exceeds the sink by about 0.007 uA. With the previous limiter the same step at typical (68.2 kOhm, 0.9 of its R_th) had not moved I10 55 us after it.
 
 In regulation
 ~~~~~~~~~~~~~
