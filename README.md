@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | Settling with the pin shorted (us) | at most 20 | 8.9 | 11.0 | 5.5 | schematic |
 | Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 23.3 | 32.8 | 13.1 | schematic |
 | Time above 2.5 times the regulated I10 after a 1 Ohm, 0.5 R_th or 0.9 R_th short, the longest (us) | at most 10 | 1.9 | 0.7 | 2.2 | schematic |
-| Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.573 | 1.200 | 2.228 | schematic; typical from the same bench outside the rows |
+| Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.573 | 1.200 | 2.228 | schematic; typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30`, which no row runs |
 | Threshold sigma over mean, 30 samples, I10 (%) | at most 2.5, pending | 4.81 | 5.96 | 3.63 | as above |
 | Threshold sigma over mean, 30 samples, I1 (%) | at most 2.5, pending | 4.84 | 5.98 | 3.66 | as above |
 | Quiescent current, outputs excluded (uA) | at most 50 | 22.5 | | | schematic |
