@@ -11,7 +11,7 @@ Xreference refsource vref 0 env_reference
 * bias, core and limiter, loop broken between res (ret) and fb (fwd)
 Xbias vdda 0 vbn vbnc vbp vbpc vbpo amris_bias
 Xcore vdda 0 vref fwd ret i10 i1 gate vbn vbnc vbp vbpc vbpo amris_core
-Xlim vdda 0 gate vbn amris_limit
+Xlim vdda 0 gate vbn vref amris_limit
 Vinj fwd ret dc 0 ac 1
 Iinj 0 ret dc 0 ac 0
 

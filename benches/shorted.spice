@@ -71,6 +71,14 @@ meas tran late_last when late_error=0.01 cross=last from=60u
 let late_above = (i(vm10) gt (2.5 * i10_reg)) * (time gt 60u)
 meas tran late_above_time integ late_above from=60u to=160u
 wrdata shorted_late.txt i(vm10) v(xdut.gate) v(xdut.xlim.lim)
+
+* find the dip under the final value after the first peak, which shows ringing
+let late_middle = (i10_late_peak + i10_late) / 2
+meas tran late_fall when i(vm10)=$&late_middle fall=1 from=60u
+meas tran i10_late_dip min i(vm10) from=$&late_fall to=160u
+let dip_late_pct = (1 - i10_late_dip / i10_late) * 100
+set dip_late_pct = $&dip_late_pct
+
 let i10_reg_ua = i10_reg * 1e6
 let i1_reg_ua = i1_reg * 1e6
 let i10_late_ratio = i10_late / i10_reg
@@ -228,5 +236,6 @@ echo "i1_short_ratio = $&i1_short_ratio"
 echo "settle_short_us = $&settle_short_us"
 echo "settle_partial_us = $&settle_partial_us"
 echo "above_us = $&above_us"
+echo "dip_short_pct = $dip_late_pct"
 .endc
 .end

@@ -6,5 +6,5 @@ XBIAS vdda vssa vbn vbnc vbp vbpc vbpo amris_bias
 XCORE vdda vssa vref rext rext i10 i1 gate vbn vbnc vbp vbpc vbpo amris_core
 
 * outside the drawn core, beside the bias block
-XLIM vdda vssa gate vbn amris_limit
+XLIM vdda vssa gate vbn vref amris_limit
 .ends amris

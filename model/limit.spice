@@ -10,7 +10,7 @@ Vref vref 0 {vref}
 * Vgate also takes the OTA's output current and whatever the limiter sources into the bank.
 Xbias vdda 0 vbn vbnc vbp vbpc vbpo amris_bias
 Xcore vdda 0 vref fb res i10 i1 bank vbn vbnc vbp vbpc vbpo amris_core
-Xlim vdda 0 bank vbn amris_limit
+Xlim vdda 0 bank vbn vref amris_limit
 Vfb fb vref 0
 Vgate bank 0 {vdd - 1}
 
@@ -40,8 +40,10 @@ meas dc vcoarse find v(bank) when excess=0
 
 * find the crossing finely, then I10 there
 * lim turns over a few millivolts of the gate bank, and I10 moves 0.5% per millivolt there.
-let high = vcoarse + 5m
-let low = vcoarse - 5m
+* The coarse sweep can land a point off its curve where lim jumps, which moved its crossing
+* 5 mV from the true one, so the fine sweep spans 10 mV either side.
+let high = vcoarse + 10m
+let low = vcoarse - 10m
 dc vgate $&high $&low -50u
 let excess = v(xlim.lim) - $level
 let i10 = i(vm10) * 1e6

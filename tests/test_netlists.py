@@ -16,7 +16,7 @@ PORTS = {
     "amris_output": "vdda gate vbpo res",
     "amris_mirror": "vdda gate vbpo i10 i1",
     "amris_core": "vdda vssa vref fb res i10 i1 gate vbn vbnc vbp vbpc vbpo",
-    "amris_limit": "vdda vssa gate vbn",
+    "amris_limit": "vdda vssa gate vbn vref",
     "amris": "vdda vssa vref rext i10 i1",
     "amris_shift": "vdda vssa vddd in sel selb",
     "amris_rtrim": "vdda vssa vddd res fb trim0 trim1 trim2 trim3 trim4 trim5 trim6",
@@ -115,7 +115,7 @@ def test_macro_joins_fb_to_res():
 
 
 def limiter_problems(body):
-    """Nets on which the limiter does not share the core's gate bank and the bias block's vbn."""
+    """Nets on which the limiter does not share the core's gate bank and vref and the bias block's vbn."""
     core = instance_ports(body, "amris_core")
     bias = instance_ports(body, "amris_bias")
     limiter = instance_ports(body, "amris_limit")
@@ -124,6 +124,8 @@ def limiter_problems(body):
         problems.append("gate")
     if limiter["vbn"] != bias["vbn"]:
         problems.append("vbn")
+    if limiter["vref"] != core["vref"]:
+        problems.append("vref")
     return problems
 
 
@@ -139,6 +141,13 @@ def test_limiter_check_catches_the_wrong_bias_line(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = logical_lines(tmp_path / "circuits" / "amris.spice")
     assert limiter_problems(lines[1:-1]) == ["vbn"]
+
+
+def test_limiter_check_catches_the_pin_as_reference():
+    _, body = subcircuit("amris")
+    moved = [line.replace("gate vbn vref amris_limit", "gate vbn rext amris_limit") for line in body]
+    assert moved != body
+    assert limiter_problems(moved) == ["vref"]
 
 
 FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
