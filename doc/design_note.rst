@@ -44,25 +44,25 @@ With the rext pin shorted to vssa the feedback input sits at ground, so the OTA 
      - Gate bank of the unit array, a port of ``amris_core``
    * - vbn
      - NMOS bias line of ``amris_bias``
+   * - vref
+     - Reference input of the macro
 
-A replica of a quarter of one output unit (eight 3 um / 7 um devices in series, the unit's own width at four times its length) drains into two NMOS diodes. A third NMOS device takes half of that current into a PMOS mirror, which sources it onto node ``lim``. Against it, ten vbn-length units in series sink a tenth of the bias current, less 3%. In regulation the sink is the stronger, and an NMOS clamp from vdda (gate on vdda, source on ``lim``) supplies the difference, about 0.04 uA, so ``lim`` sits one Vgs under vdda (1.04 V to 1.09 V). The NMOS follower (drain on vdda, gate on ``lim``, source on the gate bank) then sees a Vgs of -0.1 V to 0.1 V, far under its threshold of about 1 V with body effect, and adds no current to the gate bank. Once the outputs pass the threshold, the mirror wins, ``lim`` rises by 0.8 V to 0.94 V to within 0.15 V to 0.26 V of vdda, and the follower sources the OTA's pull-down current into the gate bank until the outputs hold. A 0.2 pF cap_cmim behind about 1 MOhm of rhigh on ``lim`` makes ``lim`` the dominant pole of the limiter loop, and the resistor's zero offsets the pole that the follower's source and the gate bank's 6 pF form. These levels are read from design decks of the macro at the three corners, built from the shorted bench's netlist with a 1 Ohm short across the pin.
+A replica of a quarter of one output unit (eight 3 um / 7 um devices in series, the unit's own width at four times its length) sources its current onto node ``lim``. Against it, a long NMOS device sinks vref over a 7.2 MOhm rppd string, fourteen segments of 0.5 um by 1000 um. A small amplifier holds the string's top at vref through that device: an NMOS pair of 8 um / 4 um devices on a tail of a tenth of the bias current, a PMOS mirror load, and a 1 pF cap_cmim on its output. The string's top carries no signal when the limiter acts, so its slow node (the string's 1.3 pF to the substrate behind 7.2 MOhm) stays outside the limiter loop. In regulation the sink is the stronger, and an NMOS clamp from vdda (gate on vdda, source on ``lim``) supplies the difference, about 0.04 uA, so ``lim`` sits one Vgs under vdda (1.04 V to 1.10 V). The NMOS follower (drain on vdda, gate on ``lim``, source on the gate bank) then sees a Vgs of -0.08 V to 0.07 V, far under its threshold of about 1 V with body effect, and adds no current to the gate bank. Once the outputs pass the threshold, the replica wins, ``lim`` rises to within 0.19 V to 0.23 V of vdda, and the follower sources the OTA's pull-down current into the gate bank until the outputs hold. A 0.2 pF cap_cmim behind about 1 MOhm of rhigh on ``lim`` makes ``lim`` the dominant pole of the limiter loop, and the resistor's zero offsets the pole that the follower's source and the gate bank's 6 pF form. These levels are read from design decks of the macro at the three corners, built from the shorted bench's netlist with a 1 Ohm short across the pin.
 
-The replica does not drive ``lim`` directly. The follower's source sits about 2 V above the substrate, so its Vgs is about 1 V, and ``lim`` must rise to within 0.2 V of vdda, where a replica drain would leave the unit's saturation. The NMOS diode holds the replica's drain at 0.4 V to 0.7 V in both states, and the PMOS output stays in saturation up to 0.15 V under vdda because it runs in weak inversion. The failure notes "Limiter replica in triode", "Limiter narrow replica", "Limiter ringing", "Limiter creep on partial shorts" and "Limiter with a current output" give the measurements behind these choices.
+The replica drives ``lim`` directly, so when the limiter holds, its drain sits only 0.19 V to 0.23 V under vdda and it runs in triode. It then carries about 0.19 of a unit at typical in place of a quarter, and the share moves with the corner. This adds to the string's own spread, but it spares the two weak-inversion mirrors that the previous limiter used to keep the replica in saturation, which alone added about 4% of sigma to its threshold at slow_cold. The amplifier's capacitor is tied to vdda, so that the sink starts high at power-up and settles 7 us to 10 us after the ramp. The failure notes "Limiter replica in triode", "Limiter narrow replica", "Limiter ringing", "Limiter creep on partial shorts", "Limiter with a current output", "Limiter threshold spread set by the bias block", "Limiter comparing the replica's voltage on rppd" and "Limiter sink slow at power-up" give the measurements behind these choices.
 
-The limiter is placed beside the bias block, outside the drawn core. The core's layout, extraction and centroids stay as they were signed off, and the core gains only the port ``gate``, whose Metal4 track runs to the left edge with a label. Until the bias block is drawn, the limiter is simulated on its schematic, and the wire that joins it to the core's gate track is not in any extraction. Its devices, not yet drawn, cover about 850 um2, mostly the replica (168 um2), the sink (155 um2), the rhigh resistor (185 um2) and the capacitor (132 um2).
+The limiter is placed beside the bias block, outside the drawn core. The core's layout, extraction and centroids stay as they were signed off, and the core gains only the port ``gate``, whose Metal4 track runs to the left edge with a label. Until the bias block is drawn, the limiter is simulated on its schematic, and the wire that joins it to the core's gate track is not in any extraction. The string sets its area. Its fourteen segments at a 0.5 um width and about 0.4 um spacing cover about 12600 um2, and the other devices about 1650 um2 (the replica 168 um2, the amplifier's tail and pair 224 um2, the follower 160 um2, the rhigh resistor 185 um2, the two capacitors 808 um2, which can sit over the string). The limiter therefore needs about 0.014 mm2, 63% of the core's 0.022 mm2. A half-unit replica would halve the string for 0.125 uA more supply current, and rhigh, at five times the sheet resistance of rppd, spreads 25% over process and moves by 2300 ppm/K, more than the window allows.
 
 Threshold
 ~~~~~~~~~
 
-The threshold is the output current at which the halved replica current equals the sink, so it follows the bias current, which spreads from 0.775 uA at slow_cold to 1.442 uA at fast_hot (1.86:1). Both margins of the threshold must be at least 4.5 sigma of its sampled spread: above the regulated outputs at slow_cold, so that mismatch never brings the limiter into a regulating part, and under 2.5 times them at fast_hot. With S the largest relative sigma that the design allows, the rows hold, over 30 mismatch samples, the sigma over the mean to at most S at slow_cold and fast_hot, the mean to at least 1 / (1 - 4.5 S) at slow_cold and the mean to at most 2.5 / (1 + 4.5 S) at fast_hot.
+The threshold is the output current at which the replica's current equals vref over the string. Both margins of the threshold must be at least 4.5 sigma of its sampled spread: above the regulated outputs at slow_cold, so that mismatch never brings the limiter into a regulating part, and under 2.5 times them at fast_hot. With S the largest relative sigma that the design allows, the rows hold, over 30 mismatch samples, the sigma over the mean to at most S at slow_cold and fast_hot, the mean to at least 1 / (1 - 4.5 S) at slow_cold and the mean to at most 2.5 / (1 + 4.5 S) at fast_hot. The design takes S = 0.025, which gives the window 1.127 to 2.247.
 
-A threshold that follows the bias current fits this window only if the window is at least as wide as the corner spread, 2.5 (1 - 4.5 S) / (1 + 4.5 S) >= 1.88 (the ratio of the shorted bench's figures at fast_hot and slow_cold), so S is at most 0.031, and at that value the threshold must be centred to within 0.2%. The design takes S = 0.025, which gives the window 1.127 to 2.247 and leaves 3% on each side for centring. The sink runs 3% under a tenth of the bias current to centre it.
+The threshold cannot follow the bias current. The bias current spreads from 0.775 uA at slow_cold to 1.442 uA at fast_hot (1.86:1), and a threshold that follows it fits the window only if 2.5 (1 - 4.5 S) / (1 + 4.5 S) >= 1.88, so S would be at most 0.031, centred to within 0.2%. The previous limiter, whose sink was a tenth of the bias current, read a sampled sigma of 5.96% at slow_cold and 3.63% at fast_hot, and with every limiter device and the vbn branch of the bias block simulated without mismatch, 19 samples at slow_cold still gave 3.5%. The bias core's own mismatch therefore exceeded S before the limiter added anything (the failure note "Limiter threshold spread set by the bias block").
 
-The sampled spread of today's threshold is far above S, and the limiter cannot bring it down by itself. With every limiter device simulated without mismatch, 28 samples at slow_cold still gave a sigma of 4.2%, and with the vbn branch of the bias block also without mismatch, 19 samples gave 3.5%. The bias core's own current mismatch therefore exceeds S before the limiter adds its weak-inversion mirrors, so the first route (a bias-derived sink with strong-inversion mirrors of more area) cannot meet the rows. The failure note "Limiter threshold spread set by the bias block" gives these runs.
+The threshold now comes from vref over rppd, against a board resistor that holds the outputs at vref over 120 kOhm, so vref cancels and the threshold follows the ratio of the two resistors. The string's sheet resistance spreads by 10% over process and moves by about 170 ppm/K, and the replica's share of a unit in triode moves with the corner as well. The shorted bench reads 1.361 at slow_cold and 2.031 at fast_hot (1.49:1), which leaves the window room on both sides. The string's length sets the centre. Fourteen segments put the two corners' margins, counted in the sampled sigma, within a factor of 1.6 of each other. No weak-inversion mirror carries the threshold any more. Its sampled sigma was not split by device, and a replica with a hundredth of its gate area left it unchanged (subsection "Planted faults").
 
-The second route takes the threshold from vref over an on-chip rppd resistor, compared with the voltage that a replica's current drops across it. Its spread is that of rppd over the corners and temperature, about +-12% (1.27:1), which allows S up to about 0.07. At 1.6 times the replica's regulated current the resistor is vref / (1.6 x 0.125 uA) = 6 MOhm for a quarter-unit replica, about 23000 squares or 0.010 mm2 at 0.5 um width with its spacing, and 3 MOhm (0.005 mm2) for a half-unit replica, which costs 0.125 uA more supply current. Against the core's 0.022 mm2 that is 24% to 47% more area. The route needs vref at the limiter, which the macro does not bring to it today, and a comparator loop whose stability with the resistor's distributed capacitance to the substrate is still to be shown. It is not built in this revision.
-
-The sampled bench (``benches/shortsample.spice``) powers the macro up over 10 us, averages I10 and I1 from 16 us to 20 us, closes a 1 Ohm switch across the pin at 20 us, and averages them again from 34 us to 38 us. It prints both ratios, shorted over regulated. The runs were ``signoff sim signoff/amris.toml shortsample --corner CORNER --samples 30 -j 2`` at each corner, and each takes about 11 s a sample at slow_cold (2 min 46 s on two threads for the 30).
+The sampled bench (``benches/shortsample.spice``) powers the macro up over 10 us, averages I10 and I1 from 16 us to 20 us, closes a 1 Ohm switch across the pin at 20 us, and averages them again from 34 us to 38 us. It prints both ratios, shorted over regulated. The runs were ``signoff sim signoff/amris.toml shortsample --corner CORNER --samples 30 -j 3`` at each corner, 2 min 18 s for the 30 samples at slow_cold, 51 s at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -75,28 +75,28 @@ The sampled bench (``benches/shortsample.spice``) powers the macro up over 10 us
      - Margin above 1 (sigma)
      - Margin under 2.5 (sigma)
    * - typical
-     - 1.537
-     - 1.573
-     - 4.81%
-     - 1.409, 1.750
-     - 7.6
-     - 12.2
+     - 1.765
+     - 1.767
+     - 0.479%
+     - 1.752, 1.785
+     - 91
+     - 87
    * - slow_cold
-     - 1.165
-     - 1.200
-     - 5.96%
-     - 1.045, 1.369
-     - 2.8
-     - 18.2
+     - 1.361
+     - 1.363
+     - 0.532%
+     - 1.350, 1.378
+     - 50
+     - 157
    * - fast_hot
-     - 2.190
-     - 2.228
-     - 3.63%
-     - 2.049, 2.412
-     - 15.2
-     - 3.4
+     - 2.031
+     - 2.032
+     - 0.297%
+     - 2.022, 2.046
+     - 171
+     - 77
 
-For I1 the same runs give means of 1.574, 1.204 and 2.229, with a sigma over mean of 4.84%, 5.98% and 3.66% (typical, slow_cold, fast_hot), so its margins are 2.8 sigma at slow_cold and 3.3 sigma at fast_hot. The nominal ratios come from the shorted bench. The sampled means sit 1.7% to 3% above them, which the upward skew of weak-inversion currents would explain; this was not traced further. The mean rows (``short_i10_low``, ``short_i1_low``, ``short_i10_high``, ``short_i1_high``) are met. The sigma rows (``short_i10_sigma_cold``, ``short_i10_sigma_hot`` and their I1 rows) are missed by a factor of 1.5 to 2.4, and both margins stay under the 4.5 sigma that the rows stand for.
+For I1 the same runs give means of 1.768, 1.367 and 2.032, with a sigma over mean of 0.525%, 0.580% and 0.320% (typical, slow_cold, fast_hot), so its margins are 46 sigma above regulation at slow_cold and 72 sigma under 2.5 at fast_hot. The nominal ratios come from the shorted bench. Every sampled row (``short_i10_sigma_cold``, ``short_i10_sigma_hot``, ``short_i10_low``, ``short_i10_high`` and their I1 rows) is met. Against S the sigma rows keep a factor of 4.7 at slow_cold and 8.4 at fast_hot, and the mean rows keep 0.236 above 1.127 and 0.215 under 2.247.
 
 With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.toml shorted --corner CORNER --samples 0``) reads:
 
@@ -109,27 +109,27 @@ With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.tom
      - Settling after a power-up into the short (us)
      - Peak I10 after the short over regulated
    * - typical
-     - 1.537
-     - 7.4
-     - 8.9
-     - 3.6
+     - 1.765
+     - 6.7
+     - 10.7
+     - 3.1
    * - slow_cold
-     - 1.165
-     - 10.1
-     - 11.0
-     - 2.9
+     - 1.361
+     - 9.5
+     - 10.4
+     - 2.6
    * - fast_hot
-     - 2.190
-     - 5.2
-     - 5.5
-     - 4.4
+     - 2.031
+     - 5.0
+     - 8.3
+     - 3.8
 
-These runs used the shorted bench as it was before its partial shorts, on a forced 20 ns step. The bench today caps its step at 50 ns and reads settling times within 0.1 us of these (subsection "Partial shorts" below).
+A power-up into the short settles more slowly than a short in regulation, because the limiter's sink settles only 7 us to 10 us after the ramp.
 
 Speed
 ~~~~~
 
-A pin resistance between 1 Ohm and the threshold resistance R_th = 120 kOhm / ratio is the common failure of a cracked or contaminated board resistor. Near the threshold the halved replica exceeds the sink by only a few nA, so the limiter's speed is set by the swing of ``lim`` and the capacitance that it charges. The clamp cuts the swing from about 2.4 V to 0.9 V, and the rhigh zero lets the capacitor shrink from 0.5 pF to 0.2 pF without ringing (failure note "Limiter creep on partial shorts"). The shorted bench measures the result at every corner (subsection "Partial shorts" below): every case settles within 50 us and spends at most 2.2 us above 2.5 times the regulated I10. Design decks of the macro, with the pin stepped by a switch in parallel with the board resistor, showed the shape behind those figures. After the peak, I10 dips once by 2% to 5% and then overshoots by at most 0.4% before it settles, so the loop does not ring. The slowest case, 0.9 R_th at slow_cold, misses the 20 us target, because the replica then exceeds the sink by about 0.007 uA. With the previous limiter the same step at typical (68.2 kOhm, 0.9 of its R_th) had not moved I10 55 us after it.
+A pin resistance between 1 Ohm and the threshold resistance R_th = 120 kOhm / ratio is the common failure of a cracked or contaminated board resistor. Near the threshold the replica exceeds the sink by only a few nA, so the limiter's speed is set by the swing of ``lim`` and the capacitance that it charges. The clamp cuts the swing from about 2.4 V to 0.9 V, and the rhigh zero lets the capacitor shrink from 0.5 pF to 0.2 pF without ringing (failure note "Limiter creep on partial shorts"). The shorted bench measures the result at every corner (subsection "Partial shorts" below): every partial short settles within 9.2 us and spends at most 1.2 us above 2.5 times the regulated I10. Design decks of the macro with a 1 Ohm short 40 us after power-up show the shape behind the 1 Ohm figures. I10 peaks 1.5 us after the short, falls to about 2% above its final value within 3 us, stays there for about 4 us, and then steps to its final value within 2 us, with no ringing. The step follows a slow change elsewhere in the loop, most likely in the OTA's pull-down current, which was not traced further.
 
 In regulation
 ~~~~~~~~~~~~~
@@ -145,23 +145,23 @@ The limiter costs the outputs nothing in regulation. The dc bench gives, on the 
      - Quiescent current without / with (uA)
    * - typical
      - 10.00095 / 10.001
-     - 1.000095 / 1.00009
-     - 22.246 / 22.535
+     - 1.000095 / 1.0001
+     - 22.246 / 22.515
    * - slow_cold
-     - 9.982935 / 9.98293
-     - 0.9982955 / 0.998296
-     - 19.354 / 19.619
+     - 9.982935 / 9.9829
+     - 0.9982955 / 0.9983
+     - 19.354 / 19.585
    * - fast_hot
-     - 10.02205 / 10.0221
-     - 1.002205 / 1.00221
-     - 27.491 / 27.825
+     - 10.02205 / 10.022
+     - 1.002205 / 1.0022
+     - 27.491 / 27.820
 
-I10 and I1 agree to the six digits that the bench prints, so the change is under 0.001%. The limiter adds 0.29 uA of supply current at typical, 0.27 uA at slow_cold and 0.33 uA at fast_hot (the replica, the two mirror branches and the clamp). The loop bench gives 76.7 deg and 18.8 dB at typical, 80.1 deg and 19.3 dB at slow_cold, and 71.8 deg and 18.4 dB at fast_hot, the figures of the previous limiter, with crossovers of 156 kHz, 137 kHz and 174 kHz. The startup bench settles 2.4 us, 3.1 us and 2.1 us after the ramp (typical, slow_cold, fast_hot), 5.0 us, 5.1 us and 4.7 us after a late reference, and 3.0 us, 3.1 us and 2.4 us with the reference up before the supply. Its peak of I10 is 18.4 uA, 15.5 uA and 17.1 uA, and 20.8 uA, 15.5 uA and 23.8 uA with the reference up first. The slowramp bench settles at once at every corner. Every start-up, slowramp, loop, dc and shorted row is met at the three corners in these runs. Mismatch does not bring the limiter in either. The dc bench's 30 samples at slow_cold (``signoff sim signoff/amris.toml dc --corner slow_cold --samples 30 -j 2``), where the threshold is lowest, give a sigma of 0.272% for I10 and 0.358% for I1, the figures of the macro without the limiter in the Results section of the Amris README, and the lowest sampled threshold (1.045 at slow_cold) stays above the regulated outputs.
+I10 and I1 agree to the five digits that the bench prints, so the change is under 0.01%. The limiter adds 0.27 uA of supply current at typical, 0.23 uA at slow_cold and 0.33 uA at fast_hot (the replica, the sink through the clamp and the amplifier's tail). The loop bench gives 76.7 deg and 18.8 dB at typical, 80.1 deg and 19.3 dB at slow_cold, and 71.8 deg and 18.4 dB at fast_hot, the figures of the previous limiter, with crossovers of 156 kHz, 137 kHz and 174 kHz. The startup bench settles 2.5 us, 3.1 us and 2.1 us after the ramp (typical, slow_cold, fast_hot), 5.0 us, 5.0 us and 4.7 us after a late reference, and 3.0 us, 3.1 us and 2.4 us with the reference up before the supply. Its peak of I10 is 18.5 uA, 15.6 uA and 17.1 uA, and 20.8 uA, 15.6 uA and 23.7 uA with the reference up first. The slowramp bench settles at once at every corner. Every start-up, slowramp, line, loop, dc and shorted row is met at the three corners in these runs (``signoff sim signoff/amris.toml loop startup slowramp line --corner typical,slow_cold,fast_hot --samples 0 -j 3`` and the dc bench above). Mismatch does not bring the limiter in either, because the lowest sampled threshold (1.350 at slow_cold) stays 35% above the regulated outputs.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each limiter row that is met has a planted fault, a patch under ``tests/faults/``. The figures below come from ``signoff sim`` of the row's bench on a copy of the project with the patch applied:
+Each limiter row has a planted fault, a patch under ``tests/faults/``. The figures below come from ``signoff sim`` of the row's bench on a copy of the project with the patch applied:
 
 .. list-table::
    :header-rows: 1
@@ -169,25 +169,36 @@ Each limiter row that is met has a planted fault, a patch under ``tests/faults/`
    * - Fault
      - Patch
      - Caught by
-   * - One unit left out of the sink stack, the threshold a ninth higher
-     - ``limit_sink_nine.patch``
-     - ``short_i10_high`` and ``short_i1_high`` (sampled means 2.461 and 2.461 at fast_hot, 54 s for the 30 samples on two threads)
-   * - Sink units drawn 3 um wide, the threshold a quarter lower
-     - ``limit_sink_narrow.patch``
-     - ``short_i10_low`` and ``short_i1_low`` (sampled means 0.923 and 0.926 at slow_cold, 151 s for the 30 samples on two threads)
+   * - Seven of the fourteen string segments left out
+     - ``limit_string_half.patch``
+     - ``shorted_i10`` and ``shorted_i1`` (2.571, 2.132 and 3.049 at typical, slow_cold and fast_hot)
+   * - Three string segments left out
+     - ``limit_string_eleven.patch``
+     - ``short_i10_high`` and ``short_i1_high`` (sampled means 2.322 and 2.322 at fast_hot, 30 samples on two threads)
+   * - Seven string segments too many
+     - ``limit_string_twentyone.patch``
+     - ``short_i10_low`` and ``short_i1_low`` (sampled means 1.052 and 1.056 at slow_cold, 30 samples on three threads)
+   * - The sink five vbn units in series, as a bias-derived sink
+     - ``limit_bias_sink.patch``
+     - ``short_i10_sigma_cold`` and ``short_i1_sigma_cold`` (3.34% and 3.37% at slow_cold, mean 1.383)
+   * - The replica one 0.3 um / 5.6 um device
+     - ``limit_replica_small.patch``
+     - ``short_i10_low`` (sampled mean 1.107 at slow_cold)
    * - Compensation capacitor left out
      - ``limit_no_cap.patch``
-     - ``shorted_settle`` (99.8 us, 99.4 us and 99.2 us at typical, slow_cold and fast_hot)
-   * - Sink on vbnc in place of vbn
-     - ``limit_sink_vbnc.patch``
-     - ``shorted_i10`` and ``shorted_i1`` (5.70 at fast_hot)
+     - ``shorted_dip`` (13.9%, 26.8% and 12.3% at typical, slow_cold and fast_hot)
+   * - Capacitor on ``lim`` twenty times too large
+     - ``limit_slow_cap.patch``
+     - ``shorted_settle`` (50.5 us, 68.9 us and 36.7 us), ``shorted_partial_settle`` (100 us, 100 us and 48.7 us) and ``shorted_above`` (9.9 us, 4.0 us and 12.2 us at typical, slow_cold and fast_hot)
 
-The faults on the slow_cold means run 30 samples at slow_cold, about 5 minutes of CPU each, so they carry ``release = true`` and run only with ``signoff run --release``. The sigma rows are missed by the design itself, so no fault can show them catching a change until the threshold's own spread is under S.
+The faults on the slow_cold means and sigmas run 30 samples at slow_cold, about 5 minutes of CPU each, so they carry ``release = true`` and run only with ``signoff run --release``. Three planted cases are kept although no row catches them, because each lies inside the margin that the rows leave or outside what they measure. Two string segments left out (``limit_string_twelve.patch``) raise the sampled mean at fast_hot to 2.208, under the 2.247 of ``short_i10_high``. Four segments too many (``limit_string_eighteen.patch``) lower it at slow_cold to 1.157, above the 1.127 of ``short_i10_low``. The replica drawn as one small device leaves the sampled sigma at 0.533% at slow_cold, although its threshold-voltage mismatch is ten times that of the stack, so the sigma rows do not see it. The string runs the threshold only about half as far as its resistance moves, because the replica runs deeper in triode as the outputs rise. The patch ``limit_sink_vbnc.patch`` (the limiter on vbnc in place of vbn) serves the netlist test in ``tests/test_netlists.py``, which checks that the limiter shares the core's gate bank and vref and the bias block's vbn.
+
+Without its 0.2 pF, the limiter still settles within 1% in 10.4 us at most, but it rings for a few cycles of about 1 us after the short, and I10 dips 12% to 27% under its final value after the first peak. Row ``shorted_dip`` holds that dip to 5%. With the capacitor the dip is 1.92%, 2.18% and 2.59% at typical, slow_cold and fast_hot (``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0 -j 3``), and it comes from the step described under "Speed", not from ringing.
 
 Partial shorts
 ~~~~~~~~~~~~~~
 
-A cracked or contaminated board resistor leaves the pin at some resistance between 1 Ohm and the board value. Above the threshold resistance R_th, the board resistor over the I10 ratio that the limiter holds with the pin shorted, the loop regulates I10 to vref over the pin. Under R_th the limiter must take over. R_th follows the threshold, so it moves with the corner (78.10 kOhm at typical, 103.12 kOhm at slow_cold and 54.74 kOhm at fast_hot), and a fixed test resistance misses the slowest case, which lies just under it.
+A cracked or contaminated board resistor leaves the pin at some resistance between 1 Ohm and the board value. Above the threshold resistance R_th, the board resistor over the I10 ratio that the limiter holds with the pin shorted, the loop regulates I10 to vref over the pin. Under R_th the limiter must take over. R_th follows the threshold, so it moves with the corner (68.00 kOhm at typical, 88.29 kOhm at slow_cold and 59.04 kOhm at fast_hot), and a fixed test resistance misses the slowest case, which lies just under it.
 
 After its two 1 Ohm runs, the shorted bench takes R_th from the I10 ratio of the short in regulation and powers the macro up twice more. 30 us after power-up it closes a switch that puts a resistor in parallel with the board resistor, computed in the same ngspice run so that the pin steps to 0.5 R_th and to 0.9 R_th. Each case runs for 100 us after the step. The bench prints these figures beside those of the 1 Ohm runs:
 
@@ -224,22 +235,22 @@ With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --corner
      - Above 2.5x at 1 Ohm / 0.5 R_th / 0.9 R_th (us)
      - Settling after a short / a power-up into it (us)
    * - typical
-     - 78.10
-     - 7.2 / 23.3
-     - 1.4 / 1.9 / 0.0
-     - 7.4 / 8.9
+     - 68.00
+     - 3.7 / 5.7
+     - 0.8 / 0.8 / 0.0
+     - 7.0 / 10.7
    * - slow_cold
-     - 103.12
-     - 8.9 / 32.8
-     - 0.7 / 0.0 / 0.0
-     - 10.1 / 11.0
+     - 88.29
+     - 4.6 / 9.1
+     - 0.2 / 0.0 / 0.0
+     - 9.5 / 10.4
    * - fast_hot
-     - 54.74
-     - 5.5 / 13.1
-     - 1.8 / 2.2 / 0.0
-     - 5.2 / 5.5
+     - 59.04
+     - 3.0 / 4.8
+     - 1.1 / 1.2 / 0.0
+     - 4.9 / 8.3
 
-Both rows are met at every corner, with 17 us of margin on settling (0.9 R_th at slow_cold) and 7.8 us on the time above 2.5x (0.5 R_th at fast_hot). At the ten crossings of ``runs/crossings.md`` (run X of the datasheet) the same rows read at most 27.6 us and 1.9 us. With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). Fault ``limit_slow_cap_partial`` and fault ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (``tests/faults/limit_slow_cap.patch``, 4 pF in place of 0.2 pF). In a copy of the project with the patch applied, ``signoff sim signoff/amris.toml shorted --corner typical --samples 0`` reads 100 us for ``settle_partial_us`` and 22.1 us for ``above_us``, and both rows miss.
+Both rows are met at every corner, with 40.9 us of margin on settling (0.9 R_th at slow_cold) and 8.8 us on the time above 2.5x (0.5 R_th at fast_hot), from ``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0 -j 3``. At the ten crossings of ``runs/crossings.md`` (run X of the datasheet) the same rows read at most 9.7 us and 1.1 us, and row shorted_dip at most 3.8%. With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records, and the limiter with the bias-derived sink that followed read 32.8 us and 2.2 us. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). The faults ``limit_slow_cap_settle``, ``limit_slow_cap_partial`` and ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (4 pF in place of 0.2 pF), and the table of planted faults above gives what the bench reads with it.
 
 You can sweep the pin with ``make pins``, which runs the shorted bench at typical, slow_cold and fast_hot with its two cases set to 10 kOhm to 120 kOhm and to 0.5, 0.8, 0.9, 0.95 and 1.05 R_th, with a 400 us window, and writes ``runs/pins.md``. Each cell below gives the final I10 over the regulated I10 and the settling time after the step. The 1 Ohm row is the bench's short in regulation. At 120 kOhm the pin stays on the board resistor at typical and fast_hot, where the board resistor lies within 0.1% of it.
 
@@ -251,71 +262,71 @@ You can sweep the pin with ``make pins``, which runs the shorted bench at typica
      - slow_cold
      - fast_hot
    * - 1 Ohm
-     - 1.536, 7.4 us
-     - 1.165, 10.1 us
-     - 2.190, 5.2 us
+     - 1.765, 7.0 us
+     - 1.361, 9.5 us
+     - 2.031, 4.9 us
    * - 10 kOhm
-     - 1.536, 6.8 us
-     - 1.165, 9.5 us
-     - 2.190, 4.7 us
+     - 1.765, 6.1 us
+     - 1.361, 8.6 us
+     - 2.031, 4.4 us
    * - 20 kOhm
-     - 1.536, 6.2 us
-     - 1.165, 8.8 us
-     - 2.190, 5.0 us
+     - 1.765, 4.1 us
+     - 1.361, 7.5 us
+     - 2.031, 3.9 us
    * - 30 kOhm
-     - 1.536, 6.7 us
-     - 1.165, 8.0 us
-     - 2.190, 5.7 us
+     - 1.765, 3.7 us
+     - 1.361, 5.3 us
+     - 2.030, 3.0 us
    * - 40 kOhm
-     - 1.536, 7.3 us
-     - 1.165, 8.4 us
-     - 2.189, 5.7 us
+     - 1.765, 3.9 us
+     - 1.361, 4.6 us
+     - 2.023, 3.5 us
    * - 50 kOhm
-     - 1.536, 8.5 us
-     - 1.165, 8.9 us
-     - 2.185, 14.6 us
+     - 1.762, 4.4 us
+     - 1.361, 4.6 us
+     - 1.967, 4.4 us
    * - 60 kOhm
-     - 1.536, 10.5 us
-     - 1.165, 9.6 us
-     - 1.997, 1.4 us
+     - 1.721, 5.5 us
+     - 1.360, 5.1 us
+     - 1.858, 5.9 us
    * - 70 kOhm
-     - 1.534, 22.6 us
-     - 1.165, 9.4 us
-     - 1.712, 0.7 us
+     - 1.632, 7.8 us
+     - 1.359, 6.5 us
+     - 1.691, 6.6 us
    * - 80 kOhm
-     - 1.500, 0.9 us
-     - 1.165, 14.5 us
-     - 1.498, 0.7 us
+     - 1.490, 1.0 us
+     - 1.337, 9.4 us
+     - 1.497, 0.7 us
    * - 100 kOhm
      - 1.200, 0.5 us
-     - 1.164, 90.5 us
+     - 1.201, 0.8 us
      - 1.199, 0.6 us
    * - 120 kOhm
      - 1.000, 0.0 us
      - 1.000, 0.0 us
      - 1.000, 0.0 us
    * - 0.5 R_th
-     - 1.536, 7.2 us
-     - 1.165, 8.9 us
-     - 2.190, 5.5 us
+     - 1.765, 3.7 us
+     - 1.361, 4.6 us
+     - 2.030, 3.0 us
    * - 0.8 R_th
-     - 1.536, 12.2 us
-     - 1.165, 16.5 us
-     - 2.188, 7.4 us
+     - 1.751, 4.8 us
+     - 1.358, 6.6 us
+     - 1.988, 4.0 us
    * - 0.9 R_th
-     - 1.534, 23.3 us
-     - 1.164, 32.8 us
-     - 2.186, 13.1 us
+     - 1.713, 5.7 us
+     - 1.339, 9.1 us
+     - 1.938, 4.8 us
    * - 0.95 R_th
-     - 1.532, 40.5 us
-     - 1.164, 60.6 us
-     - 2.183, 21.7 us
+     - 1.686, 6.4 us
+     - 1.322, 11.7 us
+     - 1.907, 5.2 us
    * - 1.05 R_th
-     - 1.463, 0.9 us
-     - 1.109, 0.5 us
-     - 2.085, 1.6 us
+     - 1.615, 8.2 us
+     - 1.272, 27.5 us
+     - 1.830, 6.3 us
 
-Above R_th the loop regulates and settles within 2 us. Under R_th every case ends at the limited value, but the settling grows as the pin nears R_th. The longest settling is 90.5 us at 100 kOhm at slow_cold (0.97 R_th), and 0.95 R_th there takes 60.6 us, both above the 50 us of the rows, which hold 0.5 R_th and 0.9 R_th. The longest time above 2.5x is 5.1 us (0.8 R_th at fast_hot). The table comes from ``make pins`` with ``JOBS=3``, run on the limiter with its clamp and zero and the bench's 50 ns step. The cases outside the two rows' bounds are listed at the end of ``runs/pins.md``.
+Where the pin lies well above R_th (from 1.13 R_th at slow_cold, 1.18 R_th at typical and 1.36 R_th at fast_hot) the loop regulates and settles within 1 us. Nearer R_th the limiter already acts, because it starts at a lower ratio than it holds with the pin shorted (subsection "Limiter threshold" under "Model and yield"), and the outputs end between vref over the pin and the shorted ratio. Under R_th every case ends at the limited value or within 7% of it. The longest settling is 27.5 us at 1.05 R_th at slow_cold, and every case under R_th settles within 12 us, so every case meets the 50 us of the rows, which hold 0.5 R_th and 0.9 R_th, and all but that one the 20 us target. The longest time above 2.5x is 1.4 us (40 kOhm at fast_hot). The table comes from ``make pins`` with ``JOBS=3``, run on the limiter whose sink is vref over its string, and ``runs/pins.md`` lists no case outside the two rows' bounds.
 
 Model and yield
 ---------------
@@ -343,7 +354,7 @@ The macro deck caps its time step at 50 ns. Only the last 10 us of the 200 us ru
 Limiter threshold
 ~~~~~~~~~~~~~~~~~
 
-The limit deck places the bias block, the core and ``amris_limit`` with the gate bank driven by a source and every drain held at vref, as in the mirror deck. It lowers the gate bank from 0.7 V under the supply in 4 mV steps until ``lim`` passes halfway between its level at the first step and vdda, then steps 50 uV across 5 mV either side of that crossing and reads I10 where ``lim`` crosses. The limiter's clamp holds ``lim`` about 1 V under vdda until the replica wins, so ``lim`` never reaches mid-supply, and a deck that looked for mid-supply found no crossing on the clamped limiter and failed the model bench at every corner (``model/yield_estimate.py --jobs 5``). The deck uses only the limiter's ports (vdda, vssa, gate and vbn) and the node name ``lim``, so it serves any limiter built on them. A deck in which ``lim`` never crosses prints no threshold and fails the model bench.
+The limit deck places the bias block, the core and ``amris_limit`` with the gate bank driven by a source and every drain held at vref, as in the mirror deck. It lowers the gate bank from 0.7 V under the supply in 4 mV steps until ``lim`` passes halfway between its level at the first step and vdda, then steps 50 uV across 10 mV either side of that crossing and reads I10 where ``lim`` crosses. The limiter's clamp holds ``lim`` about 1 V under vdda until the replica wins, so ``lim`` never reaches mid-supply, and a deck that looked for mid-supply found no crossing on the clamped limiter and failed the model bench at every corner (``model/yield_estimate.py --jobs 5``). The deck uses only the limiter's ports (vdda, vssa, gate, vbn and vref) and the node name ``lim``, so it serves any limiter built on them. The fine sweep spans 10 mV either side of the coarse crossing, because on the present limiter the coarse sweep landed one point off its curve where ``lim`` jumps, which put its crossing 5 mV from the true one and left a 5 mV window without a crossing at typical. A deck in which ``lim`` never crosses prints no threshold and fails the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -353,19 +364,19 @@ The limit deck places the bias block, the core and ``amris_limit`` with the gate
      - Over regulated I10
      - Shorted bench, I10 shorted over regulated
    * - typical
-     - 15.173
-     - 1.517
-     - 1.537
+     - 13.397
+     - 1.340
+     - 1.765
    * - slow_cold
-     - 11.557
-     - 1.158
-     - 1.165
+     - 12.238
+     - 1.226
+     - 1.361
    * - fast_hot
-     - 21.733
-     - 2.169
-     - 2.190
+     - 14.614
+     - 1.458
+     - 2.031
 
-The thresholds come from the model bench without mismatch that ``make yield`` runs (``signoff sim signoff/amris.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 6``) and the last column from the shorted bench in the limiter's section above. The shorted pin holds the outputs 0.6% to 1.3% above the deck's threshold. There ``lim`` settles within 0.3 V of vdda, where the follower carries the OTA's pull-down, and not halfway.
+The thresholds come from the model bench without mismatch that ``make yield`` runs (``signoff sim signoff/amris.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 3`` gave the same figures) and the last column from the shorted bench in the limiter's section above. The shorted pin holds the outputs 11% to 39% above the deck's threshold. There ``lim`` settles within 0.23 V of vdda, where the follower carries the OTA's pull-down and the replica runs deep in triode, so the replica needs a higher gate drive, and the outputs a higher current, to carry the sink's current than at the deck's halfway point. The deck's threshold is where the limiter starts to act, which is the figure that decides whether it acts on a regulating part.
 
 Fit over temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -443,7 +454,7 @@ Yield
 
 ``make yield`` runs the model bench at the three corners without mismatch and with 30 fixed-seed mismatch samples, takes the covariance of the OTA offset, both mirror ratios and the limiter's threshold over the samples, and draws 5000 parts at each corner around the run without mismatch. A part fails when I10 or I1 leaves its window, or when its threshold lies at or below its I10, where the limiter would act while the part regulates. The board resistor is not drawn. Typical uses 120 kOhm, slow_cold 120.12 kOhm and fast_hot 119.88 kOhm, the end of the resistor's 0.1% tolerance that moves the currents toward each corner's own extreme, and the testbench's tc1 of -10 ppm/K takes them to 120.2 kOhm at -40 C and 119.76 kOhm at 125 C. The record ``runs/yield.md`` lists the commands, the sigmas, the number of parts outside each window and with the limiter acting, and the yield as a 95% lower bound.
 
-``make yield`` (run as ``model/yield_estimate.py --jobs 6``, which ran the two ``signoff sim`` commands listed in the record in 11 min, on the limiter with its clamp and zero) gives:
+``make yield`` (run as ``model/yield_estimate.py --jobs 2``, which ran the two ``signoff sim`` commands listed in the record in 38 min, on the limiter whose sink is vref over its string) gives:
 
 .. list-table::
    :header-rows: 1
@@ -454,22 +465,22 @@ Yield
      - Parts with the limiter acting
      - Yield, 95% lower bound
    * - typical
-     - 5.03
+     - 0.30
      - 0
      - 0
      - 99.94%
    * - slow_cold
-     - 6.16
+     - 0.36
      - 0
-     - 64
-     - 98.42%
+     - 0
+     - 99.94%
    * - fast_hot
-     - 3.73
+     - 0.28
      - 0
      - 0
      - 99.94%
 
-At slow_cold every failed part fails on the limiter alone. Its threshold sits at 1.158 times I10 with a sigma of 6.2% of its mean, about 2.4 sigma above I10, so 1.3% of the parts would be limited while they regulate. Before the sink was narrowed by 3% to centre the threshold between its two bounds, the same estimate counted 20 such parts (threshold 1.187 times I10). The limiter's threshold has to move further from I10 at slow_cold or lose spread before that corner's yield reaches the others.
+Every draw lies inside both windows with its limiter idle, and 99.94% is the lower bound that 5000 passing draws allow. At slow_cold the threshold sits at 1.226 times I10 with a sigma of 0.36% of its mean, about 60 sigma above I10. With the previous limiter, whose sink followed the bias current, the same estimate counted 64 parts of 5000 at slow_cold with the limiter acting while they regulated (threshold 1.158 times I10, sigma 6.2%), a yield of at least 98.42% there.
 
 On-chip resistor variant
 ------------------------

@@ -56,17 +56,18 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | I10 at the end of each start-up run | 10 us ramp, reference up first, late reference, 10 ms ramp | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 (max p) | uA | extracted core, schematic bias | S, C |
 | Lowest regulating supply, falling | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
 | Lowest regulating supply, rising | as above, on a staircase rising from 1.8 V, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
-| I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.16 | 1.54 | 2.19 | 2.5 (p) | | schematic | S, X |
-| Settling with rext shorted | to 1%, the longer of the two runs | 5.3 | 8.9 | 11.4 | 20 (p) | us | schematic | S, X |
-| Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 9.3 | 23.3 | 32.8 | 50 (p) | us | schematic | S, X |
-| Time above 2.5 times the regulated I10 | after a 1 Ohm short or a step to 0.5 R_th or 0.9 R_th, the longest | 0.7 | 1.9 | 2.2 | 10 (p) | us | schematic | S, X |
-| Threshold spread, sigma over mean of the shorted ratio | 30 samples at each corner | 3.63 | 4.81 | 5.96 | 2.5 at slow_cold and fast_hot (p), not met | % | schematic | S |
-| Peak I10 after the short, over its regulated value | corners only | 2.84 | 3.55 | 4.40 | | | schematic | S |
-| I10 with rext shorted to vssa | 1 Ohm, corners only | 11.6 | 15.4 | 22.0 | | uA | schematic | P |
-| I1 with rext shorted to vssa | 1 Ohm, corners only | 1.16 | 1.54 | 2.20 | | uA | schematic | P |
-| Supply current with rext shorted | both outputs included, corners only | 35.2 | 46.4 | 66.3 | | uA | schematic | P |
+| I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.36 | 1.76 | 2.15 | 2.5 (p) | | schematic | S, X |
+| Settling with rext shorted | to 1%, the longer of the two runs | 5.1 | 10.7 | 15.0 | 20 (p) | us | schematic | S, X |
+| Dip of I10 under its final value after the first peak | 1 Ohm short in regulation | 1.45 | 1.92 | 3.80 | 5 (p) | % | schematic | S, X |
+| Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 4.1 | 5.7 | 9.7 | 50 (p) | us | schematic | S, X |
+| Time above 2.5 times the regulated I10 | after a 1 Ohm short or a step to 0.5 R_th or 0.9 R_th, the longest | 0.2 | 0.8 | 1.2 | 10 (p) | us | schematic | S, X |
+| Threshold spread, sigma over mean of the shorted ratio | 30 samples at each corner, typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 3`, which no row runs | 0.30 | 0.48 | 0.53 | 2.5 at slow_cold and fast_hot (p) | % | schematic | S |
+| Peak I10 after the short, over its regulated value | corners only | 2.57 | 3.15 | 3.80 | | | schematic | S |
+| I10 with rext shorted to vssa | 1 Ohm, corners only | 13.6 | 17.7 | 20.4 | | uA | schematic | P |
+| I1 with rext shorted to vssa | 1 Ohm, corners only | 1.36 | 1.77 | 2.04 | | uA | schematic | P |
+| Supply current with rext shorted | both outputs included, corners only | 39.3 | 51.1 | 62.7 | | uA | schematic | P |
 | I10 with rext open | 1e12 Ohm, corners only | | | 0.0006 | | uA | extracted core, schematic bias | P |
-| Supply current with rext open | both outputs included, corners only | 8.3 | 10.7 | 15.3 | | uA | extracted core, schematic bias | P |
+| Supply current with rext open | both outputs included, corners only | 8.5 | 11.0 | 15.6 | | uA | extracted core, schematic bias | P |
 | I10 with no reference | vref at 0 V, corners only | 1.00 | 2.74 | 3.79 | | uA | extracted core, schematic bias | P |
 | I1 with no reference | vref at 0 V, corners only | 0.100 | 0.274 | 0.379 | | uA | extracted core, schematic bias | P |
 | Model I10 against the transistors | absolute error, three corners | 0.000004 | 0.000022 | 0.000031 | 0.3, and 0.002 (p) | % | model, extracted core, schematic bias | S, Y |
@@ -78,7 +79,7 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | OTA cascode gm over pair gm | | 5.38 | 5.64 | 6.07 | 3 min (p) | | OTA schematic | S, C |
 | OTA output range above the gate bank | | 0.36 | 0.51 | 0.68 | 0.3 min (p) | V | OTA schematic | S, C |
 
-With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.16 to 2.19 times their values instead of 5 to 9 times. The limiter's threshold follows the bias current, which sets that spread. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
+With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.36 to 2.15 times their values instead of 5 to 9 times (runs S and X). The limiter's threshold is vref over an on-chip rppd string, so it follows the string against the board resistor, and its spread is that of rppd over process and temperature. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
 
 The largest start-up peak of I10 comes with the reference up before the supply ramps, 23.7 uA at fast_hot (run S), 2.4 times the final value. The lowest regulating supply is the same on the falling and the rising staircase at every crossing (run C). At ff_passives_wcs it is the bench's bottom step of 1.8 V, so that figure is an upper bound.
 
@@ -90,7 +91,7 @@ The largest start-up peak of I10 comes with the reference up before the supply r
 | C | `make crossings` | `runs/crossings.md` |
 | M | `make mismatch` | `runs/mismatch.md` |
 | P | `make pins` | `runs/pins.md` |
-| X | `signoff sim benches/crossings.toml shorted --corner` with the ten crossings of `runs/crossings.md` `--samples 0 -j 2`, made after the limiter's clamp and zero, whose shorted rows in `runs/crossings.md` predate them | `build/dev/x_shorted`, not committed |
+| X | `signoff sim benches/crossings.toml shorted --corner` with the ten crossings of `runs/crossings.md` `--samples 0 -j 2`, made with the limiter whose sink is vref over its string; the shorted rows in `runs/crossings.md` predate that limiter | `build/dev/x_shorted`, not committed |
 | Y | `make yield`, which also runs the model bench without mismatch at the three corners | `runs/yield.md` |
 | D | `make plots` | the plots below, and `build/plots/` |
 | L | `make layout`, and the area row of `signoff run signoff/amris_core.toml` | `build/gds/amris_core.gds` |
@@ -218,8 +219,8 @@ I10 over temperature at typical process and 3.3 V with code 60 held, the code th
 
 ## Limitations
 
-- With the resistor pin shorted, I10 and I1 peak at 2.8 to 4.4 times their values for a few microseconds while the limiter's node slews, before they settle at the ratios above. No row holds that peak, and the time above 2.5 times is at most 2.2 us.
-- The limiter's threshold has a sampled sigma of 3.6% to 6.0%, above the 2.5% that its rows allow, so about 2.8 sigma separate it from regulation at slow_cold and 3.4 sigma from 2.5 times at fast_hot. `runs/yield.md` counts the parts whose limiter would act while they regulate.
+- With the resistor pin shorted, I10 and I1 peak at 2.6 to 3.8 times their values (2.7 to 3.5 at the crossings) for about a microsecond while the limiter's node slews, before they settle at the ratios above. No row holds that peak, and the time above 2.5 times is at most 1.2 us.
+- The limiter's threshold has a sampled sigma of 0.3% to 0.6%, so 50 sigma separate it from regulation at slow_cold and 77 sigma from 2.5 times at fast_hot. Its string of rppd, about 0.013 mm2, is not drawn, and the limiter needs about 0.014 mm2 in all.
 - The bias block and the limiter are simulated on their schematics in every run, and the wire from the limiter to the core's gate port is not extracted.
 - The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
 - The crossings, mismatch at typical and fast_hot, pin, yield and plot runs are make targets outside CI, and their records are committed under `runs/` and `doc/`.
