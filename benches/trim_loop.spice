@@ -7,28 +7,26 @@ Amris trim variant loop bench
 .param code=0
 .func bit(n) {vddd * (floor(code / 2**n) - 2 * floor(code / 2**(n + 1)))}
 
-* supplies and reference, vddd and the code before vdda
-Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
+* supplies, reference and code pins at their final levels, for the operating point
+Vsupply supply 0 dc {vdd}
 Xsupply supply vdda env_supply
-Vlogic logic 0 dc {vddd} pwl(0 0 100n {vddd})
+Vlogic logic 0 dc {vddd}
 Xlogic logic vddd env_supply
 Vreference refsource 0 {vref}
 Xreference refsource vref 0 env_reference
-
-* code pins
-Vtrim0 drive0 0 dc {bit(0)} pwl(0 0 100n {bit(0)})
+Vtrim0 drive0 0 dc {bit(0)}
 Xtrim0 drive0 trim0 0 env_driver
-Vtrim1 drive1 0 dc {bit(1)} pwl(0 0 100n {bit(1)})
+Vtrim1 drive1 0 dc {bit(1)}
 Xtrim1 drive1 trim1 0 env_driver
-Vtrim2 drive2 0 dc {bit(2)} pwl(0 0 100n {bit(2)})
+Vtrim2 drive2 0 dc {bit(2)}
 Xtrim2 drive2 trim2 0 env_driver
-Vtrim3 drive3 0 dc {bit(3)} pwl(0 0 100n {bit(3)})
+Vtrim3 drive3 0 dc {bit(3)}
 Xtrim3 drive3 trim3 0 env_driver
-Vtrim4 drive4 0 dc {bit(4)} pwl(0 0 100n {bit(4)})
+Vtrim4 drive4 0 dc {bit(4)}
 Xtrim4 drive4 trim4 0 env_driver
-Vtrim5 drive5 0 dc {bit(5)} pwl(0 0 100n {bit(5)})
+Vtrim5 drive5 0 dc {bit(5)}
 Xtrim5 drive5 trim5 0 env_driver
-Vtrim6 drive6 0 dc {bit(6)} pwl(0 0 100n {bit(6)})
+Vtrim6 drive6 0 dc {bit(6)}
 Xtrim6 drive6 trim6 0 env_driver
 
 * bias, core and string, loop broken between the tap tree (ret) and the OTA input (fwd)
@@ -43,8 +41,10 @@ Iinj 0 ret dc 0 ac 0
 Xcolumn10 i10 0 env_column10
 Xcolumn1 i1 0 env_column1
 
-* keep the operating point that each ac analysis solves, so that no separate op is needed
-.option method=gear reltol=1e-4 keepopinfo
+* Each ac analysis solves its own operating point, which gmin stepping reaches from zero. The plain
+* Newton attempt before it never converged here and took about 100 s a search at slow_cold, so it is
+* skipped. The first ac analysis keeps the point it solved for the regulation check.
+.option method=gear reltol=1e-4 keepopinfo noopiter
 .control
 set num_threads=1
 set wr_singlescale
@@ -52,10 +52,9 @@ set wr_vecnames
 save all
 
 foreach code 0 64 127
-  * power up, then the closed loop's operating point, solved by the first ac analysis
+  * set the code
   alterparam code = $code
   reset
-  tran 50n 25u 0 50n uic
 
   * voltage injection
   alter @vinj[acmag]=1
