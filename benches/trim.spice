@@ -36,7 +36,8 @@ Xcolumn10 column10 0 env_column10
 Vm1 i1 column1 0
 Xcolumn1 column1 0 env_column1
 
-.option method=gear reltol=1e-4
+* KLU runs these transients about a fifth faster than Sparse, with the same figures
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale
