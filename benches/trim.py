@@ -275,6 +275,11 @@ def other_ends(temp):
     return [temp] + [end for end in RANGE_ENDS if abs(end - temp) > 1e-6]
 
 
+def held_temperatures(temp, sample):
+    """Temperatures of the held runs, only the corner's own for a mismatch sample, whose row reads nothing else."""
+    return [temp] if sample else other_ends(temp)
+
+
 def read_held(text):
     return [tuple(float(word) for word in match) for match in HELD_LINE.findall(text)]
 
@@ -362,11 +367,11 @@ def run_deck(folder, steps, max_step):
     return text
 
 
-def simulate(folder, mode, vdd, temp, vddd):
+def simulate(folder, mode, vdd, temp, vddd, sample=False):
     """Log of the deck, run again with shorter time steps while it stops on the time step."""
     for max_step in MAX_STEPS:
         if mode == "search":
-            steps = search_steps(vddd, max_step) + held_steps(other_ends(temp), vdd, vddd, max_step)
+            steps = search_steps(vddd, max_step) + held_steps(held_temperatures(temp, sample), vdd, vddd, max_step)
         else:
             steps = search_steps(vddd, max_step) + settle_steps(temp, vdd, vddd, max_step)
         print(f"longest time step {max_step * 1e9:g} ns", flush=True)
@@ -387,26 +392,29 @@ def main(argv):
         temp = float(measure.environment("SIGNOFF_TEMP"))
         vref = float(measure.environment("SIGNOFF_VREF"))
         vddd = float(measure.environment("SIGNOFF_VDDD"))
+        seed = os.environ.get("SIGNOFF_SEED", "")
         print(f"trim bench at {os.environ.get('SIGNOFF_CORNER', '?')}: {measure.environment('SIGNOFF_PROCESS')}, "
-              f"{vdd:g} V, {temp:g} C, vddd {vddd:g} V", flush=True)
+              f"{vdd:g} V, {temp:g} C, vddd {vddd:g} V" + (f", mismatch seed {seed}" if seed else ""), flush=True)
 
-        text = simulate(folder, argv[1], vdd, temp, vddd)
+        text = simulate(folder, argv[1], vdd, temp, vddd, sample=bool(seed))
         figures = search_figures(text, vref)
         for trial, i10, _ in read_trials(text)[0]:
             print(f"  trial {trial:3d}: I10 {i10 * 1e6:.5f} uA")
 
         if argv[1] == "search":
             held = read_held(text)
-            if [round(row[0], 6) for row in held] != [round(t, 6) for t in other_ends(temp)]:
-                raise TrimError(f"held runs at {[row[0] for row in held]} C, expected {other_ends(temp)}")
+            expected = held_temperatures(temp, bool(seed))
+            if [round(row[0], 6) for row in held] != [round(t, 6) for t in expected]:
+                raise TrimError(f"held runs at {[row[0] for row in held]} C, expected {expected}")
             for held_temp, held_vdd, code, i10, i1, fb in held:
                 check_regulation(fb, vref, f"at {held_temp:g} C")
                 if whole(str(code)) != figures["trim_code"]:
                     raise TrimError(f"held code {code:g} is not the chosen {figures['trim_code']}")
                 print(f"  held at {held_temp:g} C, {held_vdd:g} V: I10 {i10 * 1e6:.5f} uA, I1 {i1 * 1e6:.6f} uA")
             own = held[0]
-            figures.update({"i10_trimmed_ua": own[3] * 1e6, "i1_trimmed_ua": own[4] * 1e6,
-                            "i10_trim_error_pct": trim_error_pct(held)})
+            figures.update({"i10_trimmed_ua": own[3] * 1e6, "i1_trimmed_ua": own[4] * 1e6})
+            if not seed:
+                figures["i10_trim_error_pct"] = trim_error_pct(held)
         else:
             rows = [tuple(float(word) for word in match) for match in SETTLE_LINE.findall(text)]
             if len(rows) != 1:

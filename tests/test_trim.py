@@ -123,6 +123,12 @@ def test_temperatures_of_the_held_runs():
     assert trim.other_ends(125.0) == [125.0, -40.0]
 
 
+def test_a_sample_holds_the_code_at_its_own_temperature_only():
+    assert trim.held_temperatures(-40.0, sample=True) == [-40.0]
+    assert trim.held_temperatures(-40.0, sample=False) == [-40.0, 125.0]
+    assert trim.held_temperatures(27.0, sample=False) == [27.0, -40.0, 125.0]
+
+
 def test_regulation_check():
     trim.check_regulation(1.2005, 1.2, "here")
     with pytest.raises(trim.TrimError, match="not at vref"):
@@ -212,6 +218,40 @@ def test_another_ngspice_error_is_not_run_again(monkeypatch, bench_environment):
     monkeypatch.setattr(trim.subprocess, "run", FakeNgspice(["Error: no such command foo\n", "clean log\n"]))
     with pytest.raises(trim.TrimError, match="no such command"):
         trim.simulate(bench_environment, "search", 3.3, 27.0, 1.2)
+
+
+def test_a_sample_deck_holds_the_code_once(monkeypatch, bench_environment):
+    fake = FakeNgspice(["clean log\n", "clean log\n"])
+    monkeypatch.setattr(trim.subprocess, "run", fake)
+    trim.simulate(bench_environment, "search", 2.7, -40.0, 1.08, sample=True)
+    trim.simulate(bench_environment, "search", 2.7, -40.0, 1.08)
+    assert [deck.count("holding the code at") for deck in fake.decks] == [1, 2]
+
+
+def run_bench(monkeypatch, folder, log, seed):
+    """Bench output for a stand-in log at typical, as a nominal run or as a mismatch sample."""
+    for name, value in {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2",
+                        "SIGNOFF_VDDD": "1.2", "SIGNOFF_PROCESS": "tt", "SIGNOFF_SEED": seed}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(trim.subprocess, "run", FakeNgspice([log]))
+    return trim.main(["trim.py", "search"])
+
+
+def typical_log_held_at_27_only():
+    lines = (CASES / "search_typical.log").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.startswith(("held -40", "held 125"))) + "\n"
+
+
+def test_a_sample_prints_its_trimmed_current_without_the_error(monkeypatch, bench_environment, capsys):
+    assert run_bench(monkeypatch, bench_environment, typical_log_held_at_27_only(), "3") == 0
+    out = capsys.readouterr().out
+    assert "i10_trimmed_ua = 9.98971" in out
+    assert "i10_trim_error_pct" not in out
+
+
+def test_a_nominal_run_needs_every_held_temperature(monkeypatch, bench_environment, capsys):
+    assert run_bench(monkeypatch, bench_environment, typical_log_held_at_27_only(), "") == 1
+    assert "expected [27.0, -40.0, 125.0]" in capsys.readouterr().out
 
 
 # settling
