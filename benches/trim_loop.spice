@@ -70,6 +70,13 @@ foreach code 0 64 127
   echo "code $code: ires_ua = $&ires_ua, fb_v = $&fb_v, ibias_ua = $&ibias_ua"
   wrdata op_{$code}.txt ires_ua fb_v ibias_ua
 
+  * Stop at a point that does not regulate, which the post rejects. With a dead OTA the search for the
+  * next code's point failed its gmin stepping and ran for over 13 minutes in ngspice's transient fallback.
+  if abs(fb_v - v(vref)) > 0.01 * v(vref)
+    echo "code $code: fb does not regulate, so the remaining codes are not run"
+    break
+  end
+
   * current injection
   alter @vinj[acmag]=0
   alter @iinj[acmag]=1
