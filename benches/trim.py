@@ -24,9 +24,6 @@ LOGIC_RISE = 100e-9
 # Longest time steps, tried in turn. The bias starts up during the supply ramp, and steps of 200 ns
 # there stopped with 'timestep too small' at -40 C, so a run that stops so is repeated with shorter ones.
 MAX_STEPS = (50e-9, 20e-9, 10e-9)
-# The search always powers up at 27 C and 3.3 V, where steps twice as long come through and read the
-# trials within a few ppm of those at the shorter step.
-SEARCH_STEP_FACTOR = 2
 POWER_UP = 20e-6
 TRIAL = 5e-6
 WINDOW = 1e-6
@@ -373,12 +370,11 @@ def run_deck(folder, steps, max_step):
 def simulate(folder, mode, vdd, temp, vddd, sample=False):
     """Log of the deck, run again with shorter time steps while it stops on the time step."""
     for max_step in MAX_STEPS:
-        search_step = SEARCH_STEP_FACTOR * max_step
         if mode == "search":
-            steps = search_steps(vddd, search_step) + held_steps(held_temperatures(temp, sample), vdd, vddd, max_step)
+            steps = search_steps(vddd, max_step) + held_steps(held_temperatures(temp, sample), vdd, vddd, max_step)
         else:
-            steps = search_steps(vddd, search_step) + settle_steps(temp, vdd, vddd, max_step)
-        print(f"longest time step {search_step * 1e9:g} ns in the search, {max_step * 1e9:g} ns after it", flush=True)
+            steps = search_steps(vddd, max_step) + settle_steps(temp, vdd, vddd, max_step)
+        print(f"longest time step {max_step * 1e9:g} ns", flush=True)
         try:
             return run_deck(folder, steps, max_step)
         except TimestepError as error:

@@ -228,14 +228,6 @@ def test_a_sample_deck_holds_the_code_once(monkeypatch, bench_environment):
     assert [deck.count("holding the code at") for deck in fake.decks] == [1, 2]
 
 
-def test_the_search_runs_at_twice_the_step_of_the_held_runs(monkeypatch, bench_environment):
-    fake = FakeNgspice([STOPPED, "clean log\n"])
-    monkeypatch.setattr(trim.subprocess, "run", fake)
-    trim.simulate(bench_environment, "search", 2.7, -40.0, 1.08)
-    assert "tran 50n 1m 0 1e-07 uic" in fake.decks[0] and fake.decks[0].count(" 0 5e-08 uic") == 2
-    assert "tran 50n 1m 0 4e-08 uic" in fake.decks[1] and fake.decks[1].count(" 0 2e-08 uic") == 2
-
-
 def run_bench(monkeypatch, folder, log, seed):
     """Bench output for a stand-in log at typical, as a nominal run or as a mismatch sample."""
     for name, value in {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2",
