@@ -353,8 +353,9 @@ def run_deck(folder, steps, max_step):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, errors="replace")
     text = (done.stdout + done.stderr).replace("\0", "")
     (folder / "trim.log").write_text(text)
-    if done.returncode != 0:
-        raise TrimError(f"ngspice stopped with exit code {done.returncode}")
+
+    # A deck whose last analysis stopped on the time step also exits with an error, as a sample's deck
+    # that holds the code once does, so the time step is read before the exit code.
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if any("Timestep too small" in line for line in errors):
         # the log of the stopped deck is kept under its own name; its error text is not echoed, since
@@ -362,6 +363,8 @@ def run_deck(folder, steps, max_step):
         kept = folder / f"trim_{max_step * 1e9:g}ns.log"
         (folder / "trim.log").rename(kept)
         raise TimestepError(f"the deck stopped on the time step, log kept as {kept.name}")
+    if done.returncode != 0:
+        raise TrimError(f"ngspice stopped with exit code {done.returncode}")
     if errors:
         raise TrimError(f"ngspice reported: {errors[0]}")
     return text

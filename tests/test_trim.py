@@ -180,13 +180,16 @@ def test_empty_log_fails():
 class FakeNgspice:
     """Stands in for ngspice: answers each run with the next of the given logs."""
 
-    def __init__(self, logs):
+    def __init__(self, logs, returncode=0):
         self.logs = list(logs)
+        self.returncode = returncode
         self.decks = []
 
     def __call__(self, command, cwd, **_):
         self.decks.append((Path(cwd) / command[-1]).read_text())
-        return type("Done", (), {"returncode": 0, "stdout": self.logs.pop(0), "stderr": ""})()
+        log = self.logs.pop(0)
+        returncode = self.returncode if "Timestep too small" in log else 0
+        return type("Done", (), {"returncode": returncode, "stdout": log, "stderr": ""})()
 
 
 STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 0.000100005, timestep = 1.25e-19: cause unrecorded.\n"
@@ -206,6 +209,14 @@ def test_a_stopped_run_is_run_again_at_a_shorter_step(monkeypatch, bench_environ
     assert len(fake.decks) == 2 and fake.decks[0] != fake.decks[1]
     assert (bench_environment / f"trim_{trim.MAX_STEPS[0] * 1e9:g}ns.log").read_text() == STOPPED
     assert "Timestep too small" not in capsys.readouterr().out
+
+
+def test_a_run_that_stopped_in_its_last_analysis_is_run_again(monkeypatch, bench_environment):
+    # the deck of a mismatch sample ends with its one held run, and ngspice exits with 1 when that stops
+    fake = FakeNgspice([STOPPED, "clean log\n"], returncode=1)
+    monkeypatch.setattr(trim.subprocess, "run", fake)
+    assert trim.simulate(bench_environment, "search", 2.7, -40.0, 1.08, sample=True) == "clean log\n"
+    assert len(fake.decks) == 2
 
 
 def test_a_run_stopped_at_every_step_fails(monkeypatch, bench_environment):
