@@ -7,4 +7,4 @@ The logs show where the time goes. Each ``ac`` analysis computes its own operati
 
 The separate ``op`` before the two ``ac`` analyses searched a third time for the same point. It is gone: the bench sets ``keepopinfo`` and reads the operating point check from the point that the first ``ac`` solves, so each code costs two searches instead of three. At slow_cold the bench took 529 s instead of 690 s (``signoff sim signoff/amris_trim.toml trimloop --corner slow_cold --samples 0``, with the other workers' runs on the machine) and gave the same 83.153 deg and 19.833 dB.
 
-Not fixed yet otherwise. A full fix must give the ``ac`` analyses the powered operating point without a fresh search, for example by breaking the loop with an ideal inductor so that one operating point serves both injections, and by holding the tree's unselected nodes with nodesets from the transient. The two crossings stay listed as misses until then.
+The failure note "Loop bench of the variant spent its time in a Newton attempt that never converged" gives the later fix: the time went into a plain Newton attempt before each gmin stepping, which ``.option noopiter`` now skips, and the bench takes about a minute at slow_cold. The two crossings have not been run again with it and stay listed as misses in ``runs/crossings.md``.
