@@ -550,12 +550,12 @@ The benches raise vddd and the code in 100 ns before the vdda ramp starts, as a 
 Loop and settling
 ~~~~~~~~~~~~~~~~~
 
-The resistor node no longer sees the 5 pF of the pin, only Cc and the string's own capacitance, so the variant's loop is measured again at codes 0, 64 and 127 (``benches/trim_loop.spice``). Code 127, the worst of the three at each corner, gives a phase margin of 81.3 deg and a gain margin of 19.4 dB at typical, 83.2 deg and 19.8 dB at slow_cold, and 78.4 deg and 19.1 dB at fast_hot. After a 10 us supply ramp with the trimmed code, I10 stays within 1% of its final value from 0.85 us, 1.77 us and 0.20 us after the ramp at typical, slow_cold and fast_hot; after a step of 16 codes and the step back it settles in 0.26 us, 0.29 us and 0.27 us, and the step changes I10 by 3.25%, 3.51% and 3.17%.
+The resistor node no longer sees the 5 pF of the pin, only Cc and the string's own capacitance, so the variant's loop is measured again at codes 0, 64 and 127 (``benches/trim_loop.spice``). Each ac analysis solves its operating point by gmin stepping from zero, with the plain Newton attempt before it skipped (failure note "Loop bench of the variant spent its time in a Newton attempt that never converged"). Code 127, the worst of the three at each corner, gives a phase margin of 81.3 deg and a gain margin of 19.4 dB at typical, 83.2 deg and 19.8 dB at slow_cold, and 78.4 deg and 19.1 dB at fast_hot. After a 10 us supply ramp with the trimmed code, I10 stays within 1% of its final value from 0.85 us, 1.77 us and 0.20 us after the ramp at typical, slow_cold and fast_hot; after a step of 16 codes and the step back it settles in 0.26 us, 0.29 us and 0.27 us, and the step changes I10 by 3.25%, 3.51% and 3.17%.
 
 Trim search
 ~~~~~~~~~~~
 
-The bench ``trim`` (``benches/trim.py``) runs the search as a production test would, at the corner's process and passives, 27 C and 3.3 V. It powers the macro up with vddd and the code first, then sets each trial code for 5 us and reads I10, averaged over its last 1 us, from the most significant bit down: a bit stays set while I10 stays above 10 uA. It then checks the four codes around the result and keeps the one whose I10 is nearest 10 uA, and holds that code through power-ups at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The search is one ngspice run whose control block runs the whole procedure, so a mismatch sample keeps its draw through every trial.
+The bench ``trim`` (``benches/trim.py``) runs the search as a production test would, at the corner's process and passives, 27 C and 3.3 V. It powers the macro up with vddd and the code first, then sets each trial code for 5 us and reads I10, averaged over its last 1 us, from the most significant bit down: a bit stays set while I10 stays above 10 uA. It then checks the four codes around the result and keeps the one whose I10 is nearest 10 uA, and holds that code through power-ups at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The search is one ngspice run whose control block runs the whole procedure, so a mismatch sample keeps its draw through every trial. A mismatch sample of row trim_sigma, which signoff marks by its seed, holds the code at the corner's own temperature only, because that row reads nothing else. The deck runs with KLU, about a fifth faster than Sparse with the same figures.
 
 .. list-table::
    :header-rows: 1

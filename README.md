@@ -2,7 +2,7 @@
 
 Amris is a bias-current generator hard macro on IHP SG13G2 for the column readout of an automotive image sensor. It forces a 1.2 V bandgap voltage across an off-chip 120 kOhm resistor and mirrors the resulting 10 uA into two column-bias outputs, I10 at 1:1 and I1 at 10:1 down, untrimmed, from -40 C to 125 C on a 2.7 V to 3.6 V supply. Every device is an sg13_hv transistor, an rppd resistor or a cap_cmim capacitor.
 
-A folded-cascode OTA compares the resistor node with the reference and drives the gate bank of a PMOS unit array, in which the reference device and both output mirrors are units of one block. The loop is compensated by a 5 pF MIM capacitor from the resistor node into the OTA's output-side folding node (indirect feedback compensation). A self-biased cascode beta multiplier with its own start-up feeds the OTA and every cascode. A current limiter beside the bias block (amris_limit) watches the gate bank through a quarter-unit replica and lifts it when the outputs pass about 1.2 to 2.3 times their values, so a shorted resistor pin no longer drives them to 5 to 9 times.
+A folded-cascode OTA compares the resistor node with the reference and drives the gate bank of a PMOS unit array, in which the reference device and both output mirrors are units of one block. The loop is compensated by a 5 pF MIM capacitor from the resistor node into the OTA's output-side folding node (indirect feedback compensation). A self-biased cascode beta multiplier with its own start-up feeds the OTA and every cascode. A current limiter beside the bias block (amris_limit) watches the gate bank through a quarter-unit replica, whose current it compares with vref over an on-chip rppd string, and lifts the gate bank when the outputs pass that threshold, so a shorted resistor pin holds them at 1.36 to 2.03 times their values at the three corners and no longer drives them to 5 to 9 times.
 
 ```
                       vdda
@@ -42,13 +42,14 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | Settling after a 10 ms supply ramp (us) | at most 20 | 0 | 0 | 0 | schematic |
 | I10 at the end of a 10 ms supply ramp (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.015 | 0.014 | extracted core, schematic bias |
-| I10 and I1 with the pin shorted by 1 Ohm, over their regulated values | at most 2.5 | 1.54 | 1.16 | 2.19 | schematic |
-| Settling with the pin shorted (us) | at most 20 | 8.9 | 11.0 | 5.5 | schematic |
-| Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 23.3 | 32.8 | 13.1 | schematic |
-| Time above 2.5 times the regulated I10 after a 1 Ohm, 0.5 R_th or 0.9 R_th short, the longest (us) | at most 10 | 1.9 | 0.7 | 2.2 | schematic |
-| Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.573 | 1.200 | 2.228 | schematic; typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30`, which no row runs |
-| Threshold sigma over mean, 30 samples, I10 (%) | at most 2.5, pending | 4.81 | 5.96 | 3.63 | as above |
-| Threshold sigma over mean, 30 samples, I1 (%) | at most 2.5, pending | 4.84 | 5.98 | 3.66 | as above |
+| I10 and I1 with the pin shorted by 1 Ohm, over their regulated values | at most 2.5 | 1.76 | 1.36 | 2.03 | schematic |
+| Settling with the pin shorted (us) | at most 20 | 10.7 | 10.4 | 8.3 | schematic |
+| Dip of I10 under its final value after the first peak of a 1 Ohm short (%) | at most 5 | 1.92 | 2.18 | 2.59 | schematic |
+| Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 5.7 | 9.1 | 4.8 | schematic |
+| Time above 2.5 times the regulated I10 after a 1 Ohm, 0.5 R_th or 0.9 R_th short, the longest (us) | at most 10 | 0.8 | 0.2 | 1.2 | schematic |
+| Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.767 | 1.363 | 2.032 | schematic; typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 3`, which no row runs |
+| Threshold sigma over mean, 30 samples, I10 (%) | at most 2.5 | 0.479 | 0.532 | 0.297 | as above |
+| Threshold sigma over mean, 30 samples, I1 (%) | at most 2.5 | 0.525 | 0.580 | 0.320 | as above |
 | Quiescent current, outputs excluded (uA) | at most 50 | 22.5 | | | schematic |
 | I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | extracted core, schematic bias |
 | Model I10 against the transistors (%) | at most 0.3 | 0.000022 | 0.000004 | 0.000031 | model and extracted core |
@@ -62,7 +63,7 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 
 The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre (`make layout` fails above 0.05 um); `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
 
-The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows, but at slow_cold 64 of the 5000 parts would have the limiter acting while they regulate, so the yield is at least 98.42% there and at least 99.94% at typical and fast_hot. `signoff run signoff/amris.toml` ends in SIGNOFF OPEN: every row at every corner is met except the four sampled rows on the limiter threshold's sigma, which stand in `signoff/pending` (printed by `make test`) because the threshold follows the bias current and its sampled sigma is 3.6% to 6.0% against the 2.5% that the rows allow. Twenty-two planted faults run with it, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, the limiter's sink on the wrong bias line and a limiter capacitor twenty times too large, which the partial-short rows catch. Two more, on the sampled threshold at slow_cold, run only with `--release`.
+The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows with its limiter idle, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS, with 46 of 46 rows met at their corners, and `signoff/pending` (printed by `make test`) is empty. The limiter's threshold is vref over an on-chip rppd string, so its sampled sigma is 0.3% to 0.6% and it lies 50 sigma above regulation at slow_cold and 77 sigma under 2.5 times at fast_hot. Twenty-three planted faults run with it, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, half of the limiter's string left out, and a limiter capacitor left out or twenty times too large, which the dip and partial-short rows catch. Five more, on the sampled threshold at slow_cold, run only with `--release`.
 
 ### On-chip resistor variant
 
