@@ -28,11 +28,11 @@ XRR11 drop_10 drop_11 vssa rppd w=0.5u l=1000u
 XRR12 drop_11 drop_12 vssa rppd w=0.5u l=1000u
 XRR13 drop_12 drop_13 vssa rppd w=0.5u l=1000u
 XRR14 drop_13 vssa vssa rppd w=0.5u l=1000u
-* long, so the sink hardly moves as lim swings
+* the loop sets its current whatever lim does; long, so lim's swing barely disturbs the loop
 XA lim drive top vssa sg13_hv_nmos w=4u l=8u
 
 * hold top at vref
-* large and long, for an offset of about 1 mV against 1.2 V
+* large and long, for an offset of about 2 mV against 1.2 V
 XN1 turn vref tail vssa sg13_hv_nmos w=8u l=4u
 XN2 drive top tail vssa sg13_hv_nmos w=8u l=4u
 XP1 turn turn vdda vdda sg13_hv_pmos w=8u l=4u

@@ -110,7 +110,7 @@ With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.tom
      - Peak I10 after the short over regulated
    * - typical
      - 1.765
-     - 6.7
+     - 7.0
      - 10.7
      - 3.1
    * - slow_cold
@@ -181,6 +181,9 @@ Each limiter row has a planted fault, a patch under ``tests/faults/``. The figur
    * - The sink five vbn units in series, as a bias-derived sink
      - ``limit_bias_sink.patch``
      - ``short_i10_sigma_cold`` and ``short_i1_sigma_cold`` (3.34% and 3.37% at slow_cold, mean 1.383)
+   * - The sink one 0.4 um / 2 um device on vbn
+     - ``limit_bias_sink_small.patch``
+     - ``short_i10_sigma_hot`` and ``short_i1_sigma_hot`` (3.85% and 3.87% at fast_hot, mean 3.042)
    * - The replica one 0.3 um / 5.6 um device
      - ``limit_replica_small.patch``
      - ``short_i10_low`` (sampled mean 1.107 at slow_cold)
@@ -191,7 +194,7 @@ Each limiter row has a planted fault, a patch under ``tests/faults/``. The figur
      - ``limit_slow_cap.patch``
      - ``shorted_settle`` (50.5 us, 68.9 us and 36.7 us), ``shorted_partial_settle`` (100 us, 100 us and 48.7 us) and ``shorted_above`` (9.9 us, 4.0 us and 12.2 us at typical, slow_cold and fast_hot)
 
-The faults on the slow_cold means and sigmas run 30 samples at slow_cold, about 5 minutes of CPU each, so they carry ``release = true`` and run only with ``signoff run --release``. Three planted cases are kept although no row catches them, because each lies inside the margin that the rows leave or outside what they measure. Two string segments left out (``limit_string_twelve.patch``) raise the sampled mean at fast_hot to 2.208, under the 2.247 of ``short_i10_high``. Four segments too many (``limit_string_eighteen.patch``) lower it at slow_cold to 1.157, above the 1.127 of ``short_i10_low``. The replica drawn as one small device leaves the sampled sigma at 0.533% at slow_cold, although its threshold-voltage mismatch is ten times that of the stack, so the sigma rows do not see it. The string runs the threshold only about half as far as its resistance moves, because the replica runs deeper in triode as the outputs rise. The patch ``limit_sink_vbnc.patch`` (the limiter on vbnc in place of vbn) serves the netlist test in ``tests/test_netlists.py``, which checks that the limiter shares the core's gate bank and vref and the bias block's vbn.
+The faults on the slow_cold means and sigmas run 30 samples at slow_cold, about 5 minutes of CPU each, and those on the fast_hot sigmas 30 samples at fast_hot, so they carry ``release = true`` and run only with ``signoff run --release``. Four planted cases are kept although no row catches them, because each lies inside the margin that the rows leave or outside what they measure. Two string segments left out (``limit_string_twelve.patch``) raise the sampled mean at fast_hot to 2.208, under the 2.247 of ``short_i10_high``. Four segments too many (``limit_string_eighteen.patch``) lower it at slow_cold to 1.157, above the 1.127 of ``short_i10_low``. The five-unit bias-derived sink gives a sigma of 1.99% at fast_hot, under S, so only its slow_cold runs are a fault entry. The replica drawn as one small device leaves the sampled sigma at 0.533% at slow_cold, although its threshold-voltage mismatch is ten times that of the stack, so the sigma rows do not see it. The string runs the threshold only about half as far as its resistance moves, because the replica runs deeper in triode as the outputs rise. The patch ``limit_sink_vbnc.patch`` (the limiter on vbnc in place of vbn) serves the netlist test in ``tests/test_netlists.py``, which checks that the limiter shares the core's gate bank and vref and the bias block's vbn.
 
 Without its 0.2 pF, the limiter still settles within 1% in 10.4 us at most, but it rings for a few cycles of about 1 us after the short, and I10 dips 12% to 27% under its final value after the first peak. Row ``shorted_dip`` holds that dip to 5%. With the capacitor the dip is 1.92%, 2.18% and 2.59% at typical, slow_cold and fast_hot (``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0 -j 3``), and it comes from the step described under "Speed", not from ringing.
 
@@ -233,24 +236,20 @@ With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --corner
      - R_th (kOhm)
      - Settling at 0.5 R_th / 0.9 R_th (us)
      - Above 2.5x at 1 Ohm / 0.5 R_th / 0.9 R_th (us)
-     - Settling after a short / a power-up into it (us)
    * - typical
      - 68.00
      - 3.7 / 5.7
      - 0.8 / 0.8 / 0.0
-     - 7.0 / 10.7
    * - slow_cold
      - 88.29
      - 4.6 / 9.1
      - 0.2 / 0.0 / 0.0
-     - 9.5 / 10.4
    * - fast_hot
      - 59.04
      - 3.0 / 4.8
      - 1.1 / 1.2 / 0.0
-     - 4.9 / 8.3
 
-Both rows are met at every corner, with 40.9 us of margin on settling (0.9 R_th at slow_cold) and 8.8 us on the time above 2.5x (0.5 R_th at fast_hot), from ``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0 -j 3``. At the ten crossings of ``runs/crossings.md`` (run X of the datasheet) the same rows read at most 9.7 us and 1.1 us, and row shorted_dip at most 3.8%. With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records, and the limiter with the bias-derived sink that followed read 32.8 us and 2.2 us. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). The faults ``limit_slow_cap_settle``, ``limit_slow_cap_partial`` and ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (4 pF in place of 0.2 pF), and the table of planted faults above gives what the bench reads with it.
+The 1 Ohm settling times are those of the table under "Threshold". Both rows are met at every corner, with 40.9 us of margin on settling (0.9 R_th at slow_cold) and 8.8 us on the time above 2.5x (0.5 R_th at fast_hot), from ``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0 -j 3``. At the ten crossings of ``runs/crossings.md`` (run X of the datasheet) the same rows read at most 9.7 us and 1.1 us, and row shorted_dip at most 3.8%. With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records, and the limiter with the bias-derived sink that followed read 32.8 us and 2.2 us. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). The faults ``limit_slow_cap_settle``, ``limit_slow_cap_partial`` and ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (4 pF in place of 0.2 pF), and the table of planted faults above gives what the bench reads with it.
 
 You can sweep the pin with ``make pins``, which runs the shorted bench at typical, slow_cold and fast_hot with its two cases set to 10 kOhm to 120 kOhm and to 0.5, 0.8, 0.9, 0.95 and 1.05 R_th, with a 400 us window, and writes ``runs/pins.md``. Each cell below gives the final I10 over the regulated I10 and the settling time after the step. The 1 Ohm row is the bench's short in regulation. At 120 kOhm the pin stays on the board resistor at typical and fast_hot, where the board resistor lies within 0.1% of it.
 

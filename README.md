@@ -63,7 +63,7 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 
 The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre (`make layout` fails above 0.05 um); `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
 
-The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows with its limiter idle, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS, with 46 of 46 rows met at their corners, and `signoff/pending` (printed by `make test`) is empty. The limiter's threshold is vref over an on-chip rppd string, so its sampled sigma is 0.3% to 0.6% and it lies 50 sigma above regulation at slow_cold and 77 sigma under 2.5 times at fast_hot. Twenty-three planted faults run with it, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, half of the limiter's string left out, and a limiter capacitor left out or twenty times too large, which the dip and partial-short rows catch. Five more, on the sampled threshold at slow_cold, run only with `--release`.
+The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows with its limiter idle, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS, with 46 of 46 rows met at their corners, and `signoff/pending` (printed by `make test`) is empty. The limiter's threshold is vref over an on-chip rppd string, so its sampled sigma is 0.3% to 0.6% and it lies 50 sigma above regulation at slow_cold and 77 sigma under 2.5 times at fast_hot. Twenty-three planted faults run with it, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, half of the limiter's string left out, and a limiter capacitor left out or twenty times too large, which the dip and partial-short rows catch. Seven more, on the sampled threshold at slow_cold and fast_hot, run only with `--release`.
 
 ### On-chip resistor variant
 
