@@ -464,10 +464,51 @@ def post_headroom(folder):
         print(f"{name} = {value:.3f}" if name.endswith("_v") else f"{name} = {value}")
 
 
+CODES = 128
+
+
+def code_steps_pct(current):
+    """I10 step from each code to the next, in percent of the lower code's I10.
+
+    A higher code taps more of the string, so I10 falls and a healthy step is positive.
+    """
+    return [(low - high) / low * 100 for low, high in zip(current, current[1:])]
+
+
+def code_sweep_figures(steps):
+    if not steps:
+        raise MeasurementError("no code step")
+    largest = max(range(len(steps)), key=lambda code: abs(steps[code]))
+    return {"nonmonotonic_steps": sum(1 for step in steps if step <= 0), "largest_step_pct": abs(steps[largest]),
+            "largest_step_code": largest, "smallest_step_pct": min(steps)}
+
+
+def post_code_sweep(folder):
+    table = read_table(Path(folder) / "code_sweep.txt")
+    codes = column(table, "v(code)")
+    current = column(table, "i(vm10)")
+    if len(codes) != CODES or any(abs(code - expected) > 1e-6 for code, expected in zip(codes, range(CODES))):
+        raise MeasurementError(f"the sweep ran {len(codes)} points, not the codes 0 to {CODES - 1}")
+
+    # every code must regulate, or its I10 says nothing of the string
+    for code, (fb, vref) in enumerate(zip(column(table, "v(xdut.fb)"), column(table, "v(vref)"))):
+        if abs(fb / vref - 1) > RESISTOR_TOLERANCE:
+            raise MeasurementError(f"fb sits at {fb:.4g} V at code {code}, not at vref {vref:.4g} V")
+
+    steps = code_steps_pct(current)
+    for code, step in enumerate(steps):
+        if step <= 0:
+            print(f"  code {code} to {code + 1}: I10 {current[code] * 1e6:.5f} to {current[code + 1] * 1e6:.5f} uA")
+    print(f"i10_code0_ua = {current[0] * 1e6:.5f}")
+    print(f"i10_code127_ua = {current[-1] * 1e6:.5f}")
+    for name, value in code_sweep_figures(steps).items():
+        print(f"{name} = {value:.5f}" if isinstance(value, float) else f"{name} = {value}")
+
 POSTS = {
     "headroom": post_headroom,
     "loop": post_loop,
     "trim_loop": post_trim_loop,
+    "code_sweep": post_code_sweep,
     "noise": post_noise,
     "startup": post_startup,
     "slowramp": post_slowramp,
