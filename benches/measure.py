@@ -483,15 +483,26 @@ def code_sweep_figures(steps):
             "largest_step_code": largest, "smallest_step_pct": min(steps)}
 
 
+def gray(order):
+    return order ^ (order >> 1)
+
+
+def sweep_by_code(orders, values):
+    """Values of a sweep in Gray order, put back in the order of their codes."""
+    if len(orders) != CODES or any(abs(order - expected) > 1e-6 for order, expected in zip(orders, range(CODES))):
+        raise MeasurementError(f"the sweep ran {len(orders)} points, not the orders 0 to {CODES - 1}")
+    by_code = {gray(order): value for order, value in zip(range(CODES), values)}
+    return [by_code[code] for code in range(CODES)]
+
+
 def post_code_sweep(folder):
     table = read_table(Path(folder) / "code_sweep.txt")
-    codes = column(table, "v(code)")
-    current = column(table, "i(vm10)")
-    if len(codes) != CODES or any(abs(code - expected) > 1e-6 for code, expected in zip(codes, range(CODES))):
-        raise MeasurementError(f"the sweep ran {len(codes)} points, not the codes 0 to {CODES - 1}")
+    orders = column(table, "v(order)")
+    current = sweep_by_code(orders, column(table, "i(vm10)"))
 
     # every code must regulate, or its I10 says nothing of the string
-    for code, (fb, vref) in enumerate(zip(column(table, "v(xdut.fb)"), column(table, "v(vref)"))):
+    fbs, vrefs = (sweep_by_code(orders, column(table, name)) for name in ("v(xdut.fb)", "v(vref)"))
+    for code, (fb, vref) in enumerate(zip(fbs, vrefs)):
         if abs(fb / vref - 1) > RESISTOR_TOLERANCE:
             raise MeasurementError(f"fb sits at {fb:.4g} V at code {code}, not at vref {vref:.4g} V")
 

@@ -444,3 +444,72 @@ def test_headroom_without_steps_raises():
     run = stepped_supply(3.3, [], lambda v: 10e-6)
     with pytest.raises(measure.MeasurementError):
         measure.headroom_levels(*run)
+
+
+# code sweep
+
+def write_sweep(path, currents, fb=1.2):
+    """A sweep table in Gray order, as the deck writes it, from I10 listed by code."""
+    lines = ["v-sweep v(order) i(vm10) i(vm1) v(xdut.fb) v(vref)"]
+    for order in range(measure.CODES):
+        current = currents[measure.gray(order)]
+        lines.append(f"{order} {order} {current:.10e} {current / 10:.10e} {fb} 1.2")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def falling(step=0.002):
+    return [11e-6 * (1 - step) ** code for code in range(measure.CODES)]
+
+
+def test_gray_order_changes_one_bit_a_step():
+    codes = [measure.gray(order) for order in range(measure.CODES)]
+    assert sorted(codes) == list(range(measure.CODES))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+def test_sweep_of_even_steps(tmp_path, capsys):
+    write_sweep(tmp_path / "code_sweep.txt", falling())
+    measure.post_code_sweep(tmp_path)
+    printed = capsys.readouterr().out
+    assert "nonmonotonic_steps = 0" in printed
+    assert "largest_step_pct = 0.20000" in printed
+
+
+def test_sweep_counts_two_exchanged_codes(tmp_path, capsys):
+    currents = falling()
+    currents[30], currents[31] = currents[31], currents[30]
+    write_sweep(tmp_path / "code_sweep.txt", currents)
+    measure.post_code_sweep(tmp_path)
+    printed = capsys.readouterr().out
+    assert "nonmonotonic_steps = 1" in printed
+    assert "largest_step_code = 29" in printed or "largest_step_code = 31" in printed
+    assert "code 30 to 31" in printed
+
+
+def test_sweep_counts_a_flat_step(tmp_path, capsys):
+    currents = falling()
+    currents[101] = currents[100]
+    write_sweep(tmp_path / "code_sweep.txt", currents)
+    measure.post_code_sweep(tmp_path)
+    assert "nonmonotonic_steps = 1" in capsys.readouterr().out
+
+
+def test_sweep_finds_the_largest_step_either_way():
+    steps = measure.code_steps_pct([10.0, 9.99, 10.02, 10.0])
+    figures = measure.code_sweep_figures(steps)
+    assert figures["largest_step_code"] == 1
+    assert figures["largest_step_pct"] == pytest.approx(0.3003, rel=1e-3)
+
+
+def test_sweep_with_a_code_out_of_regulation_fails(tmp_path):
+    write_sweep(tmp_path / "code_sweep.txt", falling(), fb=1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.post_code_sweep(tmp_path)
+
+
+def test_short_sweep_fails(tmp_path):
+    write_sweep(tmp_path / "code_sweep.txt", falling())
+    lines = (tmp_path / "code_sweep.txt").read_text().splitlines()
+    (tmp_path / "code_sweep.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.post_code_sweep(tmp_path)

@@ -156,10 +156,8 @@ FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 @pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
 def test_fault_patch_is_marked_and_applies(patch, tmp_path):
     assert patch.read_text().lower().startswith("deliberate test bug")
-    shutil.copytree(CIRCUITS, tmp_path / "circuits")
-    shutil.copytree(ROOT / "layout", tmp_path / "layout", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "model", tmp_path / "model", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "benches", tmp_path / "benches", ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in ("circuits", "layout", "model", "benches", "rtl", "flow"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
