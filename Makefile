@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup sim bench test pytest signoff units units-build layout rules crossings mismatch pins yield plots clean
+.PHONY: all setup sim bench test pytest signoff units units-build layout rules logic flow crossings mismatch pins yield plots clean
 
 # drawn core, which every simulation of the macro extracts
 GDS := build/gds/amris_core.gds
@@ -57,6 +57,13 @@ bench: setup $(GDS)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# trim register testbenches under Icarus, and the register through the stock flow
+logic:
+	python3 benches/logic.py build/logic
+
+flow:
+	bash flow/run.sh
 
 # every configuration side by side, then their reports and the open items
 # Each run does its fault reruns one at a time, so the runs overlap to share the cores.

@@ -136,15 +136,6 @@ def search_steps(vddd, max_step):
     return lines
 
 
-def deck_text(header, netlist, steps):
-    text = (ROOT / "benches" / "mixed.spice").read_text()
-    if text.count("$MIXED_STEPS") != 1:
-        raise MixedError("mixed.spice has no single $MIXED_STEPS line")
-    return (text.replace("$MIXED_STEPS", "\n".join(["set numdgt=10", *steps]))
-            .replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
-            .replace("$ROOT", str(ROOT)))
-
-
 # register build
 
 def compile_register(folder):
@@ -224,30 +215,11 @@ def mixed_figures(text, folder, vddd):
             "settle_us": settle * 1e6}
 
 
-def run_deck(folder, steps, max_step):
-    deck = folder / "mixed.sp"
-    deck.write_text(deck_text(measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST"), steps))
-    print(f"running {deck.name} in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, errors="replace")
-    text = (done.stdout + done.stderr).replace("\0", "")
-    (folder / "mixed.log").write_text(text)
-    errors = [line.strip() for line in text.splitlines() if trim.ERROR.search(line)]
-    if any("Timestep too small" in line for line in errors):
-        kept = folder / f"mixed_{max_step * 1e9:g}ns.log"
-        (folder / "mixed.log").rename(kept)
-        raise trim.TimestepError(f"the deck stopped on the time step, log kept as {kept.name}")
-    if done.returncode != 0:
-        raise MixedError(f"ngspice stopped with exit code {done.returncode}")
-    if errors:
-        raise MixedError(f"ngspice reported: {errors[0]}")
-    return text
-
-
 def simulate(folder, vddd):
     for max_step in trim.MAX_STEPS:
         print(f"longest time step {max_step * 1e9:g} ns", flush=True)
         try:
-            return run_deck(folder, search_steps(vddd, max_step), max_step)
+            return trim.run_deck(folder, search_steps(vddd, max_step), max_step, "mixed")
         except trim.TimestepError as error:
             print(error, flush=True)
     raise MixedError(f"the deck stopped on the time step down to {trim.MAX_STEPS[-1] * 1e9:g} ns")

@@ -200,11 +200,13 @@ def settle_steps(temp, vdd, vddd, max_step):
     return lines
 
 
-def deck_text(header, netlist, steps):
-    text = (ROOT / "benches" / "trim.spice").read_text()
-    if text.count("$TRIM_STEPS") != 1:
-        raise TrimError("trim.spice has no single $TRIM_STEPS line")
-    return (text.replace("$TRIM_STEPS", "\n".join(["set numdgt=10", *steps]))
+def deck_text(header, netlist, steps, name="trim"):
+    """Deck of a template in benches/, its steps line filled with the control lines."""
+    text = (ROOT / "benches" / f"{name}.spice").read_text()
+    marker = f"${name.upper()}_STEPS"
+    if text.count(marker) != 1:
+        raise TrimError(f"{name}.spice has no single {marker} line")
+    return (text.replace(marker, "\n".join(["set numdgt=10", *steps]))
             .replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
             .replace("$ROOT", str(ROOT)))
 
@@ -346,13 +348,13 @@ def settle_figures(folder):
 
 # run
 
-def run_deck(folder, steps, max_step):
-    deck = folder / "trim.sp"
-    deck.write_text(deck_text(measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST"), steps))
+def run_deck(folder, steps, max_step, name="trim"):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(measure.environment("SIGNOFF_HEADER"), measure.environment("SIGNOFF_NETLIST"), steps, name))
     print(f"running {deck.name} in {folder}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, errors="replace")
     text = (done.stdout + done.stderr).replace("\0", "")
-    (folder / "trim.log").write_text(text)
+    (folder / f"{name}.log").write_text(text)
 
     # A deck whose last analysis stopped on the time step also exits with an error, as a sample's deck
     # that holds the code once does, so the time step is read before the exit code.
@@ -360,8 +362,8 @@ def run_deck(folder, steps, max_step):
     if any("Timestep too small" in line for line in errors):
         # the log of the stopped deck is kept under its own name; its error text is not echoed, since
         # the run that gives the figures is the next one, at a shorter step, which must itself be clean
-        kept = folder / f"trim_{max_step * 1e9:g}ns.log"
-        (folder / "trim.log").rename(kept)
+        kept = folder / f"{name}_{max_step * 1e9:g}ns.log"
+        (folder / f"{name}.log").rename(kept)
         raise TimestepError(f"the deck stopped on the time step, log kept as {kept.name}")
     if done.returncode != 0:
         raise TrimError(f"ngspice stopped with exit code {done.returncode}")

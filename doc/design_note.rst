@@ -539,7 +539,7 @@ Seven levels of transmission gates join the 128 taps to ``fb``; level k is switc
 Level shifters
 ~~~~~~~~~~~~~~
 
-Each code bit enters through ``amris_shift``, a cross-coupled latch of sg13_hv devices on vdda with two pull-downs driven from the bit on vddd and its complement from an inverter on vddd. The binding case is a low vddd against a high vdda, cold, with slow NMOS: the pull-down must overcome the cross-coupled PMOS. The pull-downs are 10 um by 0.5 um in two fingers against cross-coupled PMOS of 0.5 um by 5 um, so the PMOS has a fortieth of the pull-down's width over length before the mobility ratio. Two cross-coupled NMOS keepers, 0.5 um by 5 um, close the latch on vdda alone, so without vddd the outputs are full rail and draw no current (the failure note "Level shifter latch open without vddd"); the state they hold until vddd and the code arrive depends on the corner. The trim bench runs at the crossings ss_cold_high and sf_cold_high (ss and sf, -40 C, vdda 3.6 V, vddd 1.08 V) in ``runs/crossings.md``, where the shifters must flip for the search to find a code; it finds codes 12 and 60 there and holds I10 at 9.963 uA and 9.957 uA. The quiescent row at typical (``trimsettle.iq_ua``) includes the shifters and the tree; it reads 22.23 uA, against 22.24 uA for the external-resistor macro without its limiter.
+Each code bit enters through ``amris_shift``, a cross-coupled latch of sg13_hv devices on vdda with two pull-downs driven from the bit on vddd and its complement from an inverter on vddd. The binding case is a low vddd against a high vdda, cold, with slow NMOS: the pull-down must overcome the cross-coupled PMOS. The pull-downs are 10 um by 0.5 um in two fingers against cross-coupled PMOS of 0.5 um by 5 um, so the PMOS has a fortieth of the pull-down's width over length before the mobility ratio. Two cross-coupled NMOS keepers, 0.5 um by 5 um, close the latch on vdda alone, so without vddd the outputs are full rail and draw no current (the failure note "Level shifter latch open without vddd"); the state they hold until vddd and the code arrive depends on the corner. The corners pair vddd at 1.08 V with vdda at 2.7 V, so the trim, settle, code-sweep and mixed rows run again at slow_cold with vdda at 3.6 V and vddd at 1.08 V (the rows named ``_binding``, ``at = { vdd = 3.6 }``). There the search finds code 12 and holds I10 at 9.963 uA, a step of 16 codes at -40 C changes I10 by 3.51% and settles in 0.27 us, the code sweep flips every shifter, all but trim6's in both directions, with no wrong step, and the mixed run loads code 10 and gives 10.008 uA. The trim bench also runs at the crossings ss_cold_high and sf_cold_high (ss and sf, -40 C, vdda 3.6 V, vddd 1.08 V) in ``runs/crossings.md``, where it finds codes 12 and 60 and holds I10 at 9.963 uA and 9.957 uA. The quiescent row at typical (``trimsettle.iq_ua``) includes the shifters and the tree; it reads 22.23 uA, against 22.24 uA for the external-resistor macro without its limiter.
 
 Power-up order
 ~~~~~~~~~~~~~~
@@ -588,10 +588,96 @@ The error stays under the 0.6% target at the three corners. Half a step (0.1%) c
 
 At slow_cold the 30 fixed-seed mismatch samples, each trimmed on its own (row ``trim_sigma``), found codes 9 to 13 and gave a trimmed I10 of 9.937 uA to 9.963 uA, a mean of 9.950 uA and a sigma of 0.069% of the mean, against the 0.2% of the row. Their mean lies 0.11% under the 9.961 uA of the run without mismatch. Sample 12 stopped on the time step at 50 ns and came through at 20 ns (the failure note "Trim variant power-up stopped on the time step").
 
+Code sweep
+~~~~~~~~~~
+
+The trim bench reads only the steps beside the code that it finds, so the bench ``codesweep`` (``benches/code_sweep.spice``) steps all 128 codes through the level shifters at the corner's own supply and temperature. It is one dc sweep in which each code starts from the last one's solution, so a shifter that cannot flip against its latch keeps its old state and shows as a flat or rising step. The codes go in Gray order, so that one shifter flips at each point, and the post sorts them back by code (failure note "Code sweep at slow_cold found no operating point").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I10 at code 0 (uA)
+     - I10 at code 127 (uA)
+     - Smallest step (%)
+     - Largest step (%)
+     - Steps that do not fall
+   * - typical
+     - 11.431
+     - 8.758
+     - 0.184
+     - 0.240
+     - 0
+   * - slow_cold
+     - 10.241
+     - 7.898
+     - 0.180
+     - 0.233
+     - 0
+   * - fast_hot
+     - 12.773
+     - 9.730
+     - 0.188
+     - 0.246
+     - 0
+   * - slow_cold, vdda 3.6 V
+     - 10.243
+     - 7.899
+     - 0.180
+     - 0.233
+     - 0
+
+The largest step is at code 0, where R_tap is smallest. The sweep takes about 25 s at typical and fast_hot and 33 s at slow_cold with vdda at 3.6 V, but six minutes at slow_cold at 2.7 V, where many points fall back to gmin stepping, so the sweep's faults name the rows at 3.6 V.
+
+Trim register
+~~~~~~~~~~~~~
+
+``amris_trim_reg`` holds a 7-bit shift register and the 7-bit code, both reset to 64 by rst_n. A two-stage synchroniser releases the reset, and the shift register and code take their asynchronous reset from its second stage, so the release reaches every flip-flop on a clock edge and the first two edges after rst_n rises shift nothing. sclk runs only while a tester writes, so the datasheet's load sequence gives those two pulses before the data (review finding D1). ``load`` is sampled on the same edge as ``sdi`` and copies the shift register into the code in one edge, so the code never passes through the intermediate values of a shift.
+
+The testbench ``benches/logic/register_tb.sv`` compares ``trim`` and ``sdo`` after every edge with a reference model written in it, over 4000 clock periods of fixed-seed random shifts, loads, idle periods and resets at random points (mid-period, between edges), and runs the load sequence for codes 0, 2, 66 and 127 and four random codes, judged against the code itself rather than the model, with a readback of all seven bits on ``sdo``. It makes 8154 checks with no failure. The reset test ``benches/logic/reset_tb.sv`` holds every input unknown until the release, drives them at the release, and finds no cycle with an unknown bit on ``trim`` or ``sdo`` and the code 64 after 16 shifts without a load.
+
+The flow (``flow/run.sh``) takes the RTL through the stock OpenROAD flow for ihp-sg13g2 with both standard-cell corners (slow 1.08 V and 125 C, fast 1.32 V and -40 C), a hold margin of 0.1 ns, clock-tree clusters of 8 (the Liberty's fanout limit), tracks of 0.48 um by 0.42 um, a global-route layer adjustment of 0.3 and filler cells without decaps. The SDC gives sclk 100 ns and 5% derating, inputs that change 5 ns to 30 ns after the rising edge, sdo needed 30 ns before the next edge and trim within half a period. The core is 54.7 um by 56.7 um, the smallest that the platform's power grid accepts, in a die of 89.3 um by 94.5 um. The run gives a worst setup slack of 49.13 ns at the slow corner, set by the trim outputs' budget, a worst hold slack of 0.13 ns at the fast corner, no routing or antenna violation, 54 cells and 1212 um2 of instance area. The stock reports give each path group's worst slack over both corners, so a hook in the final stage writes it for each corner alone (``flow/corner_slack.tcl``), and ``flow/report.py`` reads that and checks it against the flow's own metrics.
+
+Mixed run
+~~~~~~~~~
+
+The bench ``mixed`` (``benches/mixed.py``) compiles the register and a wrapper with one input and one output vector (``benches/mixed_reg.sv``) with Icarus into its run folder, and runs them by d_cosim beside ``amris_trim`` on transistors. The tester's sclk, sdi, load and rst_n are PWL sources on vddd with 2 ns edges, the input bridge switches at half of vddd with 100 ps of delay, and the output bridge swings 0 to vddd with 300 ps edges into the same 1 kOhm and 1 pF pin drivers as the other benches. The run powers up with rst_n low, releases it after the vdda ramp with sclk stopped, gives the two release pulses and reads I10 at the reset code. It then runs the trim bench's search at the corner's own supply and temperature, each trial and each checked code written by seven data pulses and one load pulse at 10 MHz and read 5 us later, and loads the code found last. Before it prints a figure it checks that the pins read 64 after the reset, that they keep the last code while a new one is shifted in, and that after each load they read the code written with its most significant bit on sdo, because a missing compiled register leaves every output at 0 with no error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I10 at the reset code (uA)
+     - Code found
+     - I10 after the last load (uA)
+     - Settling after it (us)
+   * - typical
+     - 9.907
+     - 60
+     - 9.990
+     - 0.34
+   * - slow_cold
+     - 8.908
+     - 10
+     - 10.007
+     - 0.15
+   * - fast_hot
+     - 11.033
+     - 113
+     - 9.992
+     - 0.45
+   * - slow_cold, vdda 3.6 V
+     - 8.910
+     - 10
+     - 10.008
+     - 0.15
+
+The codes differ from the trim bench's at slow_cold and fast_hot, because this search runs at the corner's temperature and the trim bench's at 27 C. The last load moves the code by at most three steps from the last code checked, so its settling is short.
+
 Planted faults
 ~~~~~~~~~~~~~~
 
-``signoff/amris_trim.toml`` plants each fault below in a copy and runs the row that must catch it. Thirteen run in every ``signoff run``; four, whose runs take 10 minutes to two hours, run only with ``--release``.
+``signoff/amris_trim.toml`` plants each fault below in a copy and runs the row that must catch it. Twenty-three run in every ``signoff run``; four, whose runs take 10 minutes to two hours, run only with ``--release``.
 
 .. list-table::
    :header-rows: 1
@@ -601,7 +687,10 @@ Planted faults
      - Caught by
    * - tree_select_swap
      - The select lines of the tree's first two levels exchanged at their level shifters
-     - rows trim_step and trim_monotonic
+     - rows trim_step and trim_monotonic, and the code sweep's row code_monotonic_binding (32 steps that do not fall)
+   * - tree_leaf_swap
+     - Taps 30 and 31 joined to the tree's first level in exchanged order, far from every code that a search finds
+     - the code sweep's rows code_monotonic_binding (one step that rises, codes 30 to 31) and code_step_binding (0.436%)
    * - string_fixed_long
      - The fixed part drawn too long, so the range misses 120 kOhm
      - rows trim_i10, trim_i1 and trim_code
@@ -613,7 +702,22 @@ Planted faults
      - row trim_quiescent
    * - shifter_weak_pulldown
      - A level shifter's pull-downs drawn at the keepers' size, so a bit cannot flip the latch at the full supply
-     - row trim_codestep
+     - row trim_codestep, and the code sweep's row code_monotonic_binding (58 steps that do not fall)
+   * - string_fixed_long, through the register
+     - As above, in the mixed run
+     - rows mixed_i10_binding and mixed_i1_binding (the search ends at code 0 with 9.143 uA and 0.914 uA)
+   * - reg_load_every_shift
+     - The register copies the shift register into the code on every shift instead of on load
+     - row logic_failures
+   * - reg_no_code_reset
+     - The code register without its reset
+     - row reset_x_cycles
+   * - reg_release_three_stages
+     - Three synchroniser stages on the reset release instead of two
+     - row logic_failures, through the load sequence
+   * - flow_clock_fast
+     - sclk constrained at 0.5 ns in the flow's SDC
+     - row flow_setup_slack
    * - trim_startup_dead
      - The gate of the bias block's start-up kick on vdda, so the bias can rest at zero current
      - rows trim_final and trim_settle

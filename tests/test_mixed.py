@@ -14,7 +14,7 @@ VDDD = 1.08
 
 
 def deck():
-    return mixed.deck_text("header.spice", "cells.spice", mixed.search_steps(VDDD, 50e-9))
+    return mixed.trim.deck_text("header.spice", "cells.spice", mixed.search_steps(VDDD, 50e-9), "mixed")
 
 
 # deck
@@ -126,5 +126,6 @@ def test_missing_register_file_stops_the_run(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(mixed.subprocess, "run", lambda *args, **kwargs: Done())
-    with pytest.raises(mixed.MixedError, match="Unable to open"):
-        mixed.run_deck(tmp_path, ["echo"], 50e-9)
+    with pytest.raises(mixed.trim.TrimError, match="Unable to open"):
+        mixed.trim.run_deck(tmp_path, ["echo"], 50e-9, "mixed")
+    assert (tmp_path / "mixed.sp").is_file() and (tmp_path / "mixed.log").is_file()

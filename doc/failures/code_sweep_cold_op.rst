@@ -1,0 +1,8 @@
+Code sweep at slow_cold found no operating point
+================================================
+
+The code sweep steps all 128 codes in one dc sweep, each code from the last one's solution. Its first runs used ngspice's default iteration limit for a sweep point. At slow_cold with vdda at 3.6 V a sweep took four minutes, and at slow_cold at 2.7 V it had not finished after 14 minutes. With 500 iterations a point and KLU, the sweep at 3.6 V took 33 s, but at 2.7 V the first point failed through gmin and source stepping ("Transient op failed, timestep too small"), with singular-matrix warnings on nets of the extracted core.
+
+A sweep over time, one code a microsecond after the power-up, took six minutes a corner at typical and read steps of 0.14% where the dc sweep read 0.184%, because the loop had not settled to 0.01% in a microsecond.
+
+The dc sweep now gives every node a 1 TOhm shunt, which lets KLU find the first point, and steps the codes in Gray order, so that one level shifter flips at each step. It takes about 25 s at typical and fast_hot, 33 s at slow_cold with vdda at 3.6 V, and six minutes at slow_cold at 2.7 V, where many points still fall back to gmin stepping. Its I10 at codes 0 and 127 agrees with the first sweep's to 0.01%.

@@ -67,26 +67,47 @@ The yield estimate from 5000 draws of the measured offset, ratio and limiter-thr
 
 ### On-chip resistor variant
 
-`amris_trim` (`circuits/amris_trim.spice`) is a second macro from the same bias block and drawn core, with an on-chip string of rppd and rhigh, a 7-level tap tree and seven level shifters (`amris_rtrim`, `amris_shift`) in place of the board resistor, and a 7-bit code on the pins trim0 to trim6 from a 1.2 V supply vddd. Its figures come from `signoff run signoff/amris_trim.toml`, also made by `make test`, with the core extracted and the bias block, string, tree and shifters as schematics. The limits are the project's own for the variant, at the three corners of the macro with vddd at 1.2 V, 1.08 V and 1.32 V. The bench `trim` searches the code at 27 C and 3.3 V by successive approximation on I10, as a production test would, and then holds it at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C.
+`amris_trim` (`circuits/amris_trim.spice`) is a second macro from the same bias block and drawn core, with an on-chip string of rppd and rhigh, a 7-level tap tree and seven level shifters (`amris_rtrim`, `amris_shift`) in place of the board resistor, and a 7-bit code on the pins trim0 to trim6 from a 1.2 V supply vddd. The code comes from the trim register `amris_trim_reg` (`rtl/amris_trim_reg.sv`), a serial register on vddd that a tester loads after its trim search, built from the kit's standard cells by the stock OpenROAD flow (`flow/`).
 
-| Figure | Limit | typical | slow_cold | fast_hot | Source |
-| --- | --- | --- | --- | --- | --- |
-| Code found | 4 to 123 | 60 | 12 | 115 | extracted core, schematic bias and string |
-| I10 after trim (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | as above |
-| I1 after trim (uA) | 0.97 to 1.02 | 0.9990 | 0.9961 | 0.9953 | as above |
-| Largest error of trimmed I10 from 10 uA over temperature (%) | at most 1.0 | 0.448 | 0.388 | 0.467 | as above |
-| Trim step beside the code found (%) | at most 0.3 | 0.210 | 0.228 | 0.193 | as above |
-| Non-monotonic steps over the four codes checked | 0 | 0 | 0 | 0 | as above |
-| Trimmed I10 sigma, 30 samples each trimmed on its own (%) | at most 0.2 | | 0.069 | | as above |
-| Settling after a 10 us supply ramp, trimmed code (us) | at most 20 | 0.85 | 1.77 | 0.20 | as above |
-| I10 at the end of that run (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | as above |
-| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | as above |
-| I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | as above |
-| Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | | schematic |
-| Phase margin, worst of codes 0, 64 and 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | extracted core, schematic bias and string |
-| Gain margin, worst of codes 0, 64 and 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | as above |
-| Residual TC of the tapped string, box over -40 C to 125 C, worst of codes 0, 64 and 127 (ppm/K) | at most 60 | 23.4 | 33.7 | 39.2 | string schematic |
-| rppd and rhigh noise in .noise over sqrt(4kTR) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | one resistor of each |
+```
+               vddd                                   vdda
+           +----------------+  trim[6:0]  +--------------+  sel, selb  +--------------------------+
+ sclk ---->| amris_trim_reg |------------>| 7 level      |------------>| tap tree, 7 levels       |---> fb
+ sdi  ---->| shift, load,   |             | shifters     |             | 127 rppd segments, then  |
+ load ---->| reset to 64    |----> sdo    | amris_shift  |             | fixed rppd and rhigh     |<--- res
+ rst_n --->|                |             +--------------+             +--------------------------+
+           +----------------+                                                  amris_rtrim
+```
+
+Its figures come from `signoff run signoff/amris_trim.toml`, also made by `make test`, with the core extracted and the bias block, string, tree and shifters as schematics. The limits are the project's own for the variant, at the three corners of the macro with vddd at 1.2 V, 1.08 V and 1.32 V, and at slow_cold again with vdda at 3.6 V and vddd at 1.08 V, where the level shifters have the least drive (the last column). The bench `trim` searches the code at 27 C and 3.3 V by successive approximation on I10, as a production test would, and then holds it at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The bench `codesweep` steps all 128 codes through the level shifters, and the bench `mixed` runs the register's RTL in Icarus beside the transistors and trims the macro through it at the corner's own supply and temperature.
+
+| Figure | Limit | typical | slow_cold | fast_hot | slow_cold, 3.6 V | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| Code found | 4 to 123 | 60 | 12 | 115 | 12 | extracted core, schematic bias and string |
+| I10 after trim (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | 9.963 | as above |
+| I1 after trim (uA) | 0.97 to 1.02 | 0.9990 | 0.9961 | 0.9953 | 0.9963 | as above |
+| Largest error of trimmed I10 from 10 uA over temperature (%) | at most 1.0 | 0.448 | 0.388 | 0.467 | 0.374 | as above |
+| Trim step beside the code found (%) | at most 0.3 | 0.210 | 0.228 | 0.193 | 0.228 | as above |
+| Non-monotonic steps over the four codes checked | 0 | 0 | 0 | 0 | 0 | as above |
+| Largest step between neighbouring codes, all 128 codes (%) | at most 0.3 | 0.240 | 0.233 | 0.246 | 0.233 | as above |
+| Non-monotonic steps, all 128 codes | 0 | 0 | 0 | 0 | 0 | as above |
+| Trimmed I10 sigma, 30 samples each trimmed on its own (%) | at most 0.2 | | 0.069 | | | as above |
+| Settling after a 10 us supply ramp, trimmed code (us) | at most 20 | 0.85 | 1.77 | 0.20 | | as above |
+| I10 at the end of that run (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | | as above |
+| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | 0.27 | as above |
+| I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | 3.51 | as above |
+| Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | | | schematic |
+| Phase margin, worst of codes 0, 64 and 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | | extracted core, schematic bias and string |
+| Gain margin, worst of codes 0, 64 and 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | | as above |
+| Residual TC of the tapped string, box over -40 C to 125 C, worst of codes 0, 64 and 127 (ppm/K) | at most 60 | 23.4 | 33.7 | 39.2 | | string schematic |
+| rppd and rhigh noise in .noise over sqrt(4kTR) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | | one resistor of each |
+| Mixed run: I10 after the last load, searched through the register at the corner (uA) | 9.78 to 10.13 | 9.990 | 10.007 | 9.992 | 10.008 | register RTL in Icarus, transistors as above |
+| Mixed run: I1 after the last load (uA) | 0.97 to 1.02 | 0.9990 | 1.0007 | 0.9992 | 1.0008 | as above |
+| Mixed run: settling after the last load (us) | at most 20 | 0.34 | 0.15 | 0.45 | 0.15 | as above |
+| Register testbench: failures in 8154 checks against its reference model and the load sequence | 0, at least 1000 checks | 0 | | | | RTL in Icarus |
+| Reset test: cycles with an x or z bit on trim or sdo, and the code after reset | 0, and 64 | 0, 64 | | | | RTL in Icarus |
+| Routed register: worst setup slack at the slow corner, worst hold slack at the fast corner (ns) | at least 0 | 49.13, 0.13 | | | | stock OpenROAD flow, 54 cells, 1212 um2 |
+| Routed register: routing and antenna violations | 0 | 0, 0 | | | | as above |
 
 The same run ends in SIGNOFF PASS with thirteen planted faults caught, among them two select lines of the tap tree exchanged (caught by the step and monotonic rows), a rhigh drawn as rppd (caught by the TC row), a level shifter's inverter on vdda (caught by the quiescent row) and resistors without noise (caught by the noise rows). Four more faults, on the sigma, code-step settling and loop rows, take 10 minutes to two hours each and run only with `signoff run --release`; the design note gives the runs that caught them, and the release run itself has not been made. Twelve crossings of the trim benches, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, are in the trim table of `runs/crossings.md`, where every figure holds its bound except the loop margins at ff_cold_low and sf_cold, whose runs did not finish in 30 minutes (failure note "Loop bench of the variant timed out at two cold crossings"). The design note gives the string's sizing, its TC at codes 0, 64 and 127, and the tap tree and level shifters, and the datasheet the pins and the trim procedure.
 
@@ -104,6 +125,8 @@ make mismatch   # 30 mismatch samples of the dc bench at the three corners (runs
 make pins       # the resistor pin shorted and open, and no reference, at the three corners (runs/pins.md)
 make yield      # 30 mismatch runs of the model bench at the three corners, then 5000 draws each (runs/yield.md)
 make plots      # the datasheet's plots in doc/, from their own bench runs
+make logic      # the trim register's testbenches under Icarus (build/logic)
+make flow       # the trim register through the stock OpenROAD flow (build/flow)
 ```
 
 Every target first sets up a Python environment in `build/venv` from `requirements.txt`, and every target that simulates the macro first draws the core into `build/gds/amris_core.gds` when it is missing or older than the layout scripts. `.ci/run` installs what they need and calls `make sim` on its fresh clone, then `make test`. The last five targets take several minutes each on up to 7 cores and are not part of CI (set `JOBS` for the first three). To run one bench at one corner, use `make bench BENCH=loop CORNER=slow_cold` with any bench named in `signoff/amris.toml` and any of its corners. For the variant add `CONFIG=signoff/amris_trim.toml`, for example `make bench CONFIG=signoff/amris_trim.toml BENCH=trim CORNER=typical`.
@@ -114,8 +137,10 @@ Every target first sets up a Python environment in `build/venv` from `requiremen
 | --- | --- |
 | circuits/ | The subcircuits amris_bias, amris_limit, amris_ota, amris_output, amris_mirror, amris_core and the macro amris, and for the variant amris_shift, amris_rtrim and the macro amris_trim. `make_units.py` types out the two unit arrays, and `make_rtrim.py` the string and tap tree of amris_rtrim. |
 | layout/ | `amris_core.py` draws the core from `unit_array.py` and `ota.py` on the kit's PCells in `kit.py`, with the layer numbers in `layers.py`. `rules.py` measures LU.b and the wide-metal spacing, and `plot.py` draws the picture in `doc/`. |
-| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, shorted, and compliance and headroom for the crossings), the variant's decks (trim_loop, trim_held, rstring, rnoise) and its trim bench `trim.py` with the template `trim.spice`, the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` and `crossings_trim.toml` for the runs outside CI |
+| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, shorted, and compliance and headroom for the crossings), the variant's decks (trim_loop, trim_held, rstring, rnoise, code_sweep) and its trim bench `trim.py` with the template `trim.spice`, the mixed run `mixed.py` with `mixed.spice` and the register's wrapper `mixed_reg.sv`, the register's testbenches in `logic/` with their runner `logic.py`, the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` and `crossings_trim.toml` for the runs outside CI |
 | model/ | `amris_model.py`, the model's equations, `bench.py`, the model bench, with its decks `ota.spice`, `mirror.spice`, `load.spice` and `macro.spice`, `fit.py`, the fit over temperature and supply, `predict.py`, the bench that compares the fitted model with the macro at points left out of the fit, and `yield_estimate.py` |
+| rtl/ | The trim register `amris_trim_reg.sv` in SystemVerilog |
+| flow/ | The register's flow: `config.mk`, `constraint.sdc`, the track and routing scripts, `run.sh` and `report.py`, which prints its figures from the flow's reports |
 | signoff/ | The locked limits, the configurations of the macro (`amris.toml`), of the drawn core (`amris_core.toml`) and of the trim variant (`amris_trim.toml`), and the pending list |
 | runs/ | Tables written by `make crossings`, `make mismatch`, `make pins` and `make yield` |
 | tests/ | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

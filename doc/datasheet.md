@@ -179,7 +179,41 @@ The drawn core (`layout/plot.py`). The unit array lies along the bottom, and the
 | i1 | output | 0.5 V to vdda - 0.75 V | 1 uA into a column mirror |
 | trim0 to trim6 | input | 0 V or vddd | Trim code, trim6 the most significant bit; a higher code gives less current |
 
-The code pins take static levels from a 1.2 V register. Each bit enters through a level shifter on vdda, which draws no current once its input has settled. Bring up vddd and the code before vdda: with vdda first, the shifters hold an undefined code until vddd arrives, and the macro regulates to it meanwhile.
+The code pins take static levels from the trim register below. Each bit enters through a level shifter on vdda, which draws no current once its input has settled.
+
+### Trim register
+
+The code comes from `amris_trim_reg` (`rtl/amris_trim_reg.sv`), a 7-bit serial register on vddd built from the kit's 1.2 V standard cells. A tester shifts a code in on `sdi`, most significant bit first, and copies it into `trim` with one pulse of `load`, so the pins never pass through the bits of a code being shifted. `sdo` reads the shift register back.
+
+| Port | Direction | Function |
+| --- | --- | --- |
+| sclk | in | Shift clock, 10 MHz at most, running only while a tester writes |
+| sdi | in | Serial data, most significant bit first, sampled on the rising edge of sclk |
+| load | in | Sampled on the rising edge of sclk; when high, the shift register is copied into the code and the shift register holds |
+| rst_n | in | Asserted low asynchronously, released synchronously through two stages, so the first two rising edges of sclk after rst_n rises shift nothing; sets the code and the shift register to 64 |
+| sdo | out | Last stage of the shift register |
+| trim[6:0] | out | Code to trim6 to trim0, changed only by a load or a reset |
+
+| Parameter | Min | Max | Unit |
+| --- | --- | --- | --- |
+| sclk period | 100 | | ns |
+| sdi and load setup before the rising edge of sclk | 70 | | ns |
+| sdi and load hold after the rising edge of sclk | 5 | | ns |
+| rst_n release before the first rising edge of sclk | 70 | | ns |
+| sdo valid after the rising edge of sclk | | 70 | ns |
+
+The routed register meets these times at both ends of its supply, timed with the standard cells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) views with 5% derating: the worst setup slack at the slow corner is 49.1 ns and the worst hold slack at the fast corner 0.13 ns (run T). The flow (`flow/run.sh`, the stock OpenROAD flow for ihp-sg13g2) places 54 cells in 1212 um2 of instance area on a die of 89.3 um by 94.5 um, whose size the platform's power grid sets, with no routing or antenna violation.
+
+To load a code:
+
+1. Release rst_n with sclk stopped and low.
+2. Give two sclk pulses with load low. They complete the reset release and shift nothing.
+3. Give seven sclk pulses with the code on sdi, most significant bit first, and load low. The pins keep the last code.
+4. Give one sclk pulse with load high. The pins take the new code, and sdo shows its most significant bit.
+
+A tester that shifts data straight after the release loses the first two bits, so a code of 66 would load as 2. Later codes need only steps 3 and 4.
+
+Power up vddd with rst_n low before vdda, so that the register holds code 64 when the shifters come up. Until the first load the macro regulates at code 64, which gives an I10 of 9.91 uA at typical, 8.91 uA at slow_cold and 11.03 uA at fast_hot (run T), outside the trimmed window at the two extreme corners. With vdda up before vddd, the shifters hold an undefined code until vddd rises, and the macro regulates to that code meanwhile.
 
 ### Trim procedure
 
@@ -188,28 +222,39 @@ The trim bench (`benches/trim.py`) runs the procedure that a production test wou
 1. At 27 C, with vref at 1.2 V and I10 into a mirror load, raise vddd and apply the code 64 (trim6 alone), then ramp vdda to 3.3 V in 10 us. Read I10, averaged over 1 us, 20 us after the ramp starts, and keep trim6 if I10 is above 10 uA.
 2. From trim5 down to trim0, set the bit on top of the bits kept so far, wait 5 us, and read I10 in the same way. Keep the bit if I10 is above 10 uA.
 3. Read I10 at four codes, from one below the result to two above it, and keep the code whose I10 is nearest 10 uA.
-4. Store that code in the register that drives the pins.
+4. Load that code into the register that drives the pins.
 
 A step is 0.19% to 0.23% of I10 at the code found, and a step of 16 codes settles within 1% in under 0.3 us (run T), so the 5 us per trial leaves ample margin. The whole procedure is 11 readings.
+
+The mixed run (`benches/mixed.py`) runs the same search through the register, with the RTL in Icarus beside the transistors, at the corner's own supply and temperature: it releases the reset as above, loads each trial by steps 3 and 4, and loads the code found last. A search at -40 C finds a lower code than one at 27 C (10 against 12 at slow_cold), because it trims out the string's drift at that temperature as well.
 
 ### After trim
 
 Trimmed at 27 C and 3.3 V, then held at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The corners are those of the external-resistor macro, with the string's passives at typ, wcs and bcs and vddd at 1.2 V, 1.08 V and 1.32 V. Figures are from run T unless the row names another run.
 
-| Figure | Limit (p) | typical | slow_cold | fast_hot |
-| --- | --- | --- | --- | --- |
-| Code found | 4 to 123 | 60 | 12 | 115 |
-| I10 at the corner (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 |
-| I1 at the corner (uA) | 0.97 to 1.02 | 0.9990 | 0.9961 | 0.9953 |
-| Largest error of I10 from 10 uA over the temperatures held (%) | at most 1.0 | 0.448 | 0.388 | 0.467 |
-| Trim step beside the code found (%) | at most 0.3 | 0.210 | 0.228 | 0.193 |
-| Trimmed I10 sigma over 30 samples, each trimmed on its own (%) | at most 0.2 | | 0.069 | |
-| Residual TC of R_tap, box over -40 C to 125 C, worst of codes 0, 64, 127 (ppm/K) | at most 60 | 23.4 | 33.7 | 39.2 |
-| Phase margin, worst of codes 0, 64, 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 |
-| Gain margin, worst of codes 0, 64, 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 |
-| Settling after a 10 us supply ramp (us) | at most 20 | 0.85 | 1.77 | 0.20 |
-| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 |
-| Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | |
+The column "slow_cold, 3.6 V" is slow_cold with vdda at 3.6 V and vddd at 1.08 V, the level shifters' hardest case.
+
+| Figure | Limit (p) | typical | slow_cold | fast_hot | slow_cold, 3.6 V |
+| --- | --- | --- | --- | --- | --- |
+| Code found | 4 to 123 | 60 | 12 | 115 | 12 |
+| I10 at the corner (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | 9.963 |
+| I1 at the corner (uA) | 0.97 to 1.02 | 0.9990 | 0.9961 | 0.9953 | 0.9963 |
+| Largest error of I10 from 10 uA over the temperatures held (%) | at most 1.0 | 0.448 | 0.388 | 0.467 | 0.374 |
+| Trim step beside the code found (%) | at most 0.3 | 0.210 | 0.228 | 0.193 | 0.228 |
+| Largest step between neighbouring codes, all 128 codes (%) | at most 0.3 | 0.240 | 0.233 | 0.246 | 0.233 |
+| Steps that do not lower I10, all 128 codes | 0 | 0 | 0 | 0 | 0 |
+| Trimmed I10 sigma over 30 samples, each trimmed on its own (%) | at most 0.2 | | 0.069 | | |
+| Residual TC of R_tap, box over -40 C to 125 C, worst of codes 0, 64, 127 (ppm/K) | at most 60 | 23.4 | 33.7 | 39.2 | |
+| Phase margin, worst of codes 0, 64, 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | |
+| Gain margin, worst of codes 0, 64, 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | |
+| Settling after a 10 us supply ramp (us) | at most 20 | 0.85 | 1.77 | 0.20 | |
+| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | 0.27 |
+| I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | 3.51 |
+| Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | | |
+| Mixed run: code found through the register at the corner | | 60 | 10 | 113 | 10 |
+| Mixed run: I10 after the last load (uA) | 9.78 to 10.13 | 9.990 | 10.007 | 9.992 | 10.008 |
+| Mixed run: I1 after the last load (uA) | 0.97 to 1.02 | 0.9990 | 1.0007 | 0.9992 | 1.0008 |
+| Mixed run: settling after the last load (us) | at most 20 | 0.34 | 0.15 | 0.45 | 0.15 |
 
 (p) marks the project's own limits for the variant; the specification's limits are those of the external-resistor macro. The twelve crossings of the trim table in `runs/crossings.md` (run CT) repeat the search, the settling, the loop and the string at other pairs of process, temperature, supply, vddd and passives, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, where the level shifters flip hardest. Every figure there holds the bounds above except the loop margins at ff_cold_low and sf_cold, whose runs did not finish (the other ten give 78.1 deg to 83.2 deg and 18.9 dB to 19.9 dB); over the twelve, trimmed I10 lies between 9.953 uA and 9.994 uA and the error between 0.373% and 0.469%.
 
@@ -225,4 +270,5 @@ I10 over temperature at typical process and 3.3 V with code 60 held, the code th
 - The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
 - The crossings, mismatch at typical and fast_hot, pin, yield and plot runs are make targets outside CI, and their records are committed under `runs/` and `doc/`.
 - The trim variant runs its string, tap tree and level shifters on their schematics; the string is not drawn, and its wiring resistance, which adds to R_tap, is not in any run. The variant has no limiter, since it has no resistor pin.
-- The variant's step and monotonicity are checked at the four codes around the code found and, in the string bench, at codes 63 to 65; a sweep of every code is not run.
+- The code sweep steps every code in a dc sweep, so it shows the level shifters' static flips and the string's steps but not the register's timing; the mixed run shows that timing only for the codes that its search loads.
+- The register is judged in its RTL and by the flow's own timing and routing reports. Its routed netlist is not simulated, its GDS is not checked against the kit's DRC deck or compared with LVS (the flow's `make lvs` fails as installed), and it is not placed beside the macro.
