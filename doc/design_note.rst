@@ -591,7 +591,7 @@ At slow_cold the 30 fixed-seed mismatch samples, each trimmed on its own (row ``
 Code sweep
 ~~~~~~~~~~
 
-The trim bench reads only the steps beside the code that it finds, so the bench ``codesweep`` (``benches/code_sweep.spice``) steps all 128 codes through the level shifters at the corner's own supply and temperature. It is one dc sweep in which each code starts from the last one's solution, so a shifter that cannot flip against its latch keeps its old state and shows as a flat or rising step. The codes go in Gray order, so that one shifter flips at each point, and the post sorts them back by code (failure note "Code sweep at slow_cold found no operating point").
+The trim bench reads only the steps beside the code that it finds, so the bench ``codesweep`` (``benches/code_sweep.spice``) steps all 128 codes through the level shifters at the corner's own supply and temperature. It is one dc sweep in which each code starts from the last one's solution, so a shifter that cannot flip against its latch keeps its old state and shows as a flat or rising step. The codes go in Gray order, so that one shifter flips at each code, and the changing bit ramps over three points between two codes; the post reads the whole points and sorts them back by code (failure note "Code sweep at slow_cold found no operating point").
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +627,7 @@ The trim bench reads only the steps beside the code that it finds, so the bench 
      - 0.233
      - 0
 
-The largest step is at code 0, where R_tap is smallest. The sweep takes about 25 s at typical and fast_hot and 33 s at slow_cold with vdda at 3.6 V, but six minutes at slow_cold at 2.7 V, where many points fall back to gmin stepping, so the sweep's faults name the rows at 3.6 V.
+The largest step is at code 0, where R_tap is smallest. The sweep takes under a minute at each corner.
 
 Trim register
 ~~~~~~~~~~~~~
@@ -641,7 +641,7 @@ The flow (``flow/run.sh``) takes the RTL through the stock OpenROAD flow for ihp
 Mixed run
 ~~~~~~~~~
 
-The bench ``mixed`` (``benches/mixed.py``) compiles the register and a wrapper with one input and one output vector (``benches/mixed_reg.sv``) with Icarus into its run folder, and runs them by d_cosim beside ``amris_trim`` on transistors. The tester's sclk, sdi, load and rst_n are PWL sources on vddd with 2 ns edges, the input bridge switches at half of vddd with 100 ps of delay, and the output bridge swings 0 to vddd with 300 ps edges into the same 1 kOhm and 1 pF pin drivers as the other benches. The run powers up with rst_n low, releases it after the vdda ramp with sclk stopped, gives the two release pulses and reads I10 at the reset code. It then runs the trim bench's search at the corner's own supply and temperature, each trial and each checked code written by seven data pulses and one load pulse at 10 MHz and read 5 us later, and loads the code found last. Before it prints a figure it checks that the pins read 64 after the reset, that they keep the last code while a new one is shifted in, and that after each load they read the code written with its most significant bit on sdo, because a missing compiled register leaves every output at 0 with no error.
+The bench ``mixed`` (``benches/mixed.py``) compiles the register and a wrapper with one input and one output vector (``benches/mixed_reg.sv``) with Icarus into its run folder, and runs them by d_cosim beside ``amris_trim`` on transistors. The tester's sclk, sdi, load and rst_n are PWL sources on vddd with 2 ns edges, the input bridge switches at half of vddd with 100 ps of delay, and the output bridge swings 0 to vddd with 300 ps edges into the same 1 kOhm and 1 pF pin drivers as the other benches. The run powers up with rst_n low, releases it after the vdda ramp with sclk stopped, gives the two release pulses and reads I10 at the reset code. It then runs the trim bench's search at the corner's own supply and temperature, each trial and each checked code written by seven data pulses and one load pulse at 10 MHz and read 3 us later, and loads the code found last. Before it prints a figure it checks that the pins read 64 after the reset, that they keep the last code while a new one is shifted in, and that after each load they read the code written with its most significant bit on sdo, because a missing compiled register leaves every output at 0 with no error.
 
 .. list-table::
    :header-rows: 1
@@ -672,12 +672,12 @@ The bench ``mixed`` (``benches/mixed.py``) compiles the register and a wrapper w
      - 10.008
      - 0.15
 
-The codes differ from the trim bench's at slow_cold and fast_hot, because this search runs at the corner's temperature and the trim bench's at 27 C. The last load moves the code by at most three steps from the last code checked, so its settling is short.
+The codes differ from the trim bench's at slow_cold and fast_hot, because this search runs at the corner's temperature and the trim bench's at 27 C. A trial lasts 3 us here against 5 us in the trim bench, which found the same codes and currents at every corner in a run made for the purpose. The last load moves the code by at most three steps from the last code checked, so its settling is short.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-``signoff/amris_trim.toml`` plants each fault below in a copy and runs the row that must catch it. Twenty-three run in every ``signoff run``; four, whose runs take 10 minutes to two hours, run only with ``--release``.
+``signoff/amris_trim.toml`` plants each fault below in a copy and runs the row that must catch it. Twenty-two run in every ``signoff run``. Five run only with ``--release``: four whose runs take 10 minutes to two hours, and mixed_string_fixed_long_i1, which repeats the run of mixed_string_fixed_long for the I1 row.
 
 .. list-table::
    :header-rows: 1
@@ -703,8 +703,8 @@ Planted faults
    * - shifter_weak_pulldown
      - A level shifter's pull-downs drawn at the keepers' size, so a bit cannot flip the latch at the full supply
      - row trim_codestep, and the code sweep's row code_monotonic_binding (58 steps that do not fall)
-   * - string_fixed_long, through the register
-     - As above, in the mixed run
+   * - mixed_string_fixed_long, mixed_string_fixed_long_i1 (release)
+     - The fixed part drawn too long, in the mixed run
      - rows mixed_i10_binding and mixed_i1_binding (the search ends at code 0 with 9.143 uA and 0.914 uA)
    * - reg_load_every_shift
      - The register copies the shift register into the code on every shift instead of on load
@@ -734,4 +734,4 @@ Planted faults
      - The gate of the OTA's tail tied to vssa, in the schematic and the layout of the core
      - row trim_gain_margin
 
-The four release faults were each seen to fail their rows once, in runs made for the purpose. With ``code_low_bits_grounded.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trim --corner slow_cold --samples 30`` gave a trimmed I10 sigma of 0.68% of the mean, against the 0.2% of row trim_sigma. In the fault phase of a whole ``signoff run signoff/amris_trim.toml``, made before these faults were marked for release and stopped before its end, the core with Cc on the wrong folding node gave a phase margin of -76 deg to -65 deg at the three corners and a settling of 40 us after the code step at slow_cold, and the core with the tail dead failed the loop bench's operating-point check at typical (fb at 2.43 V) and slow_cold (fb at 0 V), so no margin was measured there; that fault's fast_hot run and its verdict were cut off when the run was stopped. ``signoff run --release`` on the configuration, which would run all four again, has not been run.
+mixed_string_fixed_long_i1 failed its row in a whole ``signoff run signoff/amris_trim.toml`` made before it was marked for release (0.914 uA at slow_cold with vdda at 3.6 V). The other four release faults were each seen to fail their rows once, in runs made for the purpose. With ``code_low_bits_grounded.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trim --corner slow_cold --samples 30`` gave a trimmed I10 sigma of 0.68% of the mean, against the 0.2% of row trim_sigma. In the fault phase of a whole ``signoff run signoff/amris_trim.toml``, made before these faults were marked for release and stopped before its end, the core with Cc on the wrong folding node gave a phase margin of -76 deg to -65 deg at the three corners and a settling of 40 us after the code step at slow_cold, and the core with the tail dead failed the loop bench's operating-point check at typical (fb at 2.43 V) and slow_cold (fb at 0 V), so no margin was measured there; that fault's fast_hot run and its verdict were cut off when the run was stopped. ``signoff run --release`` on the configuration, which would run all four again, has not been run.

@@ -109,7 +109,7 @@ Its figures come from `signoff run signoff/amris_trim.toml`, also made by `make 
 | Routed register: worst setup slack at the slow corner, worst hold slack at the fast corner (ns) | at least 0 | 49.13, 0.13 | | | | stock OpenROAD flow, 54 cells, 1212 um2 |
 | Routed register: routing and antenna violations | 0 | 0, 0 | | | | as above |
 
-The same run ends in SIGNOFF PASS with twenty-three planted faults caught, among them two select lines of the tap tree exchanged (caught by the step and monotonic rows and by the code sweep), two leaf taps exchanged far from every code that a search finds (caught by the code sweep), a rhigh drawn as rppd (caught by the TC row), a level shifter's inverter on vdda (caught by the quiescent row), resistors without noise (caught by the noise rows), a register that copies every shift into the code, has no reset on its code or releases the reset through three stages (caught by the testbenches' rows), and a clock constrained at 0.5 ns in the flow (caught by the setup row). Four more faults, on the sigma, code-step settling and loop rows, take 10 minutes to two hours each and run only with `signoff run --release`; the design note gives the runs that caught them, and the release run itself has not been made. Twelve crossings of the trim benches, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, are in the trim table of `runs/crossings.md`, where every figure holds its bound except the loop margins at ff_cold_low and sf_cold, whose runs did not finish in 30 minutes (failure note "Loop bench of the variant timed out at two cold crossings"). The design note gives the string's sizing, its TC at codes 0, 64 and 127, and the tap tree and level shifters, and the datasheet the pins and the trim procedure.
+The same run ends in SIGNOFF PASS with twenty-two planted faults caught, among them two select lines of the tap tree exchanged (caught by the step and monotonic rows and by the code sweep), two leaf taps exchanged far from every code that a search finds (caught by the code sweep), a rhigh drawn as rppd (caught by the TC row), a level shifter's inverter on vdda (caught by the quiescent row), resistors without noise (caught by the noise rows), a register that copies every shift into the code, has no reset on its code or releases the reset through three stages (caught by the testbenches' rows), and a clock constrained at 0.5 ns in the flow (caught by the setup row). Five more faults run only with `signoff run --release`: four on the sigma, code-step settling and loop rows, which take 10 minutes to two hours each, and one that repeats the mixed run's fault for its I1 row. The design note gives the runs that caught them, and the release run itself has not been made. Twelve crossings of the trim benches, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, are in the trim table of `runs/crossings.md`, where every figure holds its bound except the loop margins at ff_cold_low and sf_cold, whose runs did not finish in 30 minutes (failure note "Loop bench of the variant timed out at two cold crossings"). The design note gives the string's sizing, its TC at codes 0, 64 and 127, and the tap tree and level shifters, and the datasheet the pins and the trim procedure.
 
 ## Use
 
