@@ -702,7 +702,7 @@ Planted faults
      - row trim_quiescent
    * - shifter_weak_pulldown
      - A level shifter's pull-downs drawn at the keepers' size, so a bit cannot flip the latch at the full supply
-     - row trim_codestep, and the code sweep's row code_monotonic_binding (58 steps that do not fall)
+     - row trim_codestep, and the code sweep's row code_monotonic_binding (71 steps that do not fall)
    * - mixed_string_fixed_long, mixed_string_fixed_long_i1 (release)
      - The fixed part drawn too long, in the mixed run
      - rows mixed_i10_binding and mixed_i1_binding (the search ends at code 0 with 9.143 uA and 0.914 uA)
