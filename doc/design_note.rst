@@ -591,7 +591,7 @@ At slow_cold the 30 fixed-seed mismatch samples, each trimmed on its own (row ``
 Code sweep
 ~~~~~~~~~~
 
-The trim bench reads only the steps beside the code that it finds, so the bench ``codesweep`` (``benches/code_sweep.spice``) steps all 128 codes through the level shifters at the corner's own supply and temperature. It is one dc sweep in which each code starts from the last one's solution, so a shifter that cannot flip against its latch keeps its old state and shows as a flat or rising step. The codes go in Gray order, so that one shifter flips at each code, and the changing bit ramps over three points between two codes; the post reads the whole points and sorts them back by code (failure note "Code sweep at slow_cold found no operating point").
+The trim bench reads only the steps beside the code that it finds, so the bench ``codesweep`` (``benches/code_sweep.spice``) steps all 128 codes through the level shifters at the corner's own supply and temperature. It is one dc sweep in which each code starts from the last one's solution, so a shifter that cannot flip against its latch keeps its old state and shows as a flat or rising step. The codes go in Gray order, so that one shifter flips at each point, and the post sorts them back by code (failure note "Code sweep at slow_cold found no operating point").
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +627,7 @@ The trim bench reads only the steps beside the code that it finds, so the bench 
      - 0.233
      - 0
 
-The largest step is at code 0, where R_tap is smallest. The sweep takes under a minute at each corner.
+The largest step is at code 0, where R_tap is smallest. The sweep takes about half a minute at typical, fast_hot and slow_cold with vdda at 3.6 V, and six to seven minutes at slow_cold at 2.7 V, where each change of code takes many more iterations.
 
 Trim register
 ~~~~~~~~~~~~~
@@ -702,7 +702,7 @@ Planted faults
      - row trim_quiescent
    * - shifter_weak_pulldown
      - A level shifter's pull-downs drawn at the keepers' size, so a bit cannot flip the latch at the full supply
-     - row trim_codestep, and the code sweep's row code_monotonic_binding (71 steps that do not fall)
+     - row trim_codestep, and the code sweep's row code_monotonic_binding (58 steps that do not fall)
    * - mixed_string_fixed_long, mixed_string_fixed_long_i1 (release)
      - The fixed part drawn too long, in the mixed run
      - rows mixed_i10_binding and mixed_i1_binding (the search ends at code 0 with 9.143 uA and 0.914 uA)

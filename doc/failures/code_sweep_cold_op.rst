@@ -5,4 +5,6 @@ The code sweep steps all 128 codes in one dc sweep, each code from the last one'
 
 A sweep over time, one code a microsecond after the power-up, took six minutes a corner at typical and read steps of 0.14% where the dc sweep read 0.184%, because the loop had not settled to 0.01% in a microsecond.
 
-The dc sweep now gives every node a 1 TOhm shunt, which lets KLU find the first point, and steps the codes in Gray order, so that one level shifter flips at each step. That sweep took six minutes at slow_cold at 2.7 V, where a change of code cost about 1500 iterations, and in CI it ran last and held up the end of the run by three minutes. The changing bit now ramps over the quarter-code points up to the next code, which brought a change of code to about 55 iterations and the sweep at slow_cold to under a minute, with I10 at every code the same to 0.02 ppm over the first 16 codes. Its I10 at codes 0 and 127 agrees with the first sweep's to 0.01%.
+The dc sweep now gives every node a 1 TOhm shunt, which lets KLU find the first point, and steps the codes in Gray order, so that one level shifter flips at each step. It takes 32 s to 39 s at typical, fast_hot and slow_cold with vdda at 3.6 V, and six to seven minutes at slow_cold at 2.7 V, where a change of code costs about 1500 iterations. In the first whole CI run it started after the trim search's 30 samples and held up the end of the run by three minutes.
+
+Ramping the changing bit over points between two codes cut a change of code at slow_cold to about 55 iterations, but the iterations at the other corners then hung on where the ramp's points fell. With the bit at half of vddd on the middle point, the sweep at fast_hot took 12 minutes, and with eighths of a code it took over nine minutes at typical. No spacing was quick at all four corners, so the sweep keeps whole steps, whose iterations are the same in every run of the same circuit, and its rows come first in the configuration, so that its run at slow_cold starts beside the trim samples. Its I10 at codes 0 and 127 agrees with the first sweep's to 0.01%.
