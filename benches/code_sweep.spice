@@ -12,21 +12,29 @@ Xreference refsource vref 0 env_reference
 
 * code pins, every code in Gray order at vddd
 * The sweep steps through the codes in Gray order from the last solution, so one level shifter flips at each
-* step, and one that cannot flip against its latch keeps its old state and shows as a wrong step.
+* code, and one that cannot flip against its latch keeps its old state and shows as a wrong step. Between two
+* codes it takes three points. Below 0 C the changing bit stops half-way on the middle one, because a whole
+* step took about 1500 iterations a code at slow_cold, and above it the bit moves at once, because the half-way
+* point took twelve minutes at fast_hot. The codes themselves see the same levels either way.
+.func below() {floor(V(order) + 1e-6)}
+.func fraction() {temper < 0 ? min(max(2 * (V(order) - below()) - 0.5, 0), 1) : (V(order) - below() > 0.6 ? 1 : 0)}
+.func bit(x, n) {floor(x / pow(2, n)) - 2 * floor(x / pow(2, n + 1))}
+.func gray(x, n) {bit(x, n) + bit(x, n + 1) - 2 * bit(x, n) * bit(x, n + 1)}
+.func level(n) {vddd * (gray(below(), n) + (gray(below() + 1, n) - gray(below(), n)) * fraction())}
 Vorder order 0 dc 0
-Btrim0 drive0 0 V = {vddd} * ((floor((V(order) + 0.5) / 1) - 2 * floor((V(order) + 0.5) / 2)) + (floor((V(order) + 0.5) / 2) - 2 * floor((V(order) + 0.5) / 4)) - 2 * (floor((V(order) + 0.5) / 1) - 2 * floor((V(order) + 0.5) / 2)) * (floor((V(order) + 0.5) / 2) - 2 * floor((V(order) + 0.5) / 4)))
+Btrim0 drive0 0 V = level(0)
 Xtrim0 drive0 trim0 0 env_driver
-Btrim1 drive1 0 V = {vddd} * ((floor((V(order) + 0.5) / 2) - 2 * floor((V(order) + 0.5) / 4)) + (floor((V(order) + 0.5) / 4) - 2 * floor((V(order) + 0.5) / 8)) - 2 * (floor((V(order) + 0.5) / 2) - 2 * floor((V(order) + 0.5) / 4)) * (floor((V(order) + 0.5) / 4) - 2 * floor((V(order) + 0.5) / 8)))
+Btrim1 drive1 0 V = level(1)
 Xtrim1 drive1 trim1 0 env_driver
-Btrim2 drive2 0 V = {vddd} * ((floor((V(order) + 0.5) / 4) - 2 * floor((V(order) + 0.5) / 8)) + (floor((V(order) + 0.5) / 8) - 2 * floor((V(order) + 0.5) / 16)) - 2 * (floor((V(order) + 0.5) / 4) - 2 * floor((V(order) + 0.5) / 8)) * (floor((V(order) + 0.5) / 8) - 2 * floor((V(order) + 0.5) / 16)))
+Btrim2 drive2 0 V = level(2)
 Xtrim2 drive2 trim2 0 env_driver
-Btrim3 drive3 0 V = {vddd} * ((floor((V(order) + 0.5) / 8) - 2 * floor((V(order) + 0.5) / 16)) + (floor((V(order) + 0.5) / 16) - 2 * floor((V(order) + 0.5) / 32)) - 2 * (floor((V(order) + 0.5) / 8) - 2 * floor((V(order) + 0.5) / 16)) * (floor((V(order) + 0.5) / 16) - 2 * floor((V(order) + 0.5) / 32)))
+Btrim3 drive3 0 V = level(3)
 Xtrim3 drive3 trim3 0 env_driver
-Btrim4 drive4 0 V = {vddd} * ((floor((V(order) + 0.5) / 16) - 2 * floor((V(order) + 0.5) / 32)) + (floor((V(order) + 0.5) / 32) - 2 * floor((V(order) + 0.5) / 64)) - 2 * (floor((V(order) + 0.5) / 16) - 2 * floor((V(order) + 0.5) / 32)) * (floor((V(order) + 0.5) / 32) - 2 * floor((V(order) + 0.5) / 64)))
+Btrim4 drive4 0 V = level(4)
 Xtrim4 drive4 trim4 0 env_driver
-Btrim5 drive5 0 V = {vddd} * ((floor((V(order) + 0.5) / 32) - 2 * floor((V(order) + 0.5) / 64)) + (floor((V(order) + 0.5) / 64) - 2 * floor((V(order) + 0.5) / 128)) - 2 * (floor((V(order) + 0.5) / 32) - 2 * floor((V(order) + 0.5) / 64)) * (floor((V(order) + 0.5) / 64) - 2 * floor((V(order) + 0.5) / 128)))
+Btrim5 drive5 0 V = level(5)
 Xtrim5 drive5 trim5 0 env_driver
-Btrim6 drive6 0 V = {vddd} * ((floor((V(order) + 0.5) / 64) - 2 * floor((V(order) + 0.5) / 128)) + (floor((V(order) + 0.5) / 128) - 2 * floor((V(order) + 0.5) / 256)) - 2 * (floor((V(order) + 0.5) / 64) - 2 * floor((V(order) + 0.5) / 128)) * (floor((V(order) + 0.5) / 128) - 2 * floor((V(order) + 0.5) / 256)))
+Btrim6 drive6 0 V = level(6)
 Xtrim6 drive6 trim6 0 env_driver
 
 * macro and its loads
@@ -46,8 +54,8 @@ set wr_singlescale
 set wr_vecnames
 save v(order) i(vm10) i(vm1) v(xdut.fb) v(vref)
 
-* every code, each from the last one's solution
-dc vorder 0 127 1
+* every code, each from the last one's solution, in quarter codes
+dc vorder 0 127 0.25
 wrdata code_sweep.txt v(order) i(vm10) i(vm1) v(xdut.fb) v(vref)
 .endc
 .end

@@ -488,10 +488,14 @@ def gray(order):
 
 
 def sweep_by_code(orders, values):
-    """Values of a sweep in Gray order, put back in the order of their codes."""
-    if len(orders) != CODES or any(abs(order - expected) > 1e-6 for order, expected in zip(orders, range(CODES))):
-        raise MeasurementError(f"the sweep ran {len(orders)} points, not the orders 0 to {CODES - 1}")
-    by_code = {gray(order): value for order, value in zip(range(CODES), values)}
+    """Values at the whole points of a sweep in Gray order, put back in the order of their codes.
+
+    The points between them carry the changing bit on its way and are left out.
+    """
+    whole = [(round(order), value) for order, value in zip(orders, values) if abs(order - round(order)) < 1e-6]
+    if [order for order, _ in whole] != list(range(CODES)):
+        raise MeasurementError(f"the sweep ran {len(whole)} whole points, not the orders 0 to {CODES - 1}")
+    by_code = {gray(order): value for order, value in whole}
     return [by_code[code] for code in range(CODES)]
 
 

@@ -24,11 +24,9 @@ PERIOD = 100e-9
 EDGE = trim.EDGE
 EDGE_DELAY = trim.EDGE_DELAY
 
-# search timing, one write and its settling per trial
-# A trial lasts 3 us where the trim bench gives 5 us, because a step settles within 1% in 0.3 us, and the
-# shorter trials found the same codes at every corner.
-POWER_UP = 20e-6
-TRIAL = 3e-6
+# search timing, one write and its settling per trial, as in the trim bench
+POWER_UP = trim.POWER_UP
+TRIAL = trim.TRIAL
 WINDOW = trim.WINDOW
 AFTER_LOAD = 25e-6
 

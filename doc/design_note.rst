@@ -539,7 +539,7 @@ Seven levels of transmission gates join the 128 taps to ``fb``; level k is switc
 Level shifters
 ~~~~~~~~~~~~~~
 
-Each code bit enters through ``amris_shift``, a cross-coupled latch of sg13_hv devices on vdda with two pull-downs driven from the bit on vddd and its complement from an inverter on vddd. The binding case is a low vddd against a high vdda, cold, with slow NMOS: the pull-down must overcome the cross-coupled PMOS. The pull-downs are 10 um by 0.5 um in two fingers against cross-coupled PMOS of 0.5 um by 5 um, so the PMOS has a fortieth of the pull-down's width over length before the mobility ratio. Two cross-coupled NMOS keepers, 0.5 um by 5 um, close the latch on vdda alone, so without vddd the outputs are full rail and draw no current (the failure note "Level shifter latch open without vddd"); the state they hold until vddd and the code arrive depends on the corner. The corners pair vddd at 1.08 V with vdda at 2.7 V, so the trim, settle, code-sweep and mixed rows run again at slow_cold with vdda at 3.6 V and vddd at 1.08 V (the rows named ``_binding``, ``at = { vdd = 3.6 }``). There the search finds code 12 and holds I10 at 9.963 uA, a step of 16 codes at -40 C changes I10 by 3.51% and settles in 0.27 us, the code sweep flips every shifter, all but trim6's in both directions, with no wrong step, and the mixed run loads code 10 and gives 10.008 uA. The trim bench also runs at the crossings ss_cold_high and sf_cold_high (ss and sf, -40 C, vdda 3.6 V, vddd 1.08 V) in ``runs/crossings.md``, where it finds codes 12 and 60 and holds I10 at 9.963 uA and 9.957 uA. The quiescent row at typical (``trimsettle.iq_ua``) includes the shifters and the tree; it reads 22.23 uA, against 22.24 uA for the external-resistor macro without its limiter.
+Each code bit enters through ``amris_shift``, a cross-coupled latch of sg13_hv devices on vdda with two pull-downs driven from the bit on vddd and its complement from an inverter on vddd. The binding case is a low vddd against a high vdda, cold, with slow NMOS: the pull-down must overcome the cross-coupled PMOS. The pull-downs are 10 um by 0.5 um in two fingers against cross-coupled PMOS of 0.5 um by 5 um, so the PMOS has a fortieth of the pull-down's width over length before the mobility ratio. Two cross-coupled NMOS keepers, 0.5 um by 5 um, close the latch on vdda alone, so without vddd the outputs are full rail and draw no current (the failure note "Level shifter latch open without vddd"); the state they hold until vddd and the code arrive depends on the corner. The corners pair vddd at 1.08 V with vdda at 2.7 V, so the trim, code-sweep and mixed rows run again at slow_cold with vdda at 3.6 V and vddd at 1.08 V (the rows named ``_binding``, ``at = { vdd = 3.6 }``). There the search finds code 12 and holds I10 at 9.963 uA, the code sweep flips every shifter, all but trim6's in both directions, with no wrong step, and the mixed run, whose every load flips shifters at -40 C, loads code 10 and gives 10.008 uA. The trim bench also runs at the crossings ss_cold_high and sf_cold_high (ss and sf, -40 C, vdda 3.6 V, vddd 1.08 V) in ``runs/crossings.md``, where it finds codes 12 and 60 and holds I10 at 9.963 uA and 9.957 uA. The quiescent row at typical (``trimsettle.iq_ua``) includes the shifters and the tree; it reads 22.23 uA, against 22.24 uA for the external-resistor macro without its limiter.
 
 Power-up order
 ~~~~~~~~~~~~~~
@@ -591,7 +591,7 @@ At slow_cold the 30 fixed-seed mismatch samples, each trimmed on its own (row ``
 Code sweep
 ~~~~~~~~~~
 
-The trim bench reads only the steps beside the code that it finds, so the bench ``codesweep`` (``benches/code_sweep.spice``) steps all 128 codes through the level shifters at the corner's own supply and temperature. It is one dc sweep in which each code starts from the last one's solution, so a shifter that cannot flip against its latch keeps its old state and shows as a flat or rising step. The codes go in Gray order, so that one shifter flips at each point, and the post sorts them back by code (failure note "Code sweep at slow_cold found no operating point").
+The trim bench reads only the steps beside the code that it finds, so the bench ``codesweep`` (``benches/code_sweep.spice``) steps all 128 codes through the level shifters at the corner's own supply and temperature. It is one dc sweep in which each code starts from the last one's solution, so a shifter that cannot flip against its latch keeps its old state and shows as a flat or rising step. The codes go in Gray order, so that one shifter flips at each code, with three points between two codes, and the post reads the whole points and sorts them back by code (failure note "Code sweep at slow_cold found no operating point").
 
 .. list-table::
    :header-rows: 1
@@ -627,7 +627,7 @@ The trim bench reads only the steps beside the code that it finds, so the bench 
      - 0.233
      - 0
 
-The largest step is at code 0, where R_tap is smallest. The sweep takes about half a minute at typical, fast_hot and slow_cold with vdda at 3.6 V, and six to seven minutes at slow_cold at 2.7 V, where each change of code takes many more iterations.
+The largest step is at code 0, where R_tap is smallest. The sweep takes under a minute at each corner.
 
 Trim register
 ~~~~~~~~~~~~~
@@ -641,7 +641,7 @@ The flow (``flow/run.sh``) takes the RTL through the stock OpenROAD flow for ihp
 Mixed run
 ~~~~~~~~~
 
-The bench ``mixed`` (``benches/mixed.py``) compiles the register and a wrapper with one input and one output vector (``benches/mixed_reg.sv``) with Icarus into its run folder, and runs them by d_cosim beside ``amris_trim`` on transistors. The tester's sclk, sdi, load and rst_n are PWL sources on vddd with 2 ns edges, the input bridge switches at half of vddd with 100 ps of delay, and the output bridge swings 0 to vddd with 300 ps edges into the same 1 kOhm and 1 pF pin drivers as the other benches. The run powers up with rst_n low, releases it after the vdda ramp with sclk stopped, gives the two release pulses and reads I10 at the reset code. It then runs the trim bench's search at the corner's own supply and temperature, each trial and each checked code written by seven data pulses and one load pulse at 10 MHz and read 3 us later, and loads the code found last. Before it prints a figure it checks that the pins read 64 after the reset, that they keep the last code while a new one is shifted in, and that after each load they read the code written with its most significant bit on sdo, because a missing compiled register leaves every output at 0 with no error.
+The bench ``mixed`` (``benches/mixed.py``) compiles the register and a wrapper with one input and one output vector (``benches/mixed_reg.sv``) with Icarus into its run folder, and runs them by d_cosim beside ``amris_trim`` on transistors. The tester's sclk, sdi, load and rst_n are PWL sources on vddd with 2 ns edges, the input bridge switches at half of vddd with 100 ps of delay, and the output bridge swings 0 to vddd with 300 ps edges into the same 1 kOhm and 1 pF pin drivers as the other benches. The run powers up with rst_n low, releases it after the vdda ramp with sclk stopped, gives the two release pulses and reads I10 at the reset code. It then runs the trim bench's search at the corner's own supply and temperature, each trial and each checked code written by seven data pulses and one load pulse at 10 MHz and read 5 us later, and loads the code found last. Before it prints a figure it checks that the pins read 64 after the reset, that they keep the last code while a new one is shifted in, and that after each load they read the code written with its most significant bit on sdo, because a missing compiled register leaves every output at 0 with no error.
 
 .. list-table::
    :header-rows: 1
@@ -672,7 +672,7 @@ The bench ``mixed`` (``benches/mixed.py``) compiles the register and a wrapper w
      - 10.008
      - 0.15
 
-The codes differ from the trim bench's at slow_cold and fast_hot, because this search runs at the corner's temperature and the trim bench's at 27 C. A trial lasts 3 us here against 5 us in the trim bench, which found the same codes and currents at every corner in a run made for the purpose. The last load moves the code by at most three steps from the last code checked, so its settling is short.
+The codes differ from the trim bench's at slow_cold and fast_hot, because this search runs at the corner's temperature and the trim bench's at 27 C. The last load moves the code by at most three steps from the last code checked, so its settling is short.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -702,7 +702,7 @@ Planted faults
      - row trim_quiescent
    * - shifter_weak_pulldown
      - A level shifter's pull-downs drawn at the keepers' size, so a bit cannot flip the latch at the full supply
-     - row trim_codestep, and the code sweep's row code_monotonic_binding (58 steps that do not fall)
+     - row trim_codestep, and the code sweep's row code_monotonic_binding (71 steps that do not fall)
    * - mixed_string_fixed_long, mixed_string_fixed_long_i1 (release)
      - The fixed part drawn too long, in the mixed run
      - rows mixed_i10_binding and mixed_i1_binding (the search ends at code 0 with 9.143 uA and 0.914 uA)

@@ -454,6 +454,9 @@ def write_sweep(path, currents, fb=1.2):
     for order in range(measure.CODES):
         current = currents[measure.gray(order)]
         lines.append(f"{order} {order} {current:.10e} {current / 10:.10e} {fb} 1.2")
+        if order < measure.CODES - 1:
+            for quarter in (0.25, 0.5, 0.75):
+                lines.append(f"{order + quarter} {order + quarter} 1e-6 1e-7 {fb} 1.2")
     path.write_text("\n".join(lines) + "\n")
 
 

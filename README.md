@@ -94,8 +94,8 @@ Its figures come from `signoff run signoff/amris_trim.toml`, also made by `make 
 | Trimmed I10 sigma, 30 samples each trimmed on its own (%) | at most 0.2 | | 0.069 | | | as above |
 | Settling after a 10 us supply ramp, trimmed code (us) | at most 20 | 0.85 | 1.77 | 0.20 | | as above |
 | I10 at the end of that run (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | | as above |
-| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | 0.27 | as above |
-| I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | 3.51 | as above |
+| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | | as above |
+| I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | | as above |
 | Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | | | schematic |
 | Phase margin, worst of codes 0, 64 and 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | | extracted core, schematic bias and string |
 | Gain margin, worst of codes 0, 64 and 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | | as above |

@@ -248,8 +248,8 @@ The column "slow_cold, 3.6 V" is slow_cold with vdda at 3.6 V and vddd at 1.08 V
 | Phase margin, worst of codes 0, 64, 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | |
 | Gain margin, worst of codes 0, 64, 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | |
 | Settling after a 10 us supply ramp (us) | at most 20 | 0.85 | 1.77 | 0.20 | |
-| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | 0.27 |
-| I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | 3.51 |
+| Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | |
+| I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | |
 | Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | | |
 | Mixed run: code found through the register at the corner | | 60 | 10 | 113 | 10 |
 | Mixed run: I10 after the last load (uA) | 9.78 to 10.13 | 9.990 | 10.007 | 9.992 | 10.008 |
