@@ -215,16 +215,6 @@ def mixed_figures(text, folder, vddd):
             "settle_us": settle * 1e6}
 
 
-def simulate(folder, vddd):
-    for max_step in trim.MAX_STEPS:
-        print(f"longest time step {max_step * 1e9:g} ns", flush=True)
-        try:
-            return trim.run_deck(folder, search_steps(vddd, max_step), max_step, "mixed")
-        except trim.TimestepError as error:
-            print(error, flush=True)
-    raise MixedError(f"the deck stopped on the time step down to {trim.MAX_STEPS[-1] * 1e9:g} ns")
-
-
 def main():
     try:
         folder = Path(measure.environment("SIGNOFF_DIR"))
@@ -233,7 +223,7 @@ def main():
               f"{measure.environment('SIGNOFF_VDD')} V, {measure.environment('SIGNOFF_TEMP')} C, vddd {vddd:g} V",
               flush=True)
         compile_register(folder)
-        text = simulate(folder, vddd)
+        text = trim.run_shortening(folder, lambda max_step: search_steps(vddd, max_step), "mixed")
         reset = re.search(rf"^reset i10 {NUMBER} i1 {NUMBER}\s*$", text, re.MULTILINE)
         if not reset:
             raise MixedError("no reading at the reset code")

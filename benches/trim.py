@@ -372,19 +372,25 @@ def run_deck(folder, steps, max_step, name="trim"):
     return text
 
 
-def simulate(folder, mode, vdd, temp, vddd, sample=False):
-    """Log of the deck, run again with shorter time steps while it stops on the time step."""
+def run_shortening(folder, steps_at, name="trim"):
+    """Log of a deck whose steps come from steps_at(longest step), run again with shorter time steps while it
+    stops on the time step."""
     for max_step in MAX_STEPS:
-        if mode == "search":
-            steps = search_steps(vddd, max_step) + held_steps(held_temperatures(temp, sample), vdd, vddd, max_step)
-        else:
-            steps = search_steps(vddd, max_step) + settle_steps(temp, vdd, vddd, max_step)
         print(f"longest time step {max_step * 1e9:g} ns", flush=True)
         try:
-            return run_deck(folder, steps, max_step)
+            return run_deck(folder, steps_at(max_step), max_step, name)
         except TimestepError as error:
             print(error, flush=True)
     raise TrimError(f"the deck stopped on the time step down to {MAX_STEPS[-1] * 1e9:g} ns")
+
+
+def simulate(folder, mode, vdd, temp, vddd, sample=False):
+    """Log of the search deck with its held runs or its settle run."""
+    if mode == "search":
+        return run_shortening(folder, lambda max_step: search_steps(vddd, max_step)
+                              + held_steps(held_temperatures(temp, sample), vdd, vddd, max_step))
+    return run_shortening(folder, lambda max_step: search_steps(vddd, max_step)
+                          + settle_steps(temp, vdd, vddd, max_step))
 
 
 def main(argv):

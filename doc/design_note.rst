@@ -627,7 +627,7 @@ The trim bench reads only the steps beside the code that it finds, so the bench 
      - 0.233
      - 0
 
-The largest step is at code 0, where R_tap is smallest. The sweep takes under a minute at each corner.
+The largest step is at code 0, where R_tap is smallest. In CI a sweep takes 74 s to 85 s at each corner.
 
 Trim register
 ~~~~~~~~~~~~~

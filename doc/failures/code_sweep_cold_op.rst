@@ -7,4 +7,4 @@ A sweep over time, one code a microsecond after the power-up, took six minutes a
 
 The dc sweep now gives every node a 1 TOhm shunt, which lets KLU find the first point, and steps the codes in Gray order, so that one level shifter flips at each step. It takes 32 s to 39 s at typical, fast_hot and slow_cold with vdda at 3.6 V, and six to seven minutes at slow_cold at 2.7 V, where a change of code costs about 1500 iterations. In the first whole CI run it started after the trim search's 30 samples and held up the end of the run by three minutes.
 
-Ramping the changing bit over points between two codes cut a change of code at slow_cold to about 55 iterations, but the iterations at the other corners then hung on where the ramp's points fell. With the bit half-way on the middle point, the sweep at fast_hot took 12 minutes, and with eighths of a code it took over nine minutes at typical. The sweep now takes three points between two codes, and the bit stops half-way on the middle one below 0 C and moves at once above it. That took about a minute at each corner, with I10 at every code as before and the weak pull-downs, exchanged select lines and exchanged leaf taps of the planted faults still caught.
+Ramping the changing bit over points between two codes cut a change of code at slow_cold to about 55 iterations, but the iterations at the other corners then hung on where the ramp's points fell. With the bit half-way on the middle point, the sweep at fast_hot took 12 minutes, and with eighths of a code it took over nine minutes at typical. The sweep now takes three points between two codes, and the bit stops half-way on the middle one below 0 C and moves at once above it. That took 74 s to 85 s at each corner in CI, with I10 at every code as before and the weak pull-downs, exchanged select lines and exchanged leaf taps of the planted faults still caught.
