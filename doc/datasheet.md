@@ -230,7 +230,7 @@ The mixed run (`benches/mixed.py`) runs the same search through the register, wi
 
 ### After trim
 
-Trimmed at 27 C and 3.3 V, then held at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The corners are those of the external-resistor macro, with the string's passives at typ, wcs and bcs and vddd at 1.2 V, 1.08 V and 1.32 V. Figures are from run T unless the row names another run.
+Trimmed at 27 C and 3.3 V, then held at the corner's own supply and temperature and at the other end or ends of -40 C to 125 C. The corners are those of the external-resistor macro, with the string's passives at typ, wcs and bcs and vddd at 1.2 V, 1.08 V and 1.32 V. Figures are from run T unless the row names another run. In run T the core is the netlist extracted from its layout, and the bias block, string, tap tree and level shifters are schematics; the mixed-run rows add the register's RTL, run by Icarus beside them.
 
 The column "slow_cold, 3.6 V" is slow_cold with vdda at 3.6 V and vddd at 1.08 V, the level shifters' hardest case.
 
