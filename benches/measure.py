@@ -370,6 +370,48 @@ def post_slowramp(folder):
     print(f"i10_slow_final_ua = {final:.5f}")
 
 
+# power cycle: regulation before the supply falls at 40 us, the return ramp ends at 71 us
+CYCLE_DOWN = 40e-6
+CYCLE_RETURN_END = 71e-6
+CYCLE_WINDOW = 5e-6
+CYCLE_OFF_LEVEL = 0.05
+
+
+def cycle_figures(time, current, down, return_end, window=CYCLE_WINDOW, tolerance=0.01):
+    """I10 before the supply falls, settling within tolerance of that value after the return ramp, and I10
+    at the end, in uA and us.
+
+    The band is held to the value before the power-down, not to the final value, so an output that comes
+    back at another level or rests at zero counts as unsettled to the end of the run.
+    """
+    before = window_mean(time, current, down, window)
+    if before <= 0:
+        raise MeasurementError(f"I10 is {before * 1e6:.4g} uA before the power-down")
+    if time[-1] <= return_end:
+        raise MeasurementError("the run ends before the supply returns")
+    final = final_value(time, current, 2e-6)
+    settle = settling_time(time, current, return_end, tolerance, final=before)
+    if abs(final / before - 1) > tolerance:
+        settle = time[-1] - return_end
+    return before * 1e6, settle * 1e6, final * 1e6
+
+
+def post_powercycle(folder):
+    table = read_table(Path(folder) / "powercycle.txt")
+    time = column(table, "time")
+    before, settle, final = cycle_figures(time, column(table, "i(vm10)"), CYCLE_DOWN, CYCLE_RETURN_END)
+
+    # a supply that never went down makes the run say nothing of the restart
+    supply = column(table, "v(vdda)")
+    off = [value for t, value in zip(time, supply) if CYCLE_DOWN + 2e-6 <= t <= CYCLE_DOWN + 20e-6]
+    if not off or max(off) > CYCLE_OFF_LEVEL:
+        raise MeasurementError("vdda is not at 0 V through the power-down")
+    print(f"vdda_off_v = {max(off):.4f}")
+    print(f"i10_before_ua = {before:.5f}")
+    print(f"settle_cycle_us = {settle:.4f}")
+    print(f"i10_cycle_final_ua = {final:.5f}")
+
+
 # supply steps of the headroom bench: the corner's supply until the first window end, then 30 us levels
 HEADROOM_REFERENCE_END = 100e-6
 HEADROOM_STEP = 30e-6
@@ -527,6 +569,7 @@ POSTS = {
     "noise": post_noise,
     "startup": post_startup,
     "slowramp": post_slowramp,
+    "powercycle": post_powercycle,
     "ota": post_ota,
 }
 

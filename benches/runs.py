@@ -14,8 +14,9 @@ CONFIG = "benches/crossings.toml"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 CROSSINGS = ["ss_hot_low", "ff_hot_low", "ff_cold_low", "ff_cold_high", "sf_cold", "sf_hot", "fs_cold", "fs_hot",
-             "ss_passives_bcs", "ff_passives_wcs"]
-CROSSING_BENCHES = ["bias", "ota", "dc", "compliance", "loop", "startup", "slowramp", "line", "headroom", "shorted"]
+             "ss_passives_bcs", "ff_passives_wcs", "tt_cold_low", "ss_cold_high"]
+CROSSING_BENCHES = ["bias", "ota", "dc", "compliance", "loop", "startup", "slowramp", "powercycle", "line", "headroom",
+                    "shorted"]
 CROSSING_FIGURES = [
     ("bias", "ibias_ua"), ("bias", "settle_bias_us"),
     ("ota", "gain_db"), ("ota", "gm_ratio"), ("ota", "out_headroom_v"),
@@ -26,6 +27,7 @@ CROSSING_FIGURES = [
     ("startup", "settle_late_us"), ("startup", "i10_late_final_ua"),
     ("startup", "settle_early_us"), ("startup", "i10_early_final_ua"), ("startup", "i10_early_peak_ua"),
     ("slowramp", "settle_slow_us"), ("slowramp", "i10_slow_final_ua"),
+    ("powercycle", "settle_cycle_us"), ("powercycle", "i10_cycle_final_ua"),
     ("line", "i10_line_pct"),
     ("headroom", "vdd_min_falling_v"), ("headroom", "vdd_min_rising_v"),
     ("shorted", "i10_short_ratio"), ("shorted", "i1_short_ratio"), ("shorted", "settle_short_us"),
@@ -36,7 +38,7 @@ SAME_LIMITS = {"compliance.i10_held_ua": "dc.i10_ua", "compliance.i1_held_ua": "
 # the trim variant at the same crossings, and at the level shifters' binding supplies
 TRIM_CONFIG = "benches/crossings_trim.toml"
 TRIM_LIMITS = ("signoff/amris_trim.toml",)
-TRIM_CROSSINGS = CROSSINGS + ["ss_cold_high", "sf_cold_high"]
+TRIM_CROSSINGS = CROSSINGS + ["sf_cold_high"]
 TRIM_BENCHES = ["rstring", "trimloop", "trim", "trimsettle"]
 TRIM_FIGURES = [
     ("rstring", "tc_box_ppm"), ("rstring", "rtap64_kohm"),
@@ -44,7 +46,7 @@ TRIM_FIGURES = [
     ("trim", "trim_code"), ("trim", "i10_trimmed_ua"), ("trim", "i1_trimmed_ua"), ("trim", "i10_trim_error_pct"),
     ("trim", "trim_step_pct"), ("trim", "trim_nonmonotonic"),
     ("trimsettle", "settle_us"), ("trimsettle", "i10_final_ua"), ("trimsettle", "codestep_settle_us"),
-    ("trimsettle", "codestep_pct"),
+    ("trimsettle", "codestep_pct"), ("trimsettle", "settle_cycle_us"), ("trimsettle", "i10_cycle_final_ua"),
 ]
 
 MISMATCH_CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -285,6 +287,8 @@ def crossings():
         "crossing's own supply. A figure of 1.8 V is the bottom step, so it is an upper bound. The shorted bench",
         "shorts the resistor pin with 1 Ohm once the macro regulates and again before power-up, and gives the",
         "larger ratio of the shorted to the regulated current and the longer settling time of the two runs.",
+        "The powercycle bench takes vdda from regulation to 0 V in 1 us, holds it there for 20 us with vref held,",
+        "ramps it back in 10 us, and gives the settling within 1% of I10 before the power-down.",
         "",
     ]
     table, misses = figure_table(out, CROSSINGS, CROSSING_FIGURES, limits(), failed)
@@ -297,8 +301,9 @@ def crossings():
         "",
         "The trim bench searches the code at 27 C and 3.3 V with the crossing's process and passives, then holds it",
         "at the crossing's own supply and temperature and at the other end of -40 C to 125 C. The trimsettle bench",
-        "searches again, powers the variant up with that code at the crossing's supply and temperature, and steps",
-        "the code by 16 and back. The last two crossings pair the lowest vddd with the highest vdda when cold,",
+        "searches again, powers the variant up with that code at the crossing's supply and temperature, steps",
+        "the code by 16 and back, and then takes vdda to 0 V for 20 us and back with vddd and the code held.",
+        "The last two crossings pair the lowest vddd with the highest vdda when cold,",
         "where the level shifters' pull-downs have the least drive against their cross-coupled loads.",
         "",
     ]

@@ -31,11 +31,15 @@ EDGE = 2e-9
 EDGE_DELAY = 10e-9
 CHECKED = 4
 
-# held code after a power-up, and the code step
+# held code after a power-up, the code step, then vdda off for 20 us and back with the code held
 HELD_RUN = 30e-6
 STEP_CODES = 16
 STEP_AT = (40e-6, 70e-6)
-SETTLE_RUN = 100e-6
+CYCLE_DOWN = 100e-6
+CYCLE_FALL = 1e-6
+CYCLE_OFF = 20e-6
+CYCLE_RETURN_END = CYCLE_DOWN + CYCLE_FALL + CYCLE_OFF + RAMP
+SETTLE_RUN = 180e-6
 SETTLE_TOLERANCE = 0.01
 
 NUMBER = r"([-+0-9.eE]+)"
@@ -90,9 +94,15 @@ def set_code(variable, vddd, edge=False):
     return lines
 
 
-def power_up(vdd, temp):
-    """Control lines that set the supply level and temperature of the next power-up."""
-    return [f"option temp={temp:g}", f"alter @vsupply[pwl] = [ 0 0 {seconds(RAMP)} {vdd:g} ]"]
+def power_up(vdd, temp, cycle=False):
+    """Control lines that set the supply level and temperature of the next power-up, and with cycle the
+    supply's fall, 20 us at 0 V and return after the code step."""
+    levels = f"0 0 {seconds(RAMP)} {vdd:g}"
+    if cycle:
+        off = CYCLE_DOWN + CYCLE_FALL
+        levels += (f" {seconds(CYCLE_DOWN)} {vdd:g} {seconds(off)} 0 {seconds(off + CYCLE_OFF)} 0"
+                   f" {seconds(CYCLE_RETURN_END)} {vdd:g}")
+    return [f"option temp={temp:g}", f"alter @vsupply[pwl] = [ {levels} ]"]
 
 
 def measure_trial(end, name):
@@ -168,12 +178,12 @@ def held_steps(temps, vdd, vddd, max_step):
 
 
 def settle_steps(temp, vdd, vddd, max_step):
-    """Power-up with the chosen code, then a step of 16 codes and back."""
+    """Power-up with the chosen code, a step of 16 codes and back, then a power cycle with the code held."""
     first, second = STEP_AT
     start = seconds(first - 5e-6)
     lines = [
-        f"echo \"power-up and code step at {temp:g} C, {vdd:g} V\"",
-        *power_up(vdd, temp),
+        f"echo \"power-up, code step and power cycle at {temp:g} C, {vdd:g} V\"",
+        *power_up(vdd, temp, cycle=True),
         "let chosen = $chosen",
         f"let step = chosen + {STEP_CODES}",
         f"if step > {TOP_CODE}", f"  let step = chosen - {STEP_CODES}", "end",
@@ -338,11 +348,15 @@ def settle_figures(folder):
     first, second = STEP_AT
     before = measure.window_mean(time, current, first, WINDOW)
     after = measure.window_mean(time, current, second, WINDOW)
+    cycle_before, cycle_settle, cycle_final = measure.cycle_figures(time, current, CYCLE_DOWN, CYCLE_RETURN_END)
     return {
         "codestep_pct": abs(after / before - 1) * 100 if before else 0.0,
         "settle_us": settling_after(time, current, RAMP, first) * 1e6,
         "codestep_settle_us": max(settling_after(time, current, first, second),
-                                  settling_after(time, current, second, SETTLE_RUN)) * 1e6,
+                                  settling_after(time, current, second, CYCLE_DOWN)) * 1e6,
+        "i10_before_cycle_ua": cycle_before,
+        "settle_cycle_us": cycle_settle,
+        "i10_cycle_final_ua": cycle_final,
     }
 
 

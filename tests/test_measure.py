@@ -1,6 +1,7 @@
 """Bench measurement tests"""
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -343,6 +344,64 @@ def test_startup_post_fails_without_early_run(tmp_path, monkeypatch):
     write_trace(tmp_path / "startup_late.txt", [10e-6] * 101)
     set_corner(monkeypatch, tmp_path)
     assert measure.main(["measure.py", "startup"]) == 1
+
+
+# power cycle
+
+def cycle_trace(path, after, supply_off=0.0, tau=1e-6, step=1e-7):
+    """I10 at 10 uA until the supply falls at 40 us, zero while it is off, then after(t) from the return's end."""
+    rows = []
+    for k in range(int(120e-6 / step) + 1):
+        t = k * step
+        if t < measure.CYCLE_DOWN:
+            current, supply = 10e-6, 3.3
+        elif t < measure.CYCLE_RETURN_END:
+            current, supply = 0.0, supply_off if t < measure.CYCLE_DOWN + 21e-6 else 3.3
+        else:
+            current, supply = after(t - measure.CYCLE_RETURN_END), 3.3
+        rows.append(f" {t:.6e} {current:.6e} {supply:.6e}\n")
+    path.write_text(" time i(vm10) v(vdda)\n" + "".join(rows))
+
+
+def run_powercycle(monkeypatch, folder, capsys):
+    set_corner(monkeypatch, folder)
+    status = measure.main(["measure.py", "powercycle"])
+    return status, capsys.readouterr().out
+
+
+def test_cycle_restart_settles_after_the_return(tmp_path, monkeypatch, capsys):
+    # an exponential return from zero enters the 1% band after tau * ln(100)
+    cycle_trace(tmp_path / "powercycle.txt", lambda t: 10e-6 * (1 - math.exp(-t / 1e-6)))
+    status, out = run_powercycle(monkeypatch, tmp_path, capsys)
+    assert status == 0
+    settle = float(re.search(r"settle_cycle_us = (\S+)", out).group(1))
+    assert settle == pytest.approx(math.log(100), abs=0.1)
+    assert "i10_cycle_final_ua = 10.00000" in out
+
+
+# The unheld start-up at -40 C left I10 at 1e-11 A after the supply returned. A flat return 2% high is
+# settled to itself, but not to the value before the power-down.
+@pytest.mark.parametrize("level, final", [(1e-11, "0.00001"), (10.2e-6, "10.20000")])
+def test_cycle_without_a_return_to_the_earlier_value_reads_the_whole_run(tmp_path, monkeypatch, capsys, level,
+                                                                         final):
+    cycle_trace(tmp_path / "powercycle.txt", lambda t: level)
+    status, out = run_powercycle(monkeypatch, tmp_path, capsys)
+    assert status == 0
+    assert "settle_cycle_us = 49.0000" in out
+    assert f"i10_cycle_final_ua = {final}" in out
+
+
+def test_cycle_fails_when_the_supply_stays_up(tmp_path, monkeypatch, capsys):
+    cycle_trace(tmp_path / "powercycle.txt", lambda t: 10e-6, supply_off=1.5)
+    status, out = run_powercycle(monkeypatch, tmp_path, capsys)
+    assert status == 1
+    assert "not at 0 V" in out
+
+
+def test_cycle_fails_without_current_before_the_power_down():
+    time = [k * 1e-7 for k in range(1201)]
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_figures(time, [0.0] * len(time), measure.CYCLE_DOWN, measure.CYCLE_RETURN_END)
 
 
 # supply headroom

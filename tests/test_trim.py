@@ -284,9 +284,10 @@ def test_dead_segment_counts_as_unsettled():
     assert trim.settling_after(time, signal, 0.0, 40e-6) == pytest.approx(40e-6)
 
 
-def test_settle_figures_from_a_table(tmp_path):
+def settle_table(folder, after_cycle):
+    """Power-up, code step of 3.4% and back, then the power cycle with after_cycle(t) from the return's end."""
     rows = ["time i(vm10)"]
-    for k in range(1401):
+    for k in range(int(trim.SETTLE_RUN / 1e-7) + 1):
         t = k * 1e-7
         if t < trim.RAMP:
             value = 0.0
@@ -294,14 +295,33 @@ def test_settle_figures_from_a_table(tmp_path):
             value = 10e-6 * (1 - math.exp(-(t - trim.RAMP) / 1e-6))
         elif t < trim.STEP_AT[1]:
             value = 9.66e-6 + 0.34e-6 * math.exp(-(t - trim.STEP_AT[0]) / 3e-6)
-        else:
+        elif t < trim.CYCLE_DOWN:
             value = 10e-6 - 0.34e-6 * math.exp(-(t - trim.STEP_AT[1]) / 1e-6)
+        elif t < trim.CYCLE_RETURN_END:
+            value = 0.0
+        else:
+            value = after_cycle(t - trim.CYCLE_RETURN_END)
         rows.append(f"{t:.9e} {value:.9e}")
-    (tmp_path / "trim_settle.txt").write_text("\n".join(rows) + "\n")
+    (folder / "trim_settle.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_settle_figures_from_a_table(tmp_path):
+    settle_table(tmp_path, lambda t: 10e-6 * (1 - math.exp(-t / 2e-6)))
     figures = trim.settle_figures(tmp_path)
     assert figures["codestep_pct"] == pytest.approx(3.4, abs=0.01)
     assert figures["settle_us"] == pytest.approx(math.log(100), abs=0.15)
     assert figures["codestep_settle_us"] == pytest.approx(3 * math.log(0.34 / 0.0966), abs=0.15)
+    assert figures["i10_before_cycle_ua"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["settle_cycle_us"] == pytest.approx(2 * math.log(100), abs=0.15)
+    assert figures["i10_cycle_final_ua"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_dead_after_the_power_cycle_counts_as_unsettled(tmp_path):
+    # the unheld start-up at -40 C left I10 at about 1e-11 A after the return
+    settle_table(tmp_path, lambda t: 8e-12)
+    figures = trim.settle_figures(tmp_path)
+    assert figures["settle_cycle_us"] == pytest.approx((trim.SETTLE_RUN - trim.CYCLE_RETURN_END) * 1e6, abs=0.2)
+    assert figures["i10_cycle_final_ua"] < 1e-3
 
 
 def test_settle_figures_need_their_table(tmp_path):
