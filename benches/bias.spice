@@ -19,9 +19,13 @@ cbpo vbpo 0 2p
 * zero-current start for case b
 * Gate lines start at their zero-current values. The nodes between stacked PMOS also start at vdd,
 * because uic with those nodes at 0 V stops with a too small timestep at typical 3.6 V.
+* su and the inner node of its hold capacitor start at 1.2 V, the level that the pull-down chain
+* leaves at -40 C, because uic with them at 0.3 V or 0.5 V stops on the time step at typical and
+* at ff, -40 C, 3.6 V.
 .ic v(vdda)={vdd*caseb} v(x1.ng)=0 v(x1.pg)={vdd*caseb} v(vbn)=0 v(vbnc)=0
 + v(vbp)={vdd*caseb} v(vbpc)={vdd*caseb} v(vbpo)={vdd*caseb}
 + v(x1.pa)={vdd*caseb} v(x1.pb)={vdd*caseb} v(x1.p6)={vdd*caseb} v(x1.sus)={vdd*caseb}
++ v(x1.su)={1.2*caseb} v(x1.xcsu.1)={1.2*caseb}
 
 .option method=gear reltol=1e-4
 

@@ -31,6 +31,7 @@ CROSSING_FIGURES = [
     ("line", "i10_line_pct"),
     ("headroom", "vdd_min_falling_v"), ("headroom", "vdd_min_rising_v"),
     ("shorted", "i10_short_ratio"), ("shorted", "i1_short_ratio"), ("shorted", "settle_short_us"),
+    ("shorted", "dip_short_pct"), ("shorted", "settle_partial_us"), ("shorted", "above_us"),
 ]
 # the held outputs are judged against the rows of the loaded ones
 SAME_LIMITS = {"compliance.i10_held_ua": "dc.i10_ua", "compliance.i1_held_ua": "dc.i1_ua"}
@@ -286,7 +287,10 @@ def crossings():
         "and gives on each staircase the lowest step from which I10 stays within 0.2% of its value at the",
         "crossing's own supply. A figure of 1.8 V is the bottom step, so it is an upper bound. The shorted bench",
         "shorts the resistor pin with 1 Ohm once the macro regulates and again before power-up, and gives the",
-        "larger ratio of the shorted to the regulated current and the longer settling time of the two runs.",
+        "larger ratio of the shorted to the regulated current and the longer settling time of the two runs,",
+        "then steps the pin to 0.5 R_th and 0.9 R_th in regulation. It gives the dip of I10 under its final",
+        "value after the first peak of the short in regulation, the longer settling of the two steps, and the",
+        "longest time above 2.5 times the regulated I10 over the short and the steps.",
         "The powercycle bench takes vdda from regulation to 0 V in 1 us, holds it there for 20 us with vref held,",
         "ramps it back in 10 us, and gives the settling within 1% of I10 before the power-down.",
         "",

@@ -77,6 +77,12 @@ xmsusc su vbpc sus vdda sg13_hv_pmos w=2u l=1u
 xmsuk1 ng su vdda vdda sg13_hv_pmos w=1u l=2u
 xmsuk2 vbnc su vdda vdda sg13_hv_pmos w=1u l=2u
 
+* start-up hold
+* Without it su has capacitance to vdda alone and rides up with a returning supply, above the
+* reach of the pull-down chain, whose inner nodes keep their charge through a power-down.
+* About 75 fF, over ten times the least that restarts after a power cycle at -40 C.
+xcsu su vssa cap_cmim w=7u l=7u
+
 * wire loads
 xcp1 vbn vssa cparasitic c=20f
 xcp2 vbnc vssa cparasitic c=20f

@@ -28,6 +28,17 @@ In the OTA, the pair is ten 10 um / 2 um fingers in the order D A B B A A B B A 
 
 ``layout/rules.py`` measures the latch-up rule LU.b and the wide-metal spacing on the GDS, and ``make test`` runs it on the core. The farthest point of any N+ area from a substrate tie is 8.8 um, against 20 um.
 
+Bias start-up
+-------------
+
+The beta multiplier in ``amris_bias`` can rest at zero current, so a start-up lifts it out. A sense device of half a unit on the PMOS gate line, cascoded on vbpc, pulls the node ``su`` up to vdda once current flows. Against it, a pull-down chain (an NMOS with its gate on vdda over three 0.3 um / 10 um diodes) pulls ``su`` down while the core is off, and two PMOS kick devices, with their gates on ``su`` and their sources on vdda, then drive current into ng and vbnc. Once the core runs, the sense holds ``su`` at vdda and the kick is off. The chain then draws 0.0035 uA at typical and at most 0.050 uA at 125 C and 3.6 V (the bias bench's istartup_ua, which adds the kick devices' currents, at the three corners and the crossings), so the start-up adds under 0.1 uA to the quiescent current.
+
+The chain conducts under 1 pA at -40 C, so at slow_cold it cannot move ``su`` within a power-up, and the start-up works by charge. A 75 fF cap_cmim from ``su`` to vssa holds ``su`` near its starting level while vdda rises, against the capacitance of the kick gates and of the sense cascode's drain to vdda, and takes up the charge that the chain's inner nodes keep through a power-down. Without it, the bias stayed off after a power cycle at -40 C (failure note "Bias start-up dead after a power cycle at -40 C").
+
+The startup bench ramps vdda over 10 us from 0 V, with vref rising alongside, arriving 20 us late or up from the start. The slowramp bench ramps vdda over 10 ms, so slowly that the start-up alone must lift the core. The powercycle bench (``benches/powercycle.spice``) powers the macro up, takes vdda from regulation to 0 V in 1 us at 40 us, holds it there for 20 us with vref held, and ramps it back in 10 us. Its rows hold the settling within 1% of I10 before the power-down, counted from the end of the return ramp, to 20 us, and I10 at the end of the run to the I10 window. The variant's trimsettle bench takes vdda through the same cycle after its code step, with vddd and the trimmed code held. At typical, slow_cold and fast_hot the startup bench settles 1.9 us, 1.8 us and 2.0 us after the ramp, 4.9 us, 5.3 us and 4.7 us after a late reference and 2.5 us, 0.5 us and 2.2 us with the reference up first, with a peak I10 of 11.0 uA, 11.3 uA and 10.8 uA (12.3 uA, 11.7 uA and 12.8 uA with the reference up first). After the power cycle I10 is back within 1% in 2.5 us, 0.5 us and 2.2 us (``signoff sim signoff/amris.toml startup slowramp shorted powercycle --corner typical,slow_cold,fast_hot --samples 0 -j 3``), and in 0.5 us to 3.3 us at the twelve crossings of ``runs/crossings.md``, among them tt at -40 C and 2.7 V (1.6 us), ff at -40 C and 2.7 V (1.8 us) and ss at -40 C and 3.6 V (3.3 us). The variant's cycle settles in 0.46 us, 0.12 us and 0.70 us at the three corners and within 2.5 us at its thirteen crossings. At ss, -40 C, 3.6 V a power-up into a shorted pin settles in 19.3 us, 0.7 us under row shorted_settle's 20 us, against 17.6 us for the bias block without the hold capacitor. There the bias now starts about 2 us earlier in the ramp, and the limiter's approach to its level, which sets that figure, ends later.
+
+Two planted faults guard the start-up. ``startup_dead.patch`` puts the gate of the kick into ng on vdda, and the bias then stays at zero current at typical and slow_cold in every start-up run (rows startup_final, late_final, early_final and slow_final, and trim_final and trim_settle in the variant). ``startup_no_hold.patch`` leaves out the hold capacitor, and I10 then ends the power-cycle run at 1e-5 uA at slow_cold (rows powercycle_final and powercycle_settle, which reads 49 us, the whole run after the return) and the variant's at 8.3e-6 uA (row trim_cycle_final, and trim_cycle_settle with ``--release``).
+
 Shorted-pin limiter
 -------------------
 
@@ -111,20 +122,20 @@ With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.tom
    * - typical
      - 1.765
      - 7.0
-     - 10.7
+     - 11.9
      - 3.1
    * - slow_cold
      - 1.361
      - 9.5
-     - 10.4
+     - 9.1
      - 2.6
    * - fast_hot
      - 2.031
-     - 5.0
-     - 8.3
+     - 4.9
+     - 9.2
      - 3.8
 
-A power-up into the short settles more slowly than a short in regulation, because the limiter's sink settles only 7 us to 10 us after the ramp.
+A power-up into the short settles more slowly than a short in regulation at typical and fast_hot, because the limiter's sink settles only 7 us to 10 us after the ramp. The power-up figures are those of the bias block with its start-up hold capacitor.
 
 Speed
 ~~~~~
@@ -156,7 +167,7 @@ The limiter costs the outputs nothing in regulation. The dc bench gives, on the 
      - 1.002205 / 1.0022
      - 27.491 / 27.820
 
-I10 and I1 agree to the five digits that the bench prints, so the change is under 0.01%. The limiter adds 0.27 uA of supply current at typical, 0.23 uA at slow_cold and 0.33 uA at fast_hot (the replica, the sink through the clamp and the amplifier's tail). The loop bench gives 76.7 deg and 18.8 dB at typical, 80.1 deg and 19.3 dB at slow_cold, and 71.8 deg and 18.4 dB at fast_hot, the figures of the previous limiter, with crossovers of 156 kHz, 137 kHz and 174 kHz. The startup bench settles 2.5 us, 3.1 us and 2.1 us after the ramp (typical, slow_cold, fast_hot), 5.0 us, 5.0 us and 4.7 us after a late reference, and 3.0 us, 3.1 us and 2.4 us with the reference up before the supply. Its peak of I10 is 18.5 uA, 15.6 uA and 17.1 uA, and 20.8 uA, 15.6 uA and 23.7 uA with the reference up first. The slowramp bench settles at once at every corner. Every start-up, slowramp, line, loop, dc and shorted row is met at the three corners in these runs (``signoff sim signoff/amris.toml loop startup slowramp line --corner typical,slow_cold,fast_hot --samples 0 -j 3`` and the dc bench above). Mismatch does not bring the limiter in either, because the lowest sampled threshold (1.350 at slow_cold) stays 35% above the regulated outputs.
+I10 and I1 agree to the five digits that the bench prints, so the change is under 0.01%. The limiter adds 0.27 uA of supply current at typical, 0.23 uA at slow_cold and 0.33 uA at fast_hot (the replica, the sink through the clamp and the amplifier's tail). The loop bench gives 76.7 deg and 18.8 dB at typical, 80.1 deg and 19.3 dB at slow_cold, and 71.8 deg and 18.4 dB at fast_hot, the figures of the previous limiter, with crossovers of 156 kHz, 137 kHz and 174 kHz. The start-up figures are those of the section "Bias start-up", whose hold capacitor came later. Every start-up, slowramp, line, loop, dc and shorted row was met at the three corners in these runs (``signoff sim signoff/amris.toml loop startup slowramp line --corner typical,slow_cold,fast_hot --samples 0 -j 3`` and the dc bench above). Mismatch does not bring the limiter in either, because the lowest sampled threshold (1.350 at slow_cold) stays 35% above the regulated outputs.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -249,7 +260,7 @@ With the limiter as it stands, ``signoff sim signoff/amris.toml shorted --corner
      - 3.0 / 4.8
      - 1.1 / 1.2 / 0.0
 
-The 1 Ohm settling times are those of the table under "Threshold". Both rows are met at every corner, with 40.9 us of margin on settling (0.9 R_th at slow_cold) and 8.8 us on the time above 2.5x (0.5 R_th at fast_hot), from ``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0 -j 3``. At the ten crossings of ``runs/crossings.md`` (run X of the datasheet) the same rows read at most 9.7 us and 1.1 us, and row shorted_dip at most 3.8%. With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records, and the limiter with the bias-derived sink that followed read 32.8 us and 2.2 us. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). The faults ``limit_slow_cap_settle``, ``limit_slow_cap_partial`` and ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (4 pF in place of 0.2 pF), and the table of planted faults above gives what the bench reads with it.
+The 1 Ohm settling times are those of the table under "Threshold". Both rows are met at every corner, with 40.9 us of margin on settling (0.9 R_th at slow_cold) and 8.8 us on the time above 2.5x (0.5 R_th at fast_hot), from ``signoff sim signoff/amris.toml shorted --corner typical,slow_cold,fast_hot --samples 0 -j 3``. At the twelve crossings of ``runs/crossings.md`` the same rows read at most 9.7 us and 1.1 us, and row shorted_dip at most 3.8%. With the limiter before its clamp and zero, the same bench read 0.9 R_th as not settled in 100 us at all three corners and 72.8 us above 2.5x at fast_hot, as finding T2 of "Design review of the architecture" (section "Review of the limiter, the fitted model and the checks") records, and the limiter with the bias-derived sink that followed read 32.8 us and 2.2 us. The bench caps its step at 50 ns in place of a forced 20 ns, because at 0.2 us three planted limiter faults stopped on the time step in the supply ramp (the failure note "Shorted bench settling and the time step"). The faults ``limit_slow_cap_settle``, ``limit_slow_cap_partial`` and ``limit_slow_cap_above`` plant a capacitor on ``lim`` twenty times too large (4 pF in place of 0.2 pF), and the table of planted faults above gives what the bench reads with it.
 
 You can sweep the pin with ``make pins``, which runs the shorted bench at typical, slow_cold and fast_hot with its two cases set to 10 kOhm to 120 kOhm and to 0.5, 0.8, 0.9, 0.95 and 1.05 R_th, with a 400 us window, and writes ``runs/pins.md``. Each cell below gives the final I10 over the regulated I10 and the settling time after the step. The 1 Ohm row is the bench's short in regulation. At 120 kOhm the pin stays on the board resistor at typical and fast_hot, where the board resistor lies within 0.1% of it.
 
@@ -544,12 +555,12 @@ Each code bit enters through ``amris_shift``, a cross-coupled latch of sg13_hv d
 Power-up order
 ~~~~~~~~~~~~~~
 
-The benches raise vddd and the code in 100 ns before the vdda ramp starts, as a chip's digital supply and register would be up first. With vdda first, the shifters hold an undefined code until vddd arrives, and the macro regulates to that code meanwhile. The settle bench starts with the trimmed code applied and a 10 us vdda ramp, then steps the code by 16 and back.
+The benches raise vddd and the code in 100 ns before the vdda ramp starts, as a chip's digital supply and register would be up first. With vdda first, the shifters hold an undefined code until vddd arrives, and the macro regulates to that code meanwhile. The settle bench starts with the trimmed code applied and a 10 us vdda ramp, steps the code by 16 and back, and then takes vdda to 0 V for 20 us and back in 10 us with vddd and the code held.
 
 Loop and settling
 ~~~~~~~~~~~~~~~~~
 
-The resistor node no longer sees the 5 pF of the pin, only Cc and the string's own capacitance, so the variant's loop is measured again at codes 0, 64 and 127 (``benches/trim_loop.spice``). Each ac analysis solves its operating point by gmin stepping from zero, with the plain Newton attempt before it skipped (failure note "Loop bench of the variant spent its time in a Newton attempt that never converged"). Code 127, the worst of the three at each corner, gives a phase margin of 81.3 deg and a gain margin of 19.4 dB at typical, 83.2 deg and 19.8 dB at slow_cold, and 78.4 deg and 19.1 dB at fast_hot. After a 10 us supply ramp with the trimmed code, I10 stays within 1% of its final value from 0.85 us, 1.77 us and 0.20 us after the ramp at typical, slow_cold and fast_hot; after a step of 16 codes and the step back it settles in 0.26 us, 0.29 us and 0.27 us, and the step changes I10 by 3.25%, 3.51% and 3.17%.
+The resistor node no longer sees the 5 pF of the pin, only Cc and the string's own capacitance, so the variant's loop is measured again at codes 0, 64 and 127 (``benches/trim_loop.spice``). Each ac analysis solves its operating point by gmin stepping from zero, with the plain Newton attempt before it skipped (failure note "Loop bench of the variant spent its time in a Newton attempt that never converged"). Code 127, the worst of the three at each corner, gives a phase margin of 81.3 deg and a gain margin of 19.4 dB at typical, 83.2 deg and 19.8 dB at slow_cold, and 78.4 deg and 19.1 dB at fast_hot. After a 10 us supply ramp with the trimmed code, I10 stays within 1% of its final value from 0.56 us, 0.07 us and 0.70 us after the ramp at typical, slow_cold and fast_hot. After a step of 16 codes and the step back it settles in 0.26 us, 0.29 us and 0.27 us, and the step changes I10 by 3.25%, 3.51% and 3.17%. After the power cycle, I10 is back within 1% of its value before it 0.46 us, 0.12 us and 0.70 us after the return ramp.
 
 Trim search
 ~~~~~~~~~~~
@@ -677,7 +688,7 @@ The codes differ from the trim bench's at slow_cold and fast_hot, because this s
 Planted faults
 ~~~~~~~~~~~~~~
 
-``signoff/amris_trim.toml`` plants each fault below in a copy and runs the row that must catch it. Twenty-two run in every ``signoff run``. Five run only with ``--release``: four whose runs take 10 minutes to two hours, and mixed_string_fixed_long_i1, which repeats the run of mixed_string_fixed_long for the I1 row.
+``signoff/amris_trim.toml`` plants each fault below in a copy and runs the row that must catch it. Twenty-three run in every ``signoff run``. Six run only with ``--release``: four whose runs take 10 minutes to two hours, mixed_string_fixed_long_i1, which repeats the run of mixed_string_fixed_long for the I1 row, and trim_startup_no_hold_settle, which repeats the run of trim_startup_no_hold for the settling row.
 
 .. list-table::
    :header-rows: 1
@@ -721,6 +732,9 @@ Planted faults
    * - trim_startup_dead
      - The gate of the bias block's start-up kick on vdda, so the bias can rest at zero current
      - rows trim_final and trim_settle
+   * - trim_startup_no_hold, trim_startup_no_hold_settle (release)
+     - The start-up's hold capacitor on su left out of the bias block
+     - rows trim_cycle_final and trim_cycle_settle (8.3e-6 uA and 49 us at slow_cold)
    * - rnoise_noiseless
      - The rppd and rhigh of the noise bench replaced by ideal resistors without noise
      - rows rppd_noise and rhigh_noise
@@ -734,4 +748,4 @@ Planted faults
      - The gate of the OTA's tail tied to vssa, in the schematic and the layout of the core
      - row trim_gain_margin
 
-mixed_string_fixed_long_i1 failed its row in a whole ``signoff run signoff/amris_trim.toml`` made before it was marked for release (0.914 uA at slow_cold with vdda at 3.6 V). The other four release faults were each seen to fail their rows once, in runs made for the purpose. With ``code_low_bits_grounded.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trim --corner slow_cold --samples 30`` gave a trimmed I10 sigma of 0.68% of the mean, against the 0.2% of row trim_sigma. In the fault phase of a whole ``signoff run signoff/amris_trim.toml``, made before these faults were marked for release and stopped before its end, the core with Cc on the wrong folding node gave a phase margin of -76 deg to -65 deg at the three corners and a settling of 40 us after the code step at slow_cold, and the core with the tail dead failed the loop bench's operating-point check at typical (fb at 2.43 V) and slow_cold (fb at 0 V), so no margin was measured there; that fault's fast_hot run and its verdict were cut off when the run was stopped. ``signoff run --release`` on the configuration, which would run all four again, has not been run.
+mixed_string_fixed_long_i1 failed its row in a whole ``signoff run signoff/amris_trim.toml`` made before it was marked for release (0.914 uA at slow_cold with vdda at 3.6 V). With ``startup_no_hold.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trimsettle --corner slow_cold --samples 0`` read 49 us for trim_cycle_settle and 8.3e-6 uA for trim_cycle_final. The other four release faults were each seen to fail their rows once, in runs made for the purpose. With ``code_low_bits_grounded.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trim --corner slow_cold --samples 30`` gave a trimmed I10 sigma of 0.68% of the mean, against the 0.2% of row trim_sigma. In the fault phase of a whole ``signoff run signoff/amris_trim.toml``, made before these faults were marked for release and stopped before its end, the core with Cc on the wrong folding node gave a phase margin of -76 deg to -65 deg at the three corners and a settling of 40 us after the code step at slow_cold, and the core with the tail dead failed the loop bench's operating-point check at typical (fb at 2.43 V) and slow_cold (fb at 0 V), so no margin was measured there; that fault's fast_hot run and its verdict were cut off when the run was stopped. ``signoff run --release`` on the configuration, which would run all four again, has not been run.

@@ -7,4 +7,4 @@ The logs show where the time goes. Each ``ac`` analysis computes its own operati
 
 The separate ``op`` before the two ``ac`` analyses searched a third time for the same point. It is gone: the bench sets ``keepopinfo`` and reads the operating point check from the point that the first ``ac`` solves, so each code costs two searches instead of three. At slow_cold the bench took 529 s instead of 690 s (``signoff sim signoff/amris_trim.toml trimloop --corner slow_cold --samples 0``, with the other workers' runs on the machine) and gave the same 83.153 deg and 19.833 dB.
 
-The failure note "Loop bench of the variant spent its time in a Newton attempt that never converged" gives the later fix: the time went into a plain Newton attempt before each gmin stepping, which ``.option noopiter`` now skips, and the bench takes about a minute at slow_cold. The two crossings have not been run again with it and stay listed as misses in ``runs/crossings.md``.
+The failure note "Loop bench of the variant spent its time in a Newton attempt that never converged" gives the later fix: the time went into a plain Newton attempt before each gmin stepping, which ``.option noopiter`` now skips, and the bench takes about a minute at slow_cold. In the next ``make crossings``, made after the bias block's start-up hold capacitor was added, the two crossings finished in 37 s and 48 s and gave 79.9 deg and 18.9 dB at ff_cold_low and 81.7 deg and 19.5 dB at sf_cold.

@@ -33,17 +33,19 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | I1 mismatch sigma, 30 seeds (%) | at most 0.7 | 0.335 | 0.358 | 0.307 | as above |
 | Phase margin (deg) | at least 55 | 76.7 | 80.1 | 71.8 | extracted core, schematic bias |
 | Gain margin (dB) | at least 10 | 18.8 | 19.3 | 18.4 | extracted core, schematic bias |
-| Settling after a 10 us supply ramp (us) | at most 20 | 2.5 | 3.1 | 2.1 | schematic |
+| Settling after a 10 us supply ramp (us) | at most 20 | 1.9 | 1.8 | 2.0 | schematic |
 | I10 at the end of the 10 us ramp run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
-| Settling after a late reference (us) | at most 20 | 5.0 | 5.0 | 4.7 | extracted core, schematic bias |
-| Settling with the reference up before a 10 us supply ramp (us) | at most 20 | 3.0 | 3.1 | 2.4 | schematic |
+| Settling after a late reference (us) | at most 20 | 4.9 | 5.3 | 4.7 | extracted core, schematic bias |
+| Settling with the reference up before a 10 us supply ramp (us) | at most 20 | 2.5 | 0.5 | 2.2 | schematic |
 | I10 at the end of that run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I10 at the end of the late-reference run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | Settling after a 10 ms supply ramp (us) | at most 20 | 0 | 0 | 0 | schematic |
 | I10 at the end of a 10 ms supply ramp (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
+| Settling after the supply is taken from regulation to 0 V for 20 us and back in 10 us, to 1% of I10 before (us) | at most 20 | 2.5 | 0.5 | 2.2 | schematic |
+| I10 at the end of that run (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I10 change from 2.7 V to 3.6 V (%) | at most 0.2 | 0.012 | 0.015 | 0.014 | extracted core, schematic bias |
 | I10 and I1 with the pin shorted by 1 Ohm, over their regulated values | at most 2.5 | 1.76 | 1.36 | 2.03 | schematic |
-| Settling with the pin shorted (us) | at most 20 | 10.7 | 10.4 | 8.3 | schematic |
+| Settling with the pin shorted (us) | at most 20 | 11.9 | 9.5 | 9.2 | schematic |
 | Dip of I10 under its final value after the first peak of a 1 Ohm short (%) | at most 5 | 1.92 | 2.18 | 2.59 | schematic |
 | Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 5.7 | 9.1 | 4.8 | schematic |
 | Time above 2.5 times the regulated I10 after a 1 Ohm, 0.5 R_th or 0.9 R_th short, the longest (us) | at most 10 | 0.8 | 0.2 | 1.2 | schematic |
@@ -61,9 +63,9 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | OTA cascode gm over pair gm | at least 3 | 5.6 | 5.9 | 5.5 | OTA schematic |
 | OTA output range above the gate-bank level (V) | at least 0.3 | 0.51 | 0.68 | 0.36 | OTA schematic |
 
-The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre (`make layout` fails above 0.05 um); `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Ten crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, and the resistor pin shorted and open in `runs/pins.md`.
+The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre (`make layout` fails above 0.05 um); `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Twelve crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, among them tt and ff at -40 C and 2.7 V and ss at -40 C and 3.6 V, where the power cycle settles within 3.3 us. The resistor pin shorted and open is in `runs/pins.md`.
 
-The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows with its limiter idle, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS, with 46 of 46 rows met at their corners, and `signoff/pending` (printed by `make test`) is empty. The limiter's threshold is vref over an on-chip rppd string, so its sampled sigma is 0.3% to 0.6% and it lies 50 sigma above regulation at slow_cold and 77 sigma under 2.5 times at fast_hot. Twenty-three planted faults run with it, among them a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, half of the limiter's string left out, and a limiter capacitor left out or twenty times too large, which the dip and partial-short rows catch. Seven more, on the sampled threshold at slow_cold and fast_hot, run only with `--release`.
+The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows with its limiter idle, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS, with 48 of 48 rows met at their corners, and `signoff/pending` (printed by `make test`) is empty. The limiter's threshold is vref over an on-chip rppd string, so its sampled sigma is 0.3% to 0.6% and it lies 50 sigma above regulation at slow_cold and 77 sigma under 2.5 times at fast_hot. Twenty-five planted faults run with it, among them the start-up's hold capacitor left out, which the power-cycle rows catch, a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, half of the limiter's string left out, and a limiter capacitor left out or twenty times too large, which the dip and partial-short rows catch. Seven more, on the sampled threshold at slow_cold and fast_hot, run only with `--release`.
 
 ### On-chip resistor variant
 
@@ -92,10 +94,12 @@ Its figures come from `signoff run signoff/amris_trim.toml`, also made by `make 
 | Largest step between neighbouring codes, all 128 codes (%) | at most 0.3 | 0.240 | 0.233 | 0.246 | 0.233 | as above |
 | Non-monotonic steps, all 128 codes | 0 | 0 | 0 | 0 | 0 | as above |
 | Trimmed I10 sigma, 30 samples each trimmed on its own (%) | at most 0.2 | | 0.069 | | | as above |
-| Settling after a 10 us supply ramp, trimmed code (us) | at most 20 | 0.85 | 1.77 | 0.20 | | as above |
+| Settling after a 10 us supply ramp, trimmed code (us) | at most 20 | 0.56 | 0.07 | 0.70 | | as above |
 | I10 at the end of that run (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | | as above |
 | Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | | as above |
 | I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | | as above |
+| Settling after vdda is taken to 0 V for 20 us and back in 10 us, code held, to 1% of I10 before (us) | at most 20 | 0.46 | 0.12 | 0.70 | | as above |
+| I10 at the end of that run (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | | as above |
 | Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | | | schematic |
 | Phase margin, worst of codes 0, 64 and 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | | extracted core, schematic bias and string |
 | Gain margin, worst of codes 0, 64 and 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | | as above |
@@ -109,7 +113,7 @@ Its figures come from `signoff run signoff/amris_trim.toml`, also made by `make 
 | Routed register: worst setup slack at the slow corner, worst hold slack at the fast corner (ns) | at least 0 | 49.13, 0.13 | | | | stock OpenROAD flow, 54 cells, 1212 um2 |
 | Routed register: routing and antenna violations | 0 | 0, 0 | | | | as above |
 
-The same run ends in SIGNOFF PASS with twenty-two planted faults caught, among them two select lines of the tap tree exchanged (caught by the step and monotonic rows and by the code sweep), two leaf taps exchanged far from every code that a search finds (caught by the code sweep), a rhigh drawn as rppd (caught by the TC row), a level shifter's inverter on vdda (caught by the quiescent row), resistors without noise (caught by the noise rows), a register that copies every shift into the code, has no reset on its code or releases the reset through three stages (caught by the testbenches' rows), and a clock constrained at 0.5 ns in the flow (caught by the setup row). Five more faults run only with `signoff run --release`: four on the sigma, code-step settling and loop rows, which take 10 minutes to two hours each, and one that repeats the mixed run's fault for its I1 row. The design note gives the runs that caught them, and the release run itself has not been made. Twelve crossings of the trim benches, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, are in the trim table of `runs/crossings.md`, where every figure holds its bound except the loop margins at ff_cold_low and sf_cold, whose runs did not finish in 30 minutes (failure note "Loop bench of the variant timed out at two cold crossings"). The design note gives the string's sizing, its TC at codes 0, 64 and 127, and the tap tree and level shifters, and the datasheet the pins and the trim procedure.
+The same run ends in SIGNOFF PASS with twenty-three planted faults caught, among them the start-up's hold capacitor left out (caught by the power-cycle row), two select lines of the tap tree exchanged (caught by the step and monotonic rows and by the code sweep), two leaf taps exchanged far from every code that a search finds (caught by the code sweep), a rhigh drawn as rppd (caught by the TC row), a level shifter's inverter on vdda (caught by the quiescent row), resistors without noise (caught by the noise rows), a register that copies every shift into the code, has no reset on its code or releases the reset through three stages (caught by the testbenches' rows), and a clock constrained at 0.5 ns in the flow (caught by the setup row). Six more faults run only with `signoff run --release`: four on the sigma, code-step settling and loop rows, which take 10 minutes to two hours each, one that repeats the mixed run's fault for its I1 row, and one that repeats the hold capacitor's fault for the power-cycle settling row. The design note gives the runs that caught them, and the release run itself has not been made. Thirteen crossings of the trim benches, among them tt at -40 C and 2.7 V and ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, are in the trim table of `runs/crossings.md`, where every figure holds its bound, and the power cycle with the code held settles within 2.5 us. The design note gives the string's sizing, its TC at codes 0, 64 and 127, and the tap tree and level shifters, and the datasheet the pins and the trim procedure.
 
 ## Use
 
@@ -120,7 +124,7 @@ make sim        # dc bench at the typical corner: I10, I1 and the quiescent curr
 make layout     # draw the core into build/gds/amris_core.gds, print its area, fail on a centroid off the centre
 make test       # pytest, the rule script on the core, signoff run on every configuration in signoff/ side by side
                 # (logs in build/logs), then signoff/pending
-make crossings  # every block bench at ten crossings, and the trim benches at twelve (runs/crossings.md)
+make crossings  # every block bench at twelve crossings, and the trim benches at thirteen (runs/crossings.md)
 make mismatch   # 30 mismatch samples of the dc bench at the three corners (runs/mismatch.md)
 make pins       # the resistor pin shorted and open, and no reference, at the three corners (runs/pins.md)
 make yield      # 30 mismatch runs of the model bench at the three corners, then 5000 draws each (runs/yield.md)
@@ -137,7 +141,7 @@ Every target first sets up a Python environment in `build/venv` from `requiremen
 | --- | --- |
 | circuits/ | The subcircuits amris_bias, amris_limit, amris_ota, amris_output, amris_mirror, amris_core and the macro amris, and for the variant amris_shift, amris_rtrim and the macro amris_trim. `make_units.py` types out the two unit arrays, and `make_rtrim.py` the string and tap tree of amris_rtrim. |
 | layout/ | `amris_core.py` draws the core from `unit_array.py` and `ota.py` on the kit's PCells in `kit.py`, with the layer numbers in `layers.py`. `rules.py` measures LU.b and the wide-metal spacing, and `plot.py` draws the picture in `doc/`. |
-| benches/ | ngspice decks (dc, startup, slowramp, line, loop, noise, ota, bias, shorted, and compliance and headroom for the crossings), the variant's decks (trim_loop, trim_held, rstring, rnoise, code_sweep) and its trim bench `trim.py` with the template `trim.spice`, the mixed run `mixed.py` with `mixed.spice` and the register's wrapper `mixed_reg.sv`, the register's testbenches in `logic/` with their runner `logic.py`, the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` and `crossings_trim.toml` for the runs outside CI |
+| benches/ | ngspice decks (dc, startup, slowramp, powercycle, line, loop, noise, ota, bias, shorted, and compliance and headroom for the crossings), the variant's decks (trim_loop, trim_held, rstring, rnoise, code_sweep) and its trim bench `trim.py` with the template `trim.spice`, the mixed run `mixed.py` with `mixed.spice` and the register's wrapper `mixed_reg.sv`, the register's testbenches in `logic/` with their runner `logic.py`, the bench-side circuits in `environment.spice`, `measure.py` for margins, settling and the operating-point check, and `runs.py` with `crossings.toml` and `crossings_trim.toml` for the runs outside CI |
 | model/ | `amris_model.py`, the model's equations, `bench.py`, the model bench, with its decks `ota.spice`, `mirror.spice`, `load.spice` and `macro.spice`, `fit.py`, the fit over temperature and supply, `predict.py`, the bench that compares the fitted model with the macro at points left out of the fit, and `yield_estimate.py` |
 | rtl/ | The trim register `amris_trim_reg.sv` in SystemVerilog |
 | flow/ | The register's flow: `config.mk`, `constraint.sdc`, the track and routing scripts, `run.sh` and `report.py`, which prints its figures from the flow's reports |

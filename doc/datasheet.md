@@ -1,6 +1,6 @@
 # Amris bias-current generator, IHP SG13G2
 
-Amris is a hard macro that forces the 1.2 V of an external bandgap across an off-chip 120 kOhm resistor and mirrors the resulting 10 uA into two column-bias outputs, I10 (10 uA) and I1 (1 uA). It needs no trim. A folded-cascode OTA holds the resistor pin at the reference, and a common-centroid array of PMOS units carries the reference and both outputs on one gate bank. The macro runs from a 2.7 V to 3.6 V analog supply from -40 C to 125 C, starts by itself, and draws 22 uA of its own at 3.3 V. Every device is a 3.3 V sg13_hv transistor, an rppd resistor or a cap_cmim capacitor. The drawn core is 151.6 um by 144.9 um.
+Amris is a hard macro that forces the 1.2 V of an external bandgap across an off-chip 120 kOhm resistor and mirrors the resulting 10 uA into two column-bias outputs, I10 (10 uA) and I1 (1 uA). It needs no trim. A folded-cascode OTA holds the resistor pin at the reference, and a common-centroid array of PMOS units carries the reference and both outputs on one gate bank. The macro runs from a 2.7 V to 3.6 V analog supply from -40 C to 125 C, starts by itself, also when its supply returns after being switched off, and draws 22 uA of its own at 3.3 V. Every device is a 3.3 V sg13_hv transistor, an rppd resistor or a cap_cmim capacitor. The drawn core is 151.6 um by 144.9 um.
 
 ## Pins
 
@@ -27,7 +27,7 @@ The output currents track vref / R_ext, so you should budget the tolerance and d
 
 ## Electrical characteristics
 
-Typ is the typical corner (tt, 3.3 V, 27 C, 120 kOhm). Min and max are taken over the three corners (typical, slow_cold at ss, 2.7 V, -40 C, and fast_hot at ff, 3.6 V, 125 C) and, where the run column names C, also over the ten crossings of process, temperature, supply and passives of `runs/crossings.md`. The outputs load two stacked NMOS diodes (20 um / 1 um for I10, 2 um / 1 um for I1), which put them near 1.3 V to 1.75 V. The limit column gives the specification's limit, or the project's own where the row is marked (p).
+Typ is the typical corner (tt, 3.3 V, 27 C, 120 kOhm). Min and max are taken over the three corners (typical, slow_cold at ss, 2.7 V, -40 C, and fast_hot at ff, 3.6 V, 125 C) and, where the run column names C, also over the twelve crossings of process, temperature, supply and passives of `runs/crossings.md`. The outputs load two stacked NMOS diodes (20 um / 1 um for I10, 2 um / 1 um for I1), which put them near 1.3 V to 1.75 V. The limit column gives the specification's limit, or the project's own where the row is marked (p).
 
 In every simulated figure of the macro the core is the netlist extracted from the drawn layout with its wire capacitance, while the bias block and the limiter are their schematics. The source column says "extracted core, schematic bias" for these figures. Where the bias block or the limiter sets a figure (quiescent current, start-up, the lowest supply and the shorted pin), the column says "schematic", because no extraction of those blocks stands behind it. The OTA rows come from the OTA's own schematic. Model figures come from the Python model in `model/`, fed by block benches on the same extracted core and schematic bias.
 
@@ -46,21 +46,22 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | Loop phase margin | | 71.8 | 76.7 | 80.1 | 55 min | deg | extracted core, schematic bias | S, C |
 | Loop gain margin | | 18.1 | 18.8 | 19.5 | 10 min | dB | extracted core, schematic bias | S, C |
 | Loop crossover | corners only | 138 | 156 | 174 | | kHz | extracted core, schematic bias | S |
-| Start-up settling | after a 10 us supply ramp, to 1% | 1.5 | 2.4 | 3.2 | 20 | us | schematic | S, C |
-| Start-up overshoot | peak I10 during the 10 us ramp run | 12.2 | 18.4 | 21.0 | | uA | schematic | S, C |
-| Start-up settling, reference up first | vref at 1.2 V before a 10 us supply ramp, to 1% | 1.3 | 3.0 | 4.0 | 20 (p) | us | schematic | S, C |
-| Start-up overshoot, reference up first | peak I10 | 12.5 | 20.8 | 23.7 | | uA | schematic | S, C |
-| Late-reference settling | vref steps 20 us after vdda, to 1% | 4.0 | 4.9 | 6.0 | 20 (p) | us | extracted core, schematic bias | S, C |
-| Late-reference overshoot | peak I10, corners only | 10.30 | 10.62 | 11.20 | | uA | extracted core, schematic bias | S |
+| Start-up settling | after a 10 us supply ramp, to 1% | 0.5 | 1.9 | 2.0 | 20 | us | schematic | S, C |
+| Start-up overshoot | peak I10 during the 10 us ramp run | 10.7 | 11.0 | 11.7 | | uA | schematic | S, C |
+| Start-up settling, reference up first | vref at 1.2 V before a 10 us supply ramp, to 1% | 0.5 | 2.5 | 3.2 | 20 (p) | us | schematic | S, C |
+| Start-up overshoot, reference up first | peak I10 | 11.6 | 12.3 | 12.9 | | uA | schematic | S, C |
+| Late-reference settling | vref steps 20 us after vdda, to 1% | 4.2 | 4.9 | 6.0 | 20 (p) | us | extracted core, schematic bias | S, C |
+| Late-reference overshoot | peak I10, corners only | 10.30 | 10.62 | 11.19 | | uA | extracted core, schematic bias | S |
 | Slow-ramp settling | after a 10 ms supply ramp, to 1% | 0 | 0 | 0 | 20 (p) | us | schematic | S, C |
-| I10 at the end of each start-up run | 10 us ramp, reference up first, late reference, 10 ms ramp | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 (max p) | uA | extracted core, schematic bias | S, C |
-| Lowest regulating supply, falling | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
-| Lowest regulating supply, rising | as above, on a staircase rising from 1.8 V, crossings only | 1.80 (bound) | | 2.10 | | V | schematic | C |
-| I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.36 | 1.76 | 2.15 | 2.5 (p) | | schematic | S, X |
-| Settling with rext shorted | to 1%, the longer of the two runs | 5.1 | 10.7 | 15.0 | 20 (p) | us | schematic | S, X |
-| Dip of I10 under its final value after the first peak | 1 Ohm short in regulation | 1.45 | 1.92 | 3.80 | 5 (p) | % | schematic | S, X |
-| Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 4.1 | 5.7 | 9.7 | 50 (p) | us | schematic | S, X |
-| Time above 2.5 times the regulated I10 | after a 1 Ohm short or a step to 0.5 R_th or 0.9 R_th, the longest | 0.2 | 0.8 | 1.2 | 10 (p) | us | schematic | S, X |
+| Settling after a power cycle | vdda from regulation to 0 V in 1 us, 20 us at 0 V, back in 10 us, vref held, to 1% of I10 before the power-down | 0.5 | 2.5 | 3.3 | 20 | us | schematic | S, C |
+| I10 at the end of each start-up run | 10 us ramp, reference up first, late reference, 10 ms ramp, power cycle | 9.983 | 10.001 | 10.023 | 9.78 to 10.13 (max p) | uA | extracted core, schematic bias | S, C |
+| Lowest regulating supply, falling | I10 within 0.2% of its value at the crossing's own supply, crossings only | 1.80 (bound) | | 2.15 | | V | schematic | C |
+| Lowest regulating supply, rising | as above, on a staircase rising from 1.8 V, crossings only | 1.80 (bound) | | 2.15 | | V | schematic | C |
+| I10 and I1 with rext shorted, over their regulated values | 1 Ohm, after regulation and from power-up, the larger | 1.36 | 1.76 | 2.15 | 2.5 (p) | | schematic | S, C |
+| Settling with rext shorted | to 1%, the longer of the two runs | 5.6 | 11.9 | 19.3 | 20 (p) | us | schematic | S, C |
+| Dip of I10 under its final value after the first peak | 1 Ohm short in regulation | 0.88 | 1.92 | 3.80 | 5 (p) | % | schematic | S, C |
+| Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 4.1 | 5.7 | 9.7 | 50 (p) | us | schematic | S, C |
+| Time above 2.5 times the regulated I10 | after a 1 Ohm short or a step to 0.5 R_th or 0.9 R_th, the longest | 0.2 | 0.8 | 1.2 | 10 (p) | us | schematic | S, C |
 | Threshold spread, sigma over mean of the shorted ratio | 30 samples at each corner, typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 3`, which no row runs | 0.30 | 0.48 | 0.53 | 2.5 at slow_cold and fast_hot (p) | % | schematic | S |
 | Peak I10 after the short, over its regulated value | corners only | 2.57 | 3.15 | 3.80 | | | schematic | S |
 | I10 with rext shorted to vssa | 1 Ohm, corners only | 13.6 | 17.7 | 20.4 | | uA | schematic | P |
@@ -79,9 +80,9 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | OTA cascode gm over pair gm | | 5.38 | 5.64 | 6.07 | 3 min (p) | | OTA schematic | S, C |
 | OTA output range above the gate bank | | 0.36 | 0.51 | 0.68 | 0.3 min (p) | V | OTA schematic | S, C |
 
-With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.36 to 2.15 times their values instead of 5 to 9 times (runs S and X). The limiter's threshold is vref over an on-chip rppd string, so it follows the string against the board resistor, and its spread is that of rppd over process and temperature. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
+With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.36 to 2.15 times their values instead of 5 to 9 times (runs S and C). The limiter's threshold is vref over an on-chip rppd string, so it follows the string against the board resistor, and its spread is that of rppd over process and temperature. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
 
-The largest start-up peak of I10 comes with the reference up before the supply ramps, 23.7 uA at fast_hot (run S), 2.4 times the final value. The lowest regulating supply is the same on the falling and the rising staircase at every crossing (run C). At ff_passives_wcs it is the bench's bottom step of 1.8 V, so that figure is an upper bound.
+The largest start-up peak of I10 comes with the reference up before the supply ramps, 12.9 uA at ss_cold_high (run C), 1.29 times the final value. When vdda is taken from regulation to 0 V, held there for 20 us and ramped back in 10 us with vref up, I10 is back within 1% of its earlier value 0.5 us to 3.3 us after the ramp at every corner and crossing, the longest at ss, -40 C, 3.6 V (runs S and C). At that crossing a power-up into a shorted pin takes 19.3 us to settle, the longest of the shorted runs. The lowest regulating supply is the same on the falling and the rising staircase at every crossing (run C). At ff_passives_wcs it is the bench's bottom step of 1.8 V, so that figure is an upper bound.
 
 ### Runs
 
@@ -91,7 +92,6 @@ The largest start-up peak of I10 comes with the reference up before the supply r
 | C | `make crossings` | `runs/crossings.md` |
 | M | `make mismatch` | `runs/mismatch.md` |
 | P | `make pins` | `runs/pins.md` |
-| X | `signoff sim benches/crossings.toml shorted --corner` with the ten crossings of `runs/crossings.md` `--samples 0 -j 2`, made with the limiter whose sink is vref over its string; the shorted rows in `runs/crossings.md` predate that limiter | `build/dev/x_shorted`, not committed |
 | Y | `make yield`, which also runs the model bench without mismatch at the three corners | `runs/yield.md` |
 | D | `make plots` | the plots below, and `build/plots/` |
 | L | `make layout`, and the area row of `signoff run signoff/amris_core.toml` | `build/gds/amris_core.gds` |
@@ -213,7 +213,7 @@ To load a code:
 
 A tester that shifts data straight after the release loses the first two bits, so a code of 66 would load as 2. Later codes need only steps 3 and 4.
 
-Power up vddd with rst_n low before vdda, so that the register holds code 64 when the shifters come up. Until the first load the macro regulates at code 64, which gives an I10 of 9.91 uA at typical, 8.91 uA at slow_cold and 11.03 uA at fast_hot (run T), outside the trimmed window at the two extreme corners. With vdda up before vddd, the shifters hold an undefined code until vddd rises, and the macro regulates to that code meanwhile.
+Power up vddd with rst_n low before vdda, so that the register holds code 64 when the shifters come up. Until the first load the macro regulates at code 64, which gives an I10 of 9.91 uA at typical, 8.91 uA at slow_cold and 11.03 uA at fast_hot (run T), outside the trimmed window at the two extreme corners. With vdda up before vddd, the shifters hold an undefined code until vddd rises, and the macro regulates to that code meanwhile. With vddd up, vdda can be switched off and on again, because the register keeps the loaded code and the shifters take it up again as vdda returns, and I10 is back within 1% of its trimmed value at most 0.70 us after a 10 us return ramp (run T).
 
 ### Trim procedure
 
@@ -247,16 +247,18 @@ The column "slow_cold, 3.6 V" is slow_cold with vdda at 3.6 V and vddd at 1.08 V
 | Residual TC of R_tap, box over -40 C to 125 C, worst of codes 0, 64, 127 (ppm/K) | at most 60 | 23.4 | 33.7 | 39.2 | |
 | Phase margin, worst of codes 0, 64, 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | |
 | Gain margin, worst of codes 0, 64, 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | |
-| Settling after a 10 us supply ramp (us) | at most 20 | 0.85 | 1.77 | 0.20 | |
+| Settling after a 10 us supply ramp (us) | at most 20 | 0.56 | 0.07 | 0.70 | |
 | Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | |
 | I10 change over that step (%) | 2.5 to 4.5 | 3.25 | 3.51 | 3.17 | |
+| Settling after vdda is taken to 0 V for 20 us and back in 10 us, code held, to 1% of I10 before (us) | at most 20 | 0.46 | 0.12 | 0.70 | |
+| I10 at the end of that run (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | |
 | Quiescent current, outputs excluded, shifters included (uA) | at most 50 | 22.2 | | | |
 | Mixed run: code found through the register at the corner | | 60 | 10 | 113 | 10 |
 | Mixed run: I10 after the last load (uA) | 9.78 to 10.13 | 9.990 | 10.007 | 9.992 | 10.008 |
 | Mixed run: I1 after the last load (uA) | 0.97 to 1.02 | 0.9990 | 1.0007 | 0.9992 | 1.0008 |
 | Mixed run: settling after the last load (us) | at most 20 | 0.34 | 0.15 | 0.45 | 0.15 |
 
-(p) marks the project's own limits for the variant; the specification's limits are those of the external-resistor macro. The twelve crossings of the trim table in `runs/crossings.md` (run CT) repeat the search, the settling, the loop and the string at other pairs of process, temperature, supply, vddd and passives, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, where the level shifters flip hardest. Every figure there holds the bounds above except the loop margins at ff_cold_low and sf_cold, whose runs did not finish (the other ten give 78.1 deg to 83.2 deg and 18.9 dB to 19.9 dB); over the twelve, trimmed I10 lies between 9.953 uA and 9.994 uA and the error between 0.373% and 0.469%.
+(p) marks the project's own limits for the variant; the specification's limits are those of the external-resistor macro. The thirteen crossings of the trim table in `runs/crossings.md` (run CT) repeat the search, the settling, the power cycle, the loop and the string at other pairs of process, temperature, supply, vddd and passives, among them ss and sf at -40 C with vdda at 3.6 V and vddd at 1.08 V, where the level shifters flip hardest. Every figure there holds the bounds above. Over the thirteen, the margins are 78.1 deg to 83.2 deg and 18.9 dB to 19.9 dB, trimmed I10 lies between 9.953 uA and 9.994 uA, the error between 0.373% and 0.469%, and the power cycle settles within 0.11 us to 2.47 us.
 
 ![Trim variant: I10 over temperature](plot_trim_temperature.png)
 
@@ -264,7 +266,7 @@ I10 over temperature at typical process and 3.3 V with code 60 held, the code th
 
 ## Limitations
 
-- With the resistor pin shorted, I10 and I1 peak at 2.6 to 3.8 times their values (2.7 to 3.5 at the crossings) for about a microsecond while the limiter's node slews, before they settle at the ratios above. No row holds that peak, and the time above 2.5 times is at most 1.2 us.
+- With the resistor pin shorted, I10 and I1 peak at 2.6 to 3.8 times their values (2.7 to 3.5 at the crossings, from the peak and regulated I10 in the shorted bench's logs of run C) for about a microsecond while the limiter's node slews, before they settle at the ratios above. No row holds that peak, and the time above 2.5 times is at most 1.2 us.
 - The limiter's threshold has a sampled sigma of 0.3% to 0.6%, so 50 sigma separate it from regulation at slow_cold and 77 sigma from 2.5 times at fast_hot. Its string of rppd, about 0.013 mm2, is not drawn, and the limiter needs about 0.014 mm2 in all.
 - The bias block and the limiter are simulated on their schematics in every run, and the wire from the limiter to the core's gate port is not extracted.
 - The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
