@@ -370,9 +370,9 @@ def post_slowramp(folder):
     print(f"i10_slow_final_ua = {final:.5f}")
 
 
-# power cycle: regulation before the supply falls at 40 us, the return ramp ends at 71 us
-CYCLE_DOWN = 40e-6
-CYCLE_RETURN_END = 71e-6
+# power cycle: regulation before the supply falls at 30 us, the return ramp ends at 61 us
+CYCLE_DOWN = 30e-6
+CYCLE_RETURN_END = 61e-6
 CYCLE_WINDOW = 5e-6
 CYCLE_OFF_LEVEL = 0.05
 

@@ -6,7 +6,7 @@ Amris power-cycle bench
 * supply: power-up, regulation, then off for 20 us and back
 * The power-down leaves the floating nodes of the bias block at their operating charge, which the
 * power-up from 0 V of the startup bench never shows.
-.param tdown=40u
+.param tdown=30u
 Vsupply supply 0 pwl(0 0 10u {vdd} {tdown} {vdd} {tdown + 1u} 0 {tdown + 21u} 0 {tdown + 31u} {vdd})
 Xsupply supply vdda env_supply
 
@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vm10) v(vdda)
-tran 50n 120u
+tran 50n 85u
 wrdata powercycle.txt i(vm10) v(vdda)
 .endc
 .end

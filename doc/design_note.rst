@@ -35,9 +35,11 @@ The beta multiplier in ``amris_bias`` can rest at zero current, so a start-up li
 
 The chain conducts under 1 pA at -40 C, so at slow_cold it cannot move ``su`` within a power-up, and the start-up works by charge. A 75 fF cap_cmim from ``su`` to vssa holds ``su`` near its starting level while vdda rises, against the capacitance of the kick gates and of the sense cascode's drain to vdda, and takes up the charge that the chain's inner nodes keep through a power-down. Without it, the bias stayed off after a power cycle at -40 C (failure note "Bias start-up dead after a power cycle at -40 C").
 
-The startup bench ramps vdda over 10 us from 0 V, with vref rising alongside, arriving 20 us late or up from the start. The slowramp bench ramps vdda over 10 ms, so slowly that the start-up alone must lift the core. The powercycle bench (``benches/powercycle.spice``) powers the macro up, takes vdda from regulation to 0 V in 1 us at 40 us, holds it there for 20 us with vref held, and ramps it back in 10 us. Its rows hold the settling within 1% of I10 before the power-down, counted from the end of the return ramp, to 20 us, and I10 at the end of the run to the I10 window. The variant's trimsettle bench takes vdda through the same cycle after its code step, with vddd and the trimmed code held. At typical, slow_cold and fast_hot the startup bench settles 1.9 us, 1.8 us and 2.0 us after the ramp, 4.9 us, 5.3 us and 4.7 us after a late reference and 2.5 us, 0.5 us and 2.2 us with the reference up first, with a peak I10 of 11.0 uA, 11.3 uA and 10.8 uA (12.3 uA, 11.7 uA and 12.8 uA with the reference up first). After the power cycle I10 is back within 1% in 2.5 us, 0.5 us and 2.2 us (``signoff sim signoff/amris.toml startup slowramp shorted powercycle --corner typical,slow_cold,fast_hot --samples 0 -j 3``), and in 0.5 us to 3.3 us at the twelve crossings of ``runs/crossings.md``, among them tt at -40 C and 2.7 V (1.6 us), ff at -40 C and 2.7 V (1.8 us) and ss at -40 C and 3.6 V (3.3 us). The variant's cycle settles in 0.46 us, 0.12 us and 0.70 us at the three corners and within 2.5 us at its thirteen crossings. At ss, -40 C, 3.6 V a power-up into a shorted pin settles in 19.3 us, 0.7 us under row shorted_settle's 20 us, against 17.6 us for the bias block without the hold capacitor. There the bias now starts about 2 us earlier in the ramp, and the limiter's approach to its level, which sets that figure, ends later.
+The startup bench ramps vdda over 10 us from 0 V, with vref rising alongside, arriving 20 us late or up from the start. The slowramp bench ramps vdda over 10 ms, so slowly that the start-up alone must lift the core. The powercycle bench (``benches/powercycle.spice``) powers the macro up, takes vdda from regulation to 0 V in 1 us at 30 us, holds it there for 20 us with vref held, ramps it back in 10 us, and runs 24 us beyond the ramp. Its rows hold the settling within 1% of I10 before the power-down, counted from the end of the return ramp, to 20 us, and I10 at the end of the run to the I10 window. The variant's trimsettle bench takes vdda through the same cycle after its code step, with vddd and the trimmed code held.
 
-Two planted faults guard the start-up. ``startup_dead.patch`` puts the gate of the kick into ng on vdda, and the bias then stays at zero current at typical and slow_cold in every start-up run (rows startup_final, late_final, early_final and slow_final, and trim_final and trim_settle in the variant). ``startup_no_hold.patch`` leaves out the hold capacitor, and I10 then ends the power-cycle run at 1e-5 uA at slow_cold (rows powercycle_final and powercycle_settle, which reads 49 us, the whole run after the return) and the variant's at 8.3e-6 uA (row trim_cycle_final, and trim_cycle_settle with ``--release``).
+At typical, slow_cold and fast_hot the startup bench settles 1.9 us, 1.8 us and 2.0 us after the ramp, 4.9 us, 5.3 us and 4.7 us after a late reference and 2.5 us, 0.5 us and 2.2 us with the reference up first, with a peak I10 of 11.0 uA, 11.3 uA and 10.8 uA (12.3 uA, 11.7 uA and 12.8 uA with the reference up first). After the power cycle I10 is back within 1% in 2.5 us, 0.5 us and 2.2 us (``signoff sim signoff/amris.toml startup slowramp shorted powercycle --corner typical,slow_cold,fast_hot --samples 0 -j 3``), and in 0.5 us to 3.3 us at the twelve crossings of ``runs/crossings.md``, among them tt at -40 C and 2.7 V (1.6 us), ff at -40 C and 2.7 V (1.7 us) and ss at -40 C and 3.6 V (3.3 us). The variant's cycle settles in 0.46 us, 0.12 us and 0.70 us at the three corners and within 2.5 us at its thirteen crossings. At ss, -40 C, 3.6 V a power-up into a shorted pin settles in 19.3 us, 0.7 us under row shorted_settle's 20 us, against 17.6 us for the bias block without the hold capacitor. There the bias now starts about 2 us earlier in the ramp, and the limiter's approach to its level, which sets that figure, ends later.
+
+Two planted faults guard the start-up. ``startup_dead.patch`` puts the gate of the kick into ng on vdda, and the bias then stays at zero current at typical and slow_cold in every start-up run (rows startup_final, late_final, early_final and slow_final, and trim_final and trim_settle in the variant). ``startup_no_hold.patch`` leaves out the hold capacitor, and I10 then ends the power-cycle run at 2e-5 uA at slow_cold (rows powercycle_final and powercycle_settle, which reads 24 us, the whole run after the return) and the variant's at 1.6e-5 uA (row trim_cycle_final_cold, and trim_cycle_settle with ``--release``).
 
 Shorted-pin limiter
 -------------------
@@ -73,7 +75,7 @@ The threshold cannot follow the bias current. The bias current spreads from 0.77
 
 The threshold now comes from vref over rppd, against a board resistor that holds the outputs at vref over 120 kOhm, so vref cancels and the threshold follows the ratio of the two resistors. The string's sheet resistance spreads by 10% over process and moves by about 170 ppm/K, and the replica's share of a unit in triode moves with the corner as well. The shorted bench reads 1.361 at slow_cold and 2.031 at fast_hot (1.49:1), which leaves the window room on both sides. The string's length sets the centre. Fourteen segments put the two corners' margins, counted in the sampled sigma, within a factor of 1.6 of each other. No weak-inversion mirror carries the threshold any more. Its sampled sigma was not split by device, and a replica with a hundredth of its gate area left it unchanged (subsection "Planted faults").
 
-The sampled bench (``benches/shortsample.spice``) powers the macro up over 10 us, averages I10 and I1 from 16 us to 20 us, closes a 1 Ohm switch across the pin at 20 us, and averages them again from 34 us to 38 us. It prints both ratios, shorted over regulated. The runs were ``signoff sim signoff/amris.toml shortsample --corner CORNER --samples 30 -j 3`` at each corner, 2 min 18 s for the 30 samples at slow_cold, 51 s at fast_hot.
+The sampled bench (``benches/shortsample.spice``) powers the macro up over 10 us, averages I10 and I1 from 16 us to 20 us, closes a 1 Ohm switch across the pin at 20 us, and averages them again from 34 us to 38 us. It prints both ratios, shorted over regulated. The slow_cold and fast_hot columns come from the sampled rows of ``signoff run signoff/amris.toml`` and the typical column from ``signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 2``, which no row runs. The samples changed when the bias block gained its start-up hold capacitor, whose own mismatch draw moves the draws of every device after it.
 
 .. list-table::
    :header-rows: 1
@@ -88,26 +90,26 @@ The sampled bench (``benches/shortsample.spice``) powers the macro up over 10 us
    * - typical
      - 1.765
      - 1.767
-     - 0.479%
-     - 1.752, 1.785
-     - 91
-     - 87
+     - 0.568%
+     - 1.749, 1.781
+     - 76
+     - 73
    * - slow_cold
      - 1.361
-     - 1.363
-     - 0.532%
-     - 1.350, 1.378
-     - 50
-     - 157
+     - 1.362
+     - 0.628%
+     - 1.346, 1.375
+     - 42
+     - 133
    * - fast_hot
      - 2.031
      - 2.032
-     - 0.297%
-     - 2.022, 2.046
-     - 171
-     - 77
+     - 0.361%
+     - 2.021, 2.043
+     - 141
+     - 64
 
-For I1 the same runs give means of 1.768, 1.367 and 2.032, with a sigma over mean of 0.525%, 0.580% and 0.320% (typical, slow_cold, fast_hot), so its margins are 46 sigma above regulation at slow_cold and 72 sigma under 2.5 at fast_hot. The nominal ratios come from the shorted bench. Every sampled row (``short_i10_sigma_cold``, ``short_i10_sigma_hot``, ``short_i10_low``, ``short_i10_high`` and their I1 rows) is met. Against S the sigma rows keep a factor of 4.7 at slow_cold and 8.4 at fast_hot, and the mean rows keep 0.236 above 1.127 and 0.215 under 2.247.
+For I1 the same runs give means of 1.767, 1.363 and 2.031, with a sigma over mean of 0.562%, 0.617% and 0.363% (typical, slow_cold, fast_hot), so its margins are 43 sigma above regulation at slow_cold and 64 sigma under 2.5 at fast_hot. The nominal ratios come from the shorted bench. Every sampled row (``short_i10_sigma_cold``, ``short_i10_sigma_hot``, ``short_i10_low``, ``short_i10_high`` and their I1 rows) is met. Against S the sigma rows keep a factor of 4.0 at slow_cold and 6.9 at fast_hot, and the mean rows keep 0.235 above 1.127 and 0.215 under 2.247.
 
 With the pin shorted by 1 Ohm the shorted bench (``signoff sim signoff/amris.toml shorted --corner CORNER --samples 0``) reads:
 
@@ -464,7 +466,7 @@ Yield
 
 ``make yield`` runs the model bench at the three corners without mismatch and with 30 fixed-seed mismatch samples, takes the covariance of the OTA offset, both mirror ratios and the limiter's threshold over the samples, and draws 5000 parts at each corner around the run without mismatch. A part fails when I10 or I1 leaves its window, or when its threshold lies at or below its I10, where the limiter would act while the part regulates. The board resistor is not drawn. Typical uses 120 kOhm, slow_cold 120.12 kOhm and fast_hot 119.88 kOhm, the end of the resistor's 0.1% tolerance that moves the currents toward each corner's own extreme, and the testbench's tc1 of -10 ppm/K takes them to 120.2 kOhm at -40 C and 119.76 kOhm at 125 C. The record ``runs/yield.md`` lists the commands, the sigmas, the number of parts outside each window and with the limiter acting, and the yield as a 95% lower bound.
 
-``make yield`` (run as ``model/yield_estimate.py --jobs 2``, which ran the two ``signoff sim`` commands listed in the record in 38 min, on the limiter whose sink is vref over its string) gives:
+``make yield`` (run as ``model/yield_estimate.py --jobs 3``, which ran the two ``signoff sim`` commands listed in the record in 22 min beside other runs, with the bias block's start-up hold capacitor, whose mismatch draw moved the samples) gives:
 
 .. list-table::
    :header-rows: 1
@@ -475,22 +477,22 @@ Yield
      - Parts with the limiter acting
      - Yield, 95% lower bound
    * - typical
-     - 0.30
+     - 0.23
      - 0
      - 0
      - 99.94%
    * - slow_cold
-     - 0.36
+     - 0.34
      - 0
      - 0
      - 99.94%
    * - fast_hot
-     - 0.28
+     - 0.19
      - 0
      - 0
      - 99.94%
 
-Every draw lies inside both windows with its limiter idle, and 99.94% is the lower bound that 5000 passing draws allow. At slow_cold the threshold sits at 1.226 times I10 with a sigma of 0.36% of its mean, about 60 sigma above I10. With the previous limiter, whose sink followed the bias current, the same estimate counted 64 parts of 5000 at slow_cold with the limiter acting while they regulated (threshold 1.158 times I10, sigma 6.2%), a yield of at least 98.42% there.
+Every draw lies inside both windows with its limiter idle, and 99.94% is the lower bound that 5000 passing draws allow. At slow_cold the threshold sits at 1.226 times I10 with a sigma of 0.34% of its mean, about 54 sigma above I10. With the previous limiter, whose sink followed the bias current, the same estimate counted 64 parts of 5000 at slow_cold with the limiter acting while they regulated (threshold 1.158 times I10, sigma 6.2%), a yield of at least 98.42% there.
 
 On-chip resistor variant
 ------------------------
@@ -555,7 +557,7 @@ Each code bit enters through ``amris_shift``, a cross-coupled latch of sg13_hv d
 Power-up order
 ~~~~~~~~~~~~~~
 
-The benches raise vddd and the code in 100 ns before the vdda ramp starts, as a chip's digital supply and register would be up first. With vdda first, the shifters hold an undefined code until vddd arrives, and the macro regulates to that code meanwhile. The settle bench starts with the trimmed code applied and a 10 us vdda ramp, steps the code by 16 and back, and then takes vdda to 0 V for 20 us and back in 10 us with vddd and the code held.
+The benches raise vddd and the code in 100 ns before the vdda ramp starts, as a chip's digital supply and register would be up first. With vdda first, the shifters hold an undefined code until vddd arrives, and the macro regulates to that code meanwhile. The settle bench starts with the trimmed code applied and a 10 us vdda ramp, steps the code by 16 and back, and then, at 80 us, takes vdda to 0 V for 20 us and back in 10 us with vddd and the code held.
 
 Loop and settling
 ~~~~~~~~~~~~~~~~~
@@ -597,7 +599,7 @@ The bench ``trim`` (``benches/trim.py``) runs the search as a production test wo
 
 The error stays under the 0.6% target at the three corners. Half a step (0.1%) comes from the code's resolution and the rest from the string's curvature and the core's drift, which leave I10 low at both ends of the range.
 
-At slow_cold the 30 fixed-seed mismatch samples, each trimmed on its own (row ``trim_sigma``), found codes 9 to 13 and gave a trimmed I10 of 9.937 uA to 9.963 uA, a mean of 9.950 uA and a sigma of 0.069% of the mean, against the 0.2% of the row. Their mean lies 0.11% under the 9.961 uA of the run without mismatch. Sample 12 stopped on the time step at 50 ns and came through at 20 ns (the failure note "Trim variant power-up stopped on the time step").
+At slow_cold the 30 fixed-seed mismatch samples, each trimmed on its own (row ``trim_sigma``), found codes 8 to 13 and gave a trimmed I10 of 9.938 uA to 9.963 uA, a mean of 9.949 uA and a sigma of 0.068% of the mean, against the 0.2% of the row (``signoff run signoff/amris_trim.toml``). Their mean lies 0.12% under the 9.961 uA of the run without mismatch. In the sample set drawn before the bias block's start-up hold capacitor moved the draws, sample 12 stopped on the time step at 50 ns and came through at 20 ns (the failure note "Trim variant power-up stopped on the time step").
 
 Code sweep
 ~~~~~~~~~~
@@ -734,7 +736,7 @@ Planted faults
      - rows trim_final and trim_settle
    * - trim_startup_no_hold, trim_startup_no_hold_settle (release)
      - The start-up's hold capacitor on su left out of the bias block
-     - rows trim_cycle_final and trim_cycle_settle (8.3e-6 uA and 49 us at slow_cold)
+     - rows trim_cycle_final_cold and trim_cycle_settle (1.6e-5 uA and 24 us at slow_cold)
    * - rnoise_noiseless
      - The rppd and rhigh of the noise bench replaced by ideal resistors without noise
      - rows rppd_noise and rhigh_noise
@@ -748,4 +750,4 @@ Planted faults
      - The gate of the OTA's tail tied to vssa, in the schematic and the layout of the core
      - row trim_gain_margin
 
-mixed_string_fixed_long_i1 failed its row in a whole ``signoff run signoff/amris_trim.toml`` made before it was marked for release (0.914 uA at slow_cold with vdda at 3.6 V). With ``startup_no_hold.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trimsettle --corner slow_cold --samples 0`` read 49 us for trim_cycle_settle and 8.3e-6 uA for trim_cycle_final. The other four release faults were each seen to fail their rows once, in runs made for the purpose. With ``code_low_bits_grounded.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trim --corner slow_cold --samples 30`` gave a trimmed I10 sigma of 0.68% of the mean, against the 0.2% of row trim_sigma. In the fault phase of a whole ``signoff run signoff/amris_trim.toml``, made before these faults were marked for release and stopped before its end, the core with Cc on the wrong folding node gave a phase margin of -76 deg to -65 deg at the three corners and a settling of 40 us after the code step at slow_cold, and the core with the tail dead failed the loop bench's operating-point check at typical (fb at 2.43 V) and slow_cold (fb at 0 V), so no margin was measured there; that fault's fast_hot run and its verdict were cut off when the run was stopped. ``signoff run --release`` on the configuration, which would run all four again, has not been run.
+mixed_string_fixed_long_i1 failed its row in a whole ``signoff run signoff/amris_trim.toml`` made before it was marked for release (0.914 uA at slow_cold with vdda at 3.6 V). With ``startup_no_hold.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trimsettle --corner slow_cold --samples 0`` read 24 us for trim_cycle_settle and 1.6e-5 uA for trim_cycle_final and trim_cycle_final_cold. The other four release faults were each seen to fail their rows once, in runs made for the purpose. With ``code_low_bits_grounded.patch`` applied to a copy, ``signoff sim signoff/amris_trim.toml trim --corner slow_cold --samples 30`` gave a trimmed I10 sigma of 0.68% of the mean, against the 0.2% of row trim_sigma. In the fault phase of a whole ``signoff run signoff/amris_trim.toml``, made before these faults were marked for release and stopped before its end, the core with Cc on the wrong folding node gave a phase margin of -76 deg to -65 deg at the three corners and a settling of 40 us after the code step at slow_cold, and the core with the tail dead failed the loop bench's operating-point check at typical (fb at 2.43 V) and slow_cold (fb at 0 V), so no margin was measured there; that fault's fast_hot run and its verdict were cut off when the run was stopped. ``signoff run --release`` on the configuration, which would run all four again, has not been run.

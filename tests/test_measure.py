@@ -348,10 +348,13 @@ def test_startup_post_fails_without_early_run(tmp_path, monkeypatch):
 
 # power cycle
 
-def cycle_trace(path, after, supply_off=0.0, tau=1e-6, step=1e-7):
-    """I10 at 10 uA until the supply falls at 40 us, zero while it is off, then after(t) from the return's end."""
+CYCLE_RUN_END = 85e-6
+
+
+def cycle_trace(path, after, supply_off=0.0, step=1e-7):
+    """I10 at 10 uA until the supply falls, zero while it is off, then after(t) from the return's end."""
     rows = []
-    for k in range(int(120e-6 / step) + 1):
+    for k in range(int(round(CYCLE_RUN_END / step)) + 1):
         t = k * step
         if t < measure.CYCLE_DOWN:
             current, supply = 10e-6, 3.3
@@ -387,7 +390,7 @@ def test_cycle_without_a_return_to_the_earlier_value_reads_the_whole_run(tmp_pat
     cycle_trace(tmp_path / "powercycle.txt", lambda t: level)
     status, out = run_powercycle(monkeypatch, tmp_path, capsys)
     assert status == 0
-    assert "settle_cycle_us = 49.0000" in out
+    assert "settle_cycle_us = 24.0000" in out
     assert f"i10_cycle_final_ua = {final}" in out
 
 
@@ -399,7 +402,7 @@ def test_cycle_fails_when_the_supply_stays_up(tmp_path, monkeypatch, capsys):
 
 
 def test_cycle_fails_without_current_before_the_power_down():
-    time = [k * 1e-7 for k in range(1201)]
+    time = [k * 1e-7 for k in range(851)]
     with pytest.raises(measure.MeasurementError):
         measure.cycle_figures(time, [0.0] * len(time), measure.CYCLE_DOWN, measure.CYCLE_RETURN_END)
 

@@ -1,7 +1,7 @@
 Bias start-up dead after a power cycle at -40 C
 ===============================================
 
-Every start-up bench began with all nodes at 0 V. With the macro regulating, vdda taken to 0 V in 1 us, held there for 20 us and ramped back in 10 us, I10 stayed at 1e-5 uA at slow_cold to the end of the run (``signoff sim signoff/amris.toml powercycle --corner slow_cold``), and the same held at tt and ff at -40 C and 2.7 V. At ss, -40 C, 3.6 V it came back after 22.6 us, over the 20 us limit. The variant did the same with its trimmed code held, and ended the trimsettle run at 8.3e-6 uA at slow_cold.
+Every start-up bench began with all nodes at 0 V. With the macro regulating, vdda taken to 0 V in 1 us, held there for 20 us and ramped back in 10 us, I10 stayed at 2e-5 uA at slow_cold to the end of the run (``signoff sim signoff/amris.toml powercycle --corner slow_cold`` on a copy without the fix), and design decks of the same cycle (not committed) showed the same at tt and ff at -40 C and 2.7 V. At ss, -40 C, 3.6 V I10 came back after 22.6 us, over the 20 us limit. The variant did the same with its trimmed code held, and ended the trimsettle run at 1.6e-5 uA at slow_cold.
 
 The start-up pull-down chain, an NMOS with its gate on vdda over three 0.3 um / 10 um diodes, keeps its operating charge through the power-down, because every device around its inner nodes is off, so su3 stays at 1.7 V. The sense node ``su`` had capacitance to vdda alone (the kick gates and the sense cascode's drain in the vdda well), so the returning supply carried it up with vdda and the kick devices never turned on. With su3 already high, the chain could not pull ``su`` down, and at -40 C it conducts under 1 pA, so that would take milliseconds. From 0 V su3 starts low, the chain draws ``su`` into it, and the kick fires, which is the only case that the startup and slowramp benches ran.
 

@@ -29,8 +29,8 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | --- | --- | --- | --- | --- | --- |
 | I10 (uA) | 9.78 to 10.13 | 10.001 | 9.983 | 10.022 | extracted core, schematic bias |
 | I1 (uA) | 0.97 to 1.02 | 1.0001 | 0.9983 | 1.0022 | extracted core, schematic bias |
-| I10 mismatch sigma, 30 seeds (%) | at most 0.5 | 0.259 | 0.272 | 0.241 | extracted core, schematic bias; typical and fast_hot from `make mismatch` (`runs/mismatch.md`) |
-| I1 mismatch sigma, 30 seeds (%) | at most 0.7 | 0.335 | 0.358 | 0.307 | as above |
+| I10 mismatch sigma, 30 seeds (%) | at most 0.5 | 0.232 | 0.241 | 0.221 | extracted core, schematic bias; typical and fast_hot from `make mismatch` (`runs/mismatch.md`) |
+| I1 mismatch sigma, 30 seeds (%) | at most 0.7 | 0.301 | 0.322 | 0.278 | as above |
 | Phase margin (deg) | at least 55 | 76.7 | 80.1 | 71.8 | extracted core, schematic bias |
 | Gain margin (dB) | at least 10 | 18.8 | 19.3 | 18.4 | extracted core, schematic bias |
 | Settling after a 10 us supply ramp (us) | at most 20 | 1.9 | 1.8 | 2.0 | schematic |
@@ -49,9 +49,9 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 | Dip of I10 under its final value after the first peak of a 1 Ohm short (%) | at most 5 | 1.92 | 2.18 | 2.59 | schematic |
 | Settling after the pin steps to 0.5 R_th or 0.9 R_th, the longer (us) | at most 50 | 5.7 | 9.1 | 4.8 | schematic |
 | Time above 2.5 times the regulated I10 after a 1 Ohm, 0.5 R_th or 0.9 R_th short, the longest (us) | at most 10 | 0.8 | 0.2 | 1.2 | schematic |
-| Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.767 | 1.363 | 2.032 | schematic; typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 3`, which no row runs |
-| Threshold sigma over mean, 30 samples, I10 (%) | at most 2.5 | 0.479 | 0.532 | 0.297 | as above |
-| Threshold sigma over mean, 30 samples, I1 (%) | at most 2.5 | 0.525 | 0.580 | 0.320 | as above |
+| Threshold, I10 shorted over regulated, mean of 30 samples | at least 1.127 at slow_cold, at most 2.247 at fast_hot | 1.767 | 1.362 | 2.032 | schematic; typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 2`, which no row runs |
+| Threshold sigma over mean, 30 samples, I10 (%) | at most 2.5 | 0.568 | 0.628 | 0.361 | as above |
+| Threshold sigma over mean, 30 samples, I1 (%) | at most 2.5 | 0.562 | 0.617 | 0.363 | as above |
 | Quiescent current, outputs excluded (uA) | at most 50 | 22.5 | | | schematic |
 | I10 noise, 10 Hz to 1 MHz (nA rms) | at most 11 (stretch) | 2.7 | | | extracted core, schematic bias |
 | Model I10 against the transistors (%) | at most 0.3 | 0.000022 | 0.000004 | 0.000031 | model and extracted core |
@@ -65,7 +65,7 @@ Every figure below comes from `signoff run signoff/amris.toml`, the run that `ma
 
 The drawn core is 151.60 um by 144.90 um, 21967 um2, with the centroids of the reference, I10 and I1 groups 0.0000 um from the array's centre (`make layout` fails above 0.05 um); `signoff run signoff/amris_core.toml` in the same `make test` gives SIGNOFF PASS for it: DRC, LVS, extraction, I10 of the dc bench on the extracted core at the three corners, the area row and the centroid fault. That run does not check the density or antenna rules, and it extracts capacitance but not wire resistance. The picture is `doc/amris_core_layout.png`. Twelve crossings of process, temperature, supply and passives, run outside CI, are in `runs/crossings.md`, among them tt and ff at -40 C and 2.7 V and ss at -40 C and 3.6 V, where the power cycle settles within 3.3 us. The resistor pin shorted and open is in `runs/pins.md`.
 
-The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows with its limiter idle, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS, with 48 of 48 rows met at their corners, and `signoff/pending` (printed by `make test`) is empty. The limiter's threshold is vref over an on-chip rppd string, so its sampled sigma is 0.3% to 0.6% and it lies 50 sigma above regulation at slow_cold and 77 sigma under 2.5 times at fast_hot. Twenty-five planted faults run with it, among them the start-up's hold capacitor left out, which the power-cycle rows catch, a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, half of the limiter's string left out, and a limiter capacitor left out or twenty times too large, which the dip and partial-short rows catch. Seven more, on the sampled threshold at slow_cold and fast_hot, run only with `--release`.
+The yield estimate from 5000 draws of the measured offset, ratio and limiter-threshold sigmas at each corner is in `runs/yield.md` (`make yield`): every draw lies inside both windows with its limiter idle, so the yield is at least 99.94% at each corner. `signoff run signoff/amris.toml` ends in SIGNOFF PASS, with 48 of 48 rows met at their corners, and `signoff/pending` (printed by `make test`) is empty. The limiter's threshold is vref over an on-chip rppd string, so its sampled sigma is 0.4% to 0.6% and it lies 42 sigma above regulation at slow_cold and 64 sigma under 2.5 times at fast_hot. Twenty-five planted faults run with it, among them the start-up's hold capacitor left out, which the power-cycle rows catch, a twenty-first I10 unit that the start-up final-value rows catch, the offset term dropped from the model, the fit without its temperature or supply terms, half of the limiter's string left out, and a limiter capacitor left out or twenty times too large, which the dip and partial-short rows catch. Seven more, on the sampled threshold at slow_cold and fast_hot, run only with `--release`.
 
 ### On-chip resistor variant
 
@@ -93,7 +93,7 @@ Its figures come from `signoff run signoff/amris_trim.toml`, also made by `make 
 | Non-monotonic steps over the four codes checked | 0 | 0 | 0 | 0 | 0 | as above |
 | Largest step between neighbouring codes, all 128 codes (%) | at most 0.3 | 0.240 | 0.233 | 0.246 | 0.233 | as above |
 | Non-monotonic steps, all 128 codes | 0 | 0 | 0 | 0 | 0 | as above |
-| Trimmed I10 sigma, 30 samples each trimmed on its own (%) | at most 0.2 | | 0.069 | | | as above |
+| Trimmed I10 sigma, 30 samples each trimmed on its own (%) | at most 0.2 | | 0.068 | | | as above |
 | Settling after a 10 us supply ramp, trimmed code (us) | at most 20 | 0.56 | 0.07 | 0.70 | | as above |
 | I10 at the end of that run (uA) | 9.78 to 10.13 | 9.990 | 9.961 | 9.953 | | as above |
 | Settling after a code step of 16 and back (us) | at most 20 | 0.26 | 0.29 | 0.27 | | as above |

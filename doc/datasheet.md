@@ -37,8 +37,8 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | I1 | | 0.9983 | 1.0001 | 1.0023 | 0.97 to 1.02 | uA | extracted core, schematic bias | S, C |
 | I10, output held | V(i10) = vdda - 0.75 V | 9.983 | | 10.022 | 9.78 to 10.13 | uA | extracted core, schematic bias | C |
 | I1, output held | V(i1) = vdda - 0.75 V | 0.9983 | | 1.0022 | 0.97 to 1.02 | uA | extracted core, schematic bias | C |
-| I10 mismatch, sigma/mean | 30 fixed seeds | 0.241 | 0.259 | 0.272 | 0.5 at slow_cold | % | extracted core, schematic bias | S, M |
-| I1 mismatch, sigma/mean | 30 fixed seeds | 0.307 | 0.335 | 0.358 | 0.7 at slow_cold | % | extracted core, schematic bias | S, M |
+| I10 mismatch, sigma/mean | 30 fixed seeds | 0.221 | 0.232 | 0.241 | 0.5 at slow_cold | % | extracted core, schematic bias | S, M |
+| I1 mismatch, sigma/mean | 30 fixed seeds | 0.278 | 0.301 | 0.322 | 0.7 at slow_cold | % | extracted core, schematic bias | S, M |
 | Yield, both windows | 5000 of 5000 draws inside at each corner, 95% lower bound | at least 99.94 | | | | % | model | Y |
 | I10 change with supply | 2.7 V to 3.6 V | 0.0092 | 0.012 | 0.0195 | 0.2 | % | extracted core, schematic bias | S, C |
 | Quiescent current | outputs excluded, typical only | | 22.5 | | 50 | uA | schematic | S |
@@ -62,7 +62,7 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | Dip of I10 under its final value after the first peak | 1 Ohm short in regulation | 0.88 | 1.92 | 3.80 | 5 (p) | % | schematic | S, C |
 | Settling after a partial short | pin stepped to 0.5 R_th and 0.9 R_th, the longer | 4.1 | 5.7 | 9.7 | 50 (p) | us | schematic | S, C |
 | Time above 2.5 times the regulated I10 | after a 1 Ohm short or a step to 0.5 R_th or 0.9 R_th, the longest | 0.2 | 0.8 | 1.2 | 10 (p) | us | schematic | S, C |
-| Threshold spread, sigma over mean of the shorted ratio | 30 samples at each corner, typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 3`, which no row runs | 0.30 | 0.48 | 0.53 | 2.5 at slow_cold and fast_hot (p) | % | schematic | S |
+| Threshold spread, sigma over mean of the shorted ratio | 30 samples at each corner, typical from `signoff sim signoff/amris.toml shortsample --corner typical --samples 30 -j 2`, which no row runs | 0.36 | 0.57 | 0.63 | 2.5 at slow_cold and fast_hot (p) | % | schematic | S |
 | Peak I10 after the short, over its regulated value | corners only | 2.57 | 3.15 | 3.80 | | | schematic | S |
 | I10 with rext shorted to vssa | 1 Ohm, corners only | 13.6 | 17.7 | 20.4 | | uA | schematic | P |
 | I1 with rext shorted to vssa | 1 Ohm, corners only | 1.36 | 1.77 | 2.04 | | uA | schematic | P |
@@ -137,7 +137,7 @@ The model bench prints each term apart, in ppm of the ideal output M_nominal vre
 | I1 mirror ratio (ppm of I1) | 0.0002 | 0.0000 | 0.35 |
 | I1 output resistance (ppm of I1) | -2.7 | -23.3 | -0.5 |
 
-The OTA's systematic offset is the only term above a few ppm at the corners, and it sets most of the small difference between I10 and vref / R_ext. It also moves with the supply, from 19 ppm at 2.7 V to 136 ppm at 3.6 V at typical, which is nearly all of the 0.012% line figure. Over temperature at typical, I10 rises by 0.18% from -40 C to 125 C, and 0.165% of that comes from the board resistor's -10 ppm/K (run D). Without mismatch the mirror ratios are 1 and 0.1 to within 0.4 ppm. Under mismatch the OTA offset sets most of the spread of I10, with a sigma of 2.5 mV to 2.7 mV (0.21% to 0.23% of vref), while the I10 ratio adds 0.08% to 0.11% and the I1 ratio 0.18% to 0.23% (run Y). Every one of the 5000 draws at each corner lies inside both windows, so the yield is at least 99.94% at 95% confidence. The draws closest to an edge lie below the high edges at fast_hot, 10.102 uA for I10 (0.028 uA from 10.13 uA) and 1.0147 uA for I1 (0.0053 uA from 1.02 uA). In the 90 mismatch runs the model stays within 0.003% of the transistors of the same run.
+The OTA's systematic offset is the only term above a few ppm at the corners, and it sets most of the small difference between I10 and vref / R_ext. It also moves with the supply, from 19 ppm at 2.7 V to 136 ppm at 3.6 V at typical, which is nearly all of the 0.012% line figure. Over temperature at typical, I10 rises by 0.18% from -40 C to 125 C, and 0.165% of that comes from the board resistor's -10 ppm/K (run D). Without mismatch the mirror ratios are 1 and 0.1 to within 0.4 ppm. Under mismatch the OTA offset sets most of the spread of I10, with a sigma of 2.6 mV to 2.7 mV (0.22% to 0.23% of vref), while the I10 ratio adds 0.10% to 0.13% and the I1 ratio 0.18% to 0.24% (run Y). Every one of the 5000 draws at each corner lies inside both windows, so the yield is at least 99.94% at 95% confidence. The draws closest to an edge lie below the high edges at fast_hot, 10.124 uA for I10 (0.006 uA from 10.13 uA) and 1.0131 uA for I1 (0.0069 uA from 1.02 uA). In the 90 mismatch runs the model stays within 0.0007% of the transistors of the same run.
 
 ## Plots
 
@@ -243,7 +243,7 @@ The column "slow_cold, 3.6 V" is slow_cold with vdda at 3.6 V and vddd at 1.08 V
 | Trim step beside the code found (%) | at most 0.3 | 0.210 | 0.228 | 0.193 | 0.228 |
 | Largest step between neighbouring codes, all 128 codes (%) | at most 0.3 | 0.240 | 0.233 | 0.246 | 0.233 |
 | Steps that do not lower I10, all 128 codes | 0 | 0 | 0 | 0 | 0 |
-| Trimmed I10 sigma over 30 samples, each trimmed on its own (%) | at most 0.2 | | 0.069 | | |
+| Trimmed I10 sigma over 30 samples, each trimmed on its own (%) | at most 0.2 | | 0.068 | | |
 | Residual TC of R_tap, box over -40 C to 125 C, worst of codes 0, 64, 127 (ppm/K) | at most 60 | 23.4 | 33.7 | 39.2 | |
 | Phase margin, worst of codes 0, 64, 127 (deg) | at least 55 | 81.3 | 83.2 | 78.4 | |
 | Gain margin, worst of codes 0, 64, 127 (dB) | at least 10 | 19.4 | 19.8 | 19.1 | |
@@ -267,7 +267,7 @@ I10 over temperature at typical process and 3.3 V with code 60 held, the code th
 ## Limitations
 
 - With the resistor pin shorted, I10 and I1 peak at 2.6 to 3.8 times their values (2.7 to 3.5 at the crossings, from the peak and regulated I10 in the shorted bench's logs of run C) for about a microsecond while the limiter's node slews, before they settle at the ratios above. No row holds that peak, and the time above 2.5 times is at most 1.2 us.
-- The limiter's threshold has a sampled sigma of 0.3% to 0.6%, so 50 sigma separate it from regulation at slow_cold and 77 sigma from 2.5 times at fast_hot. Its string of rppd, about 0.013 mm2, is not drawn, and the limiter needs about 0.014 mm2 in all.
+- The limiter's threshold has a sampled sigma of 0.4% to 0.6%, so 42 sigma separate it from regulation at slow_cold and 64 sigma from 2.5 times at fast_hot. Its string of rppd, about 0.013 mm2, is not drawn, and the limiter needs about 0.014 mm2 in all.
 - The bias block and the limiter are simulated on their schematics in every run, and the wire from the limiter to the core's gate port is not extracted.
 - The extraction holds wire capacitance but no wire resistance, and the density and antenna rules are not checked.
 - The crossings, mismatch at typical and fast_hot, pin, yield and plot runs are make targets outside CI, and their records are committed under `runs/` and `doc/`.

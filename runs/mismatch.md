@@ -1,6 +1,6 @@
 # Mismatch
 
-Written by `make mismatch`, which ran `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/mismatch -j 2 --samples 30`.
+Written by `make mismatch`, which ran `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/mismatch -j 3 --samples 30`.
 signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/mismatch/spec
 
 Each corner ran the dc bench with 30 fixed-seed mismatch samples. Sigma is the sample standard
@@ -10,6 +10,6 @@ ran extracted where it is not named. Rows i10_sigma and i1_sigma hold the slow_c
 
 | Corner | Samples | I10 mean (uA) | I10 sigma/mean (%) | I1 mean (uA) | I1 sigma/mean (%) |
 |---|---|---|---|---|---|
-| typical | 30 | 9.9970 | 0.259 | 1.0001 | 0.335 |
-| slow_cold | 30 | 9.9791 | 0.272 | 0.9984 | 0.358 |
-| fast_hot | 30 | 10.0180 | 0.241 | 1.0022 | 0.307 |
+| typical | 30 | 9.9979 | 0.232 | 1.0002 | 0.301 |
+| slow_cold | 30 | 9.9795 | 0.241 | 0.9984 | 0.322 |
+| fast_hot | 30 | 10.0196 | 0.221 | 1.0023 | 0.278 |

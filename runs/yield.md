@@ -2,8 +2,8 @@
 
 Written by `model/yield_estimate.py` (`make yield`), which ran
 
-- `signoff sim signoff/amris.toml model --corner typical,slow_cold,fast_hot --samples 0 --out build/runs/yield_nominal -j 2`
-- `signoff sim signoff/amris.toml model --corner typical,slow_cold,fast_hot --samples 30 --out build/runs/yield_samples -j 2`
+- `signoff sim signoff/amris.toml model --corner typical,slow_cold,fast_hot --samples 0 --out build/runs/yield_nominal -j 3`
+- `signoff sim signoff/amris.toml model --corner typical,slow_cold,fast_hot --samples 30 --out build/runs/yield_samples -j 3`
 
 and drew 5000 samples at each corner with numpy's default generator, seed 1.
 
@@ -24,13 +24,13 @@ deck reads at the corner's temperature.
 
 | Corner | Board resistor (kOhm) | Offset sigma (uV) | I10 ratio sigma (%) | I1 ratio sigma (%) | I10 range of draws (uA) | I1 range of draws (uA) | Threshold, no mismatch (uA) | Threshold sigma (%) | Outside I10 | Outside I1 | Limiter acting | Yield |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 120 | 2656.9 | 0.093 | 0.210 | 9.894 to 10.089 | 0.9878 to 1.0122 | 13.397 | 0.30 | 0 | 0 | 0 | 5000 of 5000, at least 99.94% |
-| slow_cold | 120.2 | 2734.7 | 0.105 | 0.233 | 9.880 to 10.090 | 0.9848 to 1.0114 | 12.238 | 0.36 | 0 | 0 | 0 | 5000 of 5000, at least 99.94% |
-| fast_hot | 119.8 | 2533.3 | 0.078 | 0.182 | 9.938 to 10.118 | 0.9917 to 1.0131 | 14.614 | 0.28 | 0 | 0 | 0 | 5000 of 5000, at least 99.94% |
+| typical | 120 | 2669.8 | 0.118 | 0.215 | 9.917 to 10.080 | 0.9904 to 1.0103 | 13.397 | 0.23 | 0 | 0 | 0 | 5000 of 5000, at least 99.94% |
+| slow_cold | 120.2 | 2711.3 | 0.131 | 0.240 | 9.883 to 10.067 | 0.9864 to 1.0109 | 12.238 | 0.34 | 0 | 0 | 0 | 5000 of 5000, at least 99.94% |
+| fast_hot | 119.8 | 2600.5 | 0.102 | 0.184 | 9.950 to 10.124 | 0.9924 to 1.0131 | 14.614 | 0.19 | 0 | 0 | 0 | 5000 of 5000, at least 99.94% |
 
 The limiter would act while the part regulates in 0 at typical, 0 at slow_cold, 0 at fast_hot, of 5000 draws at each corner.
 
-The draws closest to a window edge are 10.118 uA for I10, 0.012 uA below the high edge of its window (10.13 uA), at fast_hot, and 1.0131 uA for I1, 0.0069 uA below the high edge of its window (1.02 uA), at fast_hot.
+The draws closest to a window edge are 10.124 uA for I10, 0.006 uA below the high edge of its window (10.13 uA), at fast_hot, and 1.0131 uA for I1, 0.0069 uA below the high edge of its window (1.02 uA), at fast_hot.
 
 ## The model under mismatch
 
@@ -40,6 +40,6 @@ transistors of the same run. The largest error over the runs of each corner must
 
 | Corner | Runs | Largest I10 error (ppm) | Largest I1 error (ppm) | Within limit | I10 sigma, transistors (%) | I1 sigma, transistors (%) |
 |---|---|---|---|---|---|---|
-| typical | 30 | 3.0 | 6.1 | yes | 0.259 | 0.335 |
-| slow_cold | 30 | 4.0 | 9.1 | yes | 0.272 | 0.358 |
-| fast_hot | 30 | 28.0 | 28.9 | yes | 0.241 | 0.307 |
+| typical | 30 | 5.0 | 5.0 | yes | 0.232 | 0.301 |
+| slow_cold | 30 | 6.6 | 7.0 | yes | 0.241 | 0.321 |
+| fast_hot | 30 | 4.0 | 4.0 | yes | 0.221 | 0.278 |
