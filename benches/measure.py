@@ -382,30 +382,29 @@ def cycle_figures(time, current, down, return_end, window=CYCLE_WINDOW, toleranc
     at the end, in uA and us.
 
     The band is held to the value before the power-down, not to the final value, so an output that comes
-    back at another level or rests at zero counts as unsettled to the end of the run.
+    back at another level or rests at zero has its last sample outside the band and counts as unsettled to
+    the end of the run.
     """
     before = window_mean(time, current, down, window)
     if before <= 0:
         raise MeasurementError(f"I10 is {before * 1e6:.4g} uA before the power-down")
     if time[-1] <= return_end:
         raise MeasurementError("the run ends before the supply returns")
-    final = final_value(time, current, 2e-6)
     settle = settling_time(time, current, return_end, tolerance, final=before)
-    if abs(final / before - 1) > tolerance:
-        settle = time[-1] - return_end
-    return before * 1e6, settle * 1e6, final * 1e6
+    return before * 1e6, settle * 1e6, final_value(time, current, 2e-6) * 1e6
 
 
 def post_powercycle(folder):
     table = read_table(Path(folder) / "powercycle.txt")
     time = column(table, "time")
-    before, settle, final = cycle_figures(time, column(table, "i(vm10)"), CYCLE_DOWN, CYCLE_RETURN_END)
 
     # a supply that never went down makes the run say nothing of the restart
     supply = column(table, "v(vdda)")
     off = [value for t, value in zip(time, supply) if CYCLE_DOWN + 2e-6 <= t <= CYCLE_DOWN + 20e-6]
     if not off or max(off) > CYCLE_OFF_LEVEL:
         raise MeasurementError("vdda is not at 0 V through the power-down")
+
+    before, settle, final = cycle_figures(time, column(table, "i(vm10)"), CYCLE_DOWN, CYCLE_RETURN_END)
     print(f"vdda_off_v = {max(off):.4f}")
     print(f"i10_before_ua = {before:.5f}")
     print(f"settle_cycle_us = {settle:.4f}")
