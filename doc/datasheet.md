@@ -68,9 +68,9 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | I1 with rext shorted to vssa | 1 Ohm, corners only | 1.36 | 1.77 | 2.04 | | uA | schematic | P |
 | Supply current with rext shorted | both outputs included, corners only | 39.3 | 51.1 | 62.7 | | uA | schematic | P |
 | I10 with rext open | 1e12 Ohm, corners only | | | 0.0006 | | uA | extracted core, schematic bias | P |
-| Supply current with rext open | both outputs included, corners only | 8.5 | 11.0 | 15.6 | | uA | extracted core, schematic bias | P |
-| I10 with no reference | vref at 0 V, corners only | 1.00 | 2.74 | 3.79 | | uA | extracted core, schematic bias | P |
-| I1 with no reference | vref at 0 V, corners only | 0.100 | 0.274 | 0.379 | | uA | extracted core, schematic bias | P |
+| Supply current with rext open | both outputs included, corners only | 8.4 | 11.0 | 15.6 | | uA | extracted core, schematic bias | P |
+| I10 with no reference | vref at 0 V, corners only | 1.00 | 2.73 | 3.72 | | uA | extracted core, schematic bias | P |
+| I1 with no reference | vref at 0 V, corners only | 0.100 | 0.273 | 0.372 | | uA | extracted core, schematic bias | P |
 | Model I10 against the transistors | absolute error, three corners | 0.000004 | 0.000022 | 0.000031 | 0.3, and 0.002 (p) | % | model, extracted core, schematic bias | S, Y |
 | Model I1 against the transistors | absolute error, three corners | 0.000003 | 0.000003 | 0.000020 | 0.3 (p), and 0.002 (p) | % | model, extracted core, schematic bias | S, Y |
 | Fitted model I10 against the transistors | largest error at 90 C at 2.7 V and 3.6 V and at -10 C at 3.6 V, typical only | | 0.0031 | | 0.01 (p) | % | model fit, extracted core, schematic bias | S |
@@ -80,7 +80,7 @@ In every simulated figure of the macro the core is the netlist extracted from th
 | OTA cascode gm over pair gm | | 5.38 | 5.64 | 6.07 | 3 min (p) | | OTA schematic | S, C |
 | OTA output range above the gate bank | | 0.36 | 0.51 | 0.68 | 0.3 min (p) | V | OTA schematic | S, C |
 
-With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.36 to 2.15 times their values instead of 5 to 9 times (runs S and C). The limiter's threshold is vref over an on-chip rppd string, so it follows the string against the board resistor, and its spread is that of rppd over process and temperature. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.8 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
+With the resistor pin shorted, the OTA pulls the gate bank down until the limiter (amris_limit) lifts it, so the outputs settle at 1.36 to 2.15 times their values instead of 5 to 9 times (runs S and C). The limiter's threshold is vref over an on-chip rppd string, so it follows the string against the board resistor, and its spread is that of rppd over process and temperature. Nothing is overstressed, because every device takes the full supply, but the column bias is then high. With the pin open, both outputs turn off. With no reference (vref at 0 V) the outputs are neither off nor regulated, at 1.0 uA to 3.7 uA for I10 at the corners (run P), so the reference must be up before the outputs are used.
 
 The largest start-up peak of I10 comes with the reference up before the supply ramps, 12.9 uA at ss_cold_high (run C), 1.29 times the final value. When vdda is taken from regulation to 0 V, held there for 20 us and ramped back in 10 us with vref up, I10 is back within 1% of its earlier value 0.5 us to 3.3 us after the ramp at every corner and crossing, the longest at ss, -40 C, 3.6 V (runs S and C). At that crossing a power-up into a shorted pin takes 19.3 us to settle, the longest of the shorted runs. The lowest regulating supply is the same on the falling and the rising staircase at every crossing (run C). At ff_passives_wcs it is the bench's bottom step of 1.8 V, so that figure is an upper bound.
 

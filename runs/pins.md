@@ -2,11 +2,11 @@
 
 Written by `make pins`, which ran the dc bench with the board resistor or the reference replaced by the value shown:
 
-- shorted to vssa: `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/pins_rext_1 -j 3 --samples 0 --at rext=1`
+- shorted to vssa: `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/pins_rext_1 -j 6 --samples 0 --at rext=1`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_rext_1/spec)
-- open: `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/pins_rext_1e12 -j 3 --samples 0 --at rext=1e12`
+- open: `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/pins_rext_1e12 -j 6 --samples 0 --at rext=1e12`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_rext_1e12/spec)
-- no reference: `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/pins_vref_0 -j 3 --samples 0 --at vref=0`
+- no reference: `signoff sim benches/crossings.toml dc --corner typical,slow_cold,fast_hot --out build/runs/pins_vref_0 -j 6 --samples 0 --at vref=0`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_vref_0/spec)
 
 The signoff lines name the cells that ran on their schematics, and the core ran extracted where it is
@@ -17,11 +17,11 @@ not named. The supply current includes both outputs. A run that signoff sim repo
 | shorted to vssa (rext = 1 Ohm) | typical | 17.65 | 1.765 | 51.1 |
 | shorted to vssa (rext = 1 Ohm) | slow_cold | 13.58 | 1.358 | 39.28 |
 | shorted to vssa (rext = 1 Ohm) | fast_hot | 20.35 | 2.035 | 62.72 |
-| open (rext = 1e12 Ohm) | typical | 8.027e-06 | 8.955e-07 | 10.97 |
-| open (rext = 1e12 Ohm) | slow_cold | 4.325e-06 | 8.274e-07 | 8.497 |
-| open (rext = 1e12 Ohm) | fast_hot | 0.0006083 | 5.803e-05 | 15.58 |
-| no reference (vref = 0 V) | typical | 2.735 | 0.2735 | 18.03 |
-| no reference (vref = 0 V) | slow_cold | 3.793 | 0.3793 | 17.4 |
+| open (rext = 1e12 Ohm) | typical | 9.692e-06 | 3.057e-07 | 10.97 |
+| open (rext = 1e12 Ohm) | slow_cold | 4.273e-06 | 8.073e-07 | 8.433 |
+| open (rext = 1e12 Ohm) | fast_hot | 0.0006088 | 5.819e-05 | 15.58 |
+| no reference (vref = 0 V) | typical | 2.734 | 0.2734 | 18.03 |
+| no reference (vref = 0 V) | slow_cold | 3.72 | 0.372 | 17.24 |
 | no reference (vref = 0 V) | fast_hot | 1.002 | 0.1002 | 19.59 |
 
 With the pin shorted the OTA pulls the gate bank down until the limiter (amris_limit) holds the outputs.
@@ -33,21 +33,21 @@ and the rows above give their values.
 The same target ran the shorted bench with its two partial-short cases set to the pin resistances below,
 each with a window of 400 us after the step in place of the bench's 100 us:
 
-- 10 kOhm, 20 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_0 -j 3 --samples 0 --at half_ohm=10000 --at near_ohm=20000 --at window=0.0004`
+- 10 kOhm, 20 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_0 -j 6 --samples 0 --at half_ohm=10000 --at near_ohm=20000 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_0/spec)
-- 30 kOhm, 40 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_1 -j 3 --samples 0 --at half_ohm=30000 --at near_ohm=40000 --at window=0.0004`
+- 30 kOhm, 40 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_1 -j 6 --samples 0 --at half_ohm=30000 --at near_ohm=40000 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_1/spec)
-- 50 kOhm, 60 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_2 -j 3 --samples 0 --at half_ohm=50000 --at near_ohm=60000 --at window=0.0004`
+- 50 kOhm, 60 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_2 -j 6 --samples 0 --at half_ohm=50000 --at near_ohm=60000 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_2/spec)
-- 70 kOhm, 80 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_3 -j 3 --samples 0 --at half_ohm=70000 --at near_ohm=80000 --at window=0.0004`
+- 70 kOhm, 80 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_3 -j 6 --samples 0 --at half_ohm=70000 --at near_ohm=80000 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_3/spec)
-- 100 kOhm, 120 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_4 -j 3 --samples 0 --at half_ohm=100000 --at near_ohm=120000 --at window=0.0004`
+- 100 kOhm, 120 kOhm: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_4 -j 6 --samples 0 --at half_ohm=100000 --at near_ohm=120000 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_4/spec)
-- 0.5 R_th, 0.8 R_th: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_5 -j 3 --samples 0 --at half=0.5 --at near=0.8 --at window=0.0004`
+- 0.5 R_th, 0.8 R_th: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_5 -j 6 --samples 0 --at half=0.5 --at near=0.8 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_5/spec)
-- 0.9 R_th, 0.95 R_th: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_6 -j 3 --samples 0 --at half=0.9 --at near=0.95 --at window=0.0004`
+- 0.9 R_th, 0.95 R_th: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_6 -j 6 --samples 0 --at half=0.9 --at near=0.95 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_6/spec)
-- 1.05 R_th: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_7 -j 3 --samples 0 --at half=1.05 --at window=0.0004`
+- 1.05 R_th: `signoff sim benches/crossings.toml shorted --corner typical,slow_cold,fast_hot --out build/runs/pins_sweep_7 -j 6 --samples 0 --at half=1.05 --at window=0.0004`
   (signoff printed: Not a sign-off. Schematic of amris_bias, amris_limit; runs in build/runs/pins_sweep_7/spec)
 
 Each run shorts the pin by 1 Ohm once the macro regulates and takes R_th as the board resistor over the
